@@ -1,0 +1,34 @@
+# REAQ: build the logic, convert at the typical corner, run the tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/reaq.toml
+
+.PHONY: all test pytest signoff modulator reset-release vco-crossings clean
+
+all: cosim modulator
+
+include rtl/cosim.mk
+
+# WHOLE MODULATOR AT TT
+modulator: cosim
+	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner tt --at vin=-0.3,0.3 | tee build/modulator_tt.log
+
+# TESTS AND SIGN-OFF
+test: cosim pytest logic-test signoff
+
+pytest:
+	$(PYTHON) -m pytest -q -rxX tests
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+# RECORDED RUNS
+reset-release: cosim
+	$(PYTHON) benches/reset_release.py | tee doc/runs/reset_release.txt
+
+vco-crossings:
+	$(PYTHON) benches/vco_crossings.py | tee doc/runs/vco_crossings.txt
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,83 @@
+import itertools
+
+import numpy as np
+import pytest
+
+from model.loop import (FS_HZ, Loop, LoopParameters, LoopState, error_pct_fs, input_to_code,
+                        poles, sine_input)
+from model.place import worst_radius
+from model.spectrum import coherent_bin, sndr_db
+
+LENGTH = 16384
+SETTLE = 256
+BAND_HZ = 1.25e6
+
+
+def run_tone(parameters, tone_hz, dbfs=-3.0):
+    tone_bin = coherent_bin(tone_hz, FS_HZ, LENGTH)
+    loop = Loop(parameters)
+    codes = loop.run(sine_input(dbfs, tone_bin, LENGTH, SETTLE))[SETTLE:]
+    return codes, loop.clipped, tone_bin
+
+
+# LOOP PLACEMENT
+@pytest.mark.parametrize("tone_hz", [413e3, 620e3])
+@pytest.mark.parametrize("scale", [0.78, 1.0, 1.35])
+def test_no_clipping_at_minus_3_dbfs(tone_hz, scale):
+    codes, clipped, tone_bin = run_tone(LoopParameters().scaled(scale), tone_hz)
+    sqnr = sndr_db(codes, FS_HZ, BAND_HZ, tone_bin)
+    print(f"ideal loop, scale {scale}, tone {tone_hz / 1e3:.0f} kHz: sqnr_db = {sqnr:.1f}, clipped = {clipped}")
+    assert clipped == 0
+    assert sqnr > 60
+
+
+@pytest.mark.parametrize("a_scale, b_scale", list(itertools.product([0.78, 1.35], repeat=2)))
+def test_pole_radius_over_corner_spread(a_scale, b_scale):
+    a, b = LoopParameters().coefficients()
+    radius = np.max(np.abs(poles(a * a_scale, b * b_scale)))
+    print(f"a x{a_scale}, b x{b_scale}: pole radius {radius:.3f}")
+    assert radius <= 0.9
+
+
+def test_worst_radius_helper_takes_the_worst():
+    a, b = LoopParameters().coefficients()
+    single = [np.max(np.abs(poles(a * s, b * s))) for s in (0.78, 1.35)]
+    assert worst_radius(a, b) >= max(single)
+
+
+def test_poles_match_a_known_loop():
+    # a pure integral path with b = 1 and no delay-free part: z^3 - 0.875 z^2 + 0.75 z + 0.125
+    expected = np.sort_complex(np.roots([1, -0.875, 0.75, 0.125]))
+    assert np.allclose(np.sort_complex(poles(0.0, 1.0)), expected)
+
+
+WINDOW_RESIDUE_REASON = (
+    "listed miss: at u = 2.4 the ideal 2-bit pattern has period 5 and 128 = 3 mod 5, so a window "
+    "can hold two extra threes, 0.8 code over 128 (0.42% FS), before the loop state adds to it"
+)
+
+
+@pytest.mark.xfail(reason=WINDOW_RESIDUE_REASON, strict=False)
+def test_window_residue_over_start_phases():
+    worst = 0.0
+    for vin in (-0.3, 0.3):
+        for offset in np.linspace(-0.004, 0.004, 9) * 1.5 / 3:
+            for phase in np.linspace(0, 8, 32, endpoint=False):
+                state = LoopState(phase=phase, last_count=int(np.floor(phase)))
+                level = np.full(8 + 160, input_to_code(vin + offset))
+                codes = Loop(LoopParameters()).run(level, state=state, reset_cycles=8)[8:]
+                worst = max(worst, error_pct_fs(codes[32:160].mean(), vin + offset))
+    print(f"worst window residue = {worst:.3f} %FS")
+    assert worst <= 0.4
+
+
+def test_dc_mean_tracks_input():
+    for vin in (-0.3, 0.0, 0.3):
+        codes = Loop(LoopParameters()).run(np.full(4096, input_to_code(vin)))
+        assert error_pct_fs(codes[64:].mean(), vin) < 0.1
+
+
+def test_loop_polarity():
+    low = Loop(LoopParameters()).run(np.full(512, input_to_code(-0.3)))[64:].mean()
+    high = Loop(LoopParameters()).run(np.full(512, input_to_code(0.3)))[64:].mean()
+    assert high - low == pytest.approx(1.8, abs=0.05)

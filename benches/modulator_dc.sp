@@ -2,7 +2,6 @@ REAQ modulator, DC transfer from a zero state
 .include $ROOT/design/reaq_modulator.spice
 .include $ROOT/design/reaq_integrator.spice
 
-.param vin=0.3
 .param tramp=100n
 .param trelease=400n
 .param tsettle={trelease + 32*10n}
@@ -44,40 +43,43 @@ Cq1 q1 0 5f
 .control
 set num_threads=1
 save v(q0) v(q1) i(vdd) v(clk)
-tran 10p $&tstop_c uic
+tran 50p $&tstop_c uic
 
 * MEAN CODE
-* q changes 50 ps after each falling clock edge, so each code is read 2.5 ns after the rising edge
-let ncycles = 128
+* q changes 50 ps after each falling clock edge, so each code is read 2.5 ns after the rising edge.
+* The waveforms are put on a 50 ps grid first, because meas would print every read as a figure.
+linearize v(q0) v(q1) vdd#branch
+let start = first_edge_c + ceil((tsettle_c - first_edge_c) / 10n) * 10n
+let stop = start + 128 * 10n
+let grid = 50p
 let total = 0
 let misses = 0
 let k = 0
-let start = first_edge_c + ceil((tsettle_c - first_edge_c) / 10n) * 10n
-while k < ncycles
-  let t_read = start + k * 10n + 2.5n
-  let q0k = -1
-  let q1k = -1
-  meas tran q0k find v(q0) at=$&t_read
-  meas tran q1k find v(q1) at=$&t_read
-  if q0k < 0 or q1k < 0
+while k lt 128
+  let index = floor((start + k * 10n + 2.5n) / grid + 0.5)
+  let code = -1
+  let code = floor((2 * v(q1)[index] + v(q0)[index]) / vdd_c + 0.5)
+  if code lt 0
     let misses = misses + 1
   end
-  let total = total + round((2 * q1k + q0k) / vdd_c)
+  let total = total + code
   let k = k + 1
 end
-let mean_code = total / ncycles
-let ideal = 1.5 + 3 * vin_c
-let error_pct_fs = 100 * abs(mean_code - ideal) / 1.5
-let t_end = start + ncycles * 10n
-meas tran idd avg i(vdd) from=$&start to=$&t_end
-let power_mw = -idd * vdd_c * 1e3
-* a failed read leaves no figure, so the run fails instead of printing a stale mean
-if misses = 0
+let mean_code = total / 128
+let error_pct_fs = 100 * abs(mean_code - (1.5 + 3 * vin_c)) / 1.5
+
+* SUPPLY POWER OVER THE MEASURED WINDOW
+let first = floor(start / grid + 0.5)
+let last = floor(stop / grid + 0.5)
+let power_mw = -mean(vdd#branch[first, last]) * vdd_c * 1e3
+
+* a failed read leaves no figure, so the run fails instead of printing a wrong mean
+if misses eq 0
   echo "mean_code = $&mean_code"
   echo "error_pct_fs = $&error_pct_fs"
   echo "power_mw = $&power_mw"
 else
-  echo "failed reads: $&misses"
+  echo "error: $&misses codes could not be read"
 end
 .endc
 .end

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work, and again later from the specification alone.
+Each case below was worked through by hand or with the loop model; the last column names
+the test or run that covers it now. A case marked *not covered yet* is listed in
+``signoff/pending`` or in the notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With an NTF of (1 - z^-1)^2 the 2-bit code clips about 3% of the cycles at -3 dBFS,
+       and the ideal SQNR falls to 53 to 59 dB.
+     - serious
+     - Loop placed for an out-of-band NTF gain near 2. The model chose C_f = 9 pF and an
+       effective R_z of 300 ohm, which clip no cycle at -3 dBFS for a spread of 0.78 to 1.35.
+     - ``tests/test_model.py::test_no_clipping_at_minus_3_dbfs`` (413 and 620 kHz tones,
+       prints the ideal SQNR)
+   * - 2
+     - With the selects held at 000 during reset the integrator winds into its rails, and
+       at +0.3 V recovery takes 25 to 53 cycles of the 32 allowed.
+     - serious
+     - Low-Vt transmission gates short voutp to voutn and vgp to vgn while rst_n is low,
+       and the selects alternate between codes 1 and 2.
+     - ``make reset-release`` (modulator_dc at tt and ss_cold, +0.3 V, release 100 ns and
+       1 us after the ramp), recorded in ``doc/runs/reset_release.txt``
+   * - 3
+     - The 128-cycle mean differs from the input by the change of loop state across the
+       window, up to 0.94% FS at +0.3 V with a bad start phase.
+     - serious
+     - Softer loop of finding 1. Full scale is stated once (0.5 V, 1.5 codes).
+     - ``tests/test_model.py::test_window_residue_over_start_phases``, a listed miss
+       (0.54% FS against 0.4%, see the notes), and row dc_typical
+   * - 4
+     - The untrimmed ring spread (about 150 to 270 MHz at the ring's extremes) is beyond the
+       control's reach, and the ring's extremes are not the CI corners.
+     - serious
+     - Kvco near 400 MHz/V and a trim range from -20% to +50%. The extremes are run by hand.
+     - ``vco_trim`` at every corner (untrimmed f0 printed), ``make vco-crossings``
+   * - 5
+     - (1 - z^-1)^2 cannot be reached with half a period of loop delay and two coefficients.
+     - moderate
+     - The model places the poles for the corner spread.
+     - ``tests/test_model.py::test_pole_radius_over_corner_spread``
+   * - 6
+     - 26 whole-modulator runs do not fit a 15-minute CI.
+     - moderate
+     - The CI budget is 30 to 40 minutes, and the CPU time of one run is measured.
+     - CPU times recorded in the README
+   * - 7
+     - The logic's half-cycle path barely fits at the slow corner.
+     - moderate
+     - Code, pointer and selects are computed for all eight fine states, and the late
+       fine state only selects.
+     - not covered yet (flow_setup_slack is not built)
+   * - 8
+     - The SNDR row names no tone or trim state, so a 620 kHz tone whose second harmonic
+       falls in band can break 60 dB while the row passes on another tone.
+     - serious
+     - The model bench must run tones just below 417 kHz and 625 kHz at the worst f0
+       that trimming can leave and report the lowest SNDR.
+     - ideal loop at 413 and 620 kHz in ``tests/test_model.py``; model_sndr not built yet
+   * - 9
+     - With a single-stage OTA the proportional term is R_z - 1/gm. An R_z under 1 kohm
+       is cancelled by 1/gm (about 1.7 kohm here).
+     - serious
+     - R_z = 0.3 kohm + 1/gm = 1.96 kohm. The model must be fitted to an .ac run of the
+       integrator at each corner.
+     - ``integrator_loop``; the fitted model is not built yet
+   * - 10
+     - Skew between the counter path and the sampling clock of more than two ring states
+       makes P wrong by 8.
+     - serious
+     - The flow must compare the arrival of A and B with the sampling register's clock.
+     - not covered yet (the flow is not built)
+   * - 11
+     - A trim of -30% to +35% from the ring's own bias cannot lift the slowest ring to
+       185 MHz.
+     - serious
+     - Trim range moved to about -20% to +50%.
+     - ``make vco-crossings``
+   * - 12
+     - Plain transmission gates at 1.0 V do not conduct at ss_cold, so the reset leaves the
+       integrator wound up.
+     - serious
+     - pfet_01v8_lvt and nfet_01v8_lvt in both reset gates, sized at ss_cold.
+     - ``make reset-release``

@@ -1,0 +1,33 @@
+# Design notes
+
+Failures met while building the first cut, with their cause and fix.
+
+## Loop and model
+
+- The first loop placement (C_f = 7 pF, effective R_z = 1 kohm) clipped 27 cycles of 16,384 at -3 dBFS in the ideal model, and 446 with every coefficient scaled by 1.35. The proportional path was too strong for a 2-bit code. We moved to C_f = 9 pF and an effective R_z of 300 ohm, which clips nothing over the spread and still keeps every pole within radius 0.79.
+- The first SQNR figures at 620 kHz read 54 dB. The tone was generated on a bin of the record including its settling cycles, so it was not coherent with the analysed record and leaked past the guard bins. The tone is now placed on a bin of the analysed record.
+- The worst 128-cycle window residue over start phases is 0.54% FS, above the 0.4% budget. At u = 2.4 the ideal 2-bit pattern has period 5, and 128 is 3 modulo 5, so a window can hold 0.8 of a code more than its share (0.42% FS) before any loop state adds to it. We kept the test as a listed miss. The budget of row dc_typical (1% FS) still holds with 0.35% of static error.
+
+## Quantizer logic
+
+- `<` and `>` inside a `.control` block are read as output redirection, and ngspice wrote a stray file. Control scripts use `lt`, `gt` and `ne`.
+- `ngspice vlnggen` exits 0 when Verilator fails. The make rule removes the old library first and fails when none is written.
+- A missing d_cosim library is not fatal in ngspice: the outputs stay at 0. The smoke deck checks the reset pattern in every run, so a missing library fails it.
+- Icarus does not accept constant bit selects of function arguments inside `always_comb`. They were rewritten with shifts and size casts.
+- A plain asynchronous reset of the Gray counter and its shadow makes P jump by 8 when the release lands in fine states 0 or 1. The counter is released by a flop clocked by cclk4, at the start of state 4.
+- A two-flop reset synchronizer on ph4 delayed the first quantizer clock to the fourth after release. One flop is enough, because it has half a ring cycle to settle.
+- A reset of the DWA pointer would freeze the code-1 and code-2 pattern during reset. The pointer has no reset, and an out-of-range value is brought back by the default branch.
+
+## Reference and integrator
+
+- ibdac was 1 to 3% off, because the DAC's input sits at 1.10 V and the plain low-Vt mirror ran at another drain voltage than its diode. The reference branch and the ibdac and vocm outputs are cascoded.
+- The reference cascode was biased from a stacked low-Vt diode and fell into triode at ff_hot (1.2% error). A plain PMOS diode on a constant sink now holds the gate, since its threshold tracks.
+- A 2 fF wire load on a node with no device made the operating point singular, and ngspice silently fell back to a transient start with ibdac 19% off. The capacitor was removed.
+- pfet_01v8 at W = 0.42 um and L = 20 um stops at ss with a parameter error (Pclm). The start-up pull-up uses L = 8 um.
+- Two stacked long pull-ups made the start-up kick slow. One gives 77 to 168 ns.
+- Trapezoidal integration rang in the current read through the ammeter of the start-up bench and gave a false 2000 ns. That bench uses gear.
+- A default `.param tramp` in the deck overrode the value that signoff sets. Parameters that a row sweeps are not given defaults in the deck.
+- At ss_cold the OTA output common mode fell to 0.37 V, since the tail lost current with 0.2 V across it and the fixed PMOS sources were weak. Three quarters of each source now follows the CMFB, the PMOS reference is cascoded, and the tail and input pair are wider.
+- The CMFB loop had 42 degrees of margin, because the 250 kohm sense node with about 60 fF made a pole inside the loop. Bypass capacitors across the sense resistors and a smaller CMFB pair give 74 to 90 degrees.
+- Injecting only at vocm under-read the CMFB loop gain by 10 dB through the CMFB pair's finite common-mode rejection. The bench uses two runs.
+- The integrator loop bench repeated the integrator's devices with the amplifier inputs cut. The passive network is now a subcircuit of its own, so the bench cuts the loop without a copy.

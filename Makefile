@@ -28,7 +28,7 @@ reset-release: cosim
 	$(PYTHON) benches/reset_release.py | tee doc/runs/reset_release.txt
 
 vco-crossings:
-	$(PYTHON) benches/vco_crossings.py | tee doc/runs/vco_crossings.txt
+	sh benches/vco_crossings.sh | tee doc/runs/vco_crossings.txt
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,175 @@
+REAQ VCO frequency against differential control, after trim
+.param bit0=0 bit1=1 bit2=0 vcm=1.0 sweep=0
+
+* SUPPLIES AND REFERENCE
+* The reference has its own supply source, so vsup carries the ring's current alone.
+vsup vdd 0 pwl(0 0 2n {vdd})
+vsref vdda 0 pwl(0 0 2n {vdd})
+vrs vref_src 0 pwl(0 0 2n 0.5)
+rrs vref_src vref 50
+vhalf half 0 {vdd/2}
+xref vdda 0 vref vocm ibota ibias ibdac reaq_vref
+
+* REFERENCE LOADS
+* DAC reference branch, OTA bias diode and the CMFB gate on vocm
+xrc ibdac dvb 0 sky130_fd_pr__res_high_po_0p35 l=44
+xmdc dvb ibdac dsrc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmds dsrc dvb 0 0 sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmob ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cocm vocm 0 20f
+
+* CONTROL STAIRCASE AND TRIM
+* Plateaus of 30 ns from -0.24 V to +0.24 V differential in 0.02 V steps, the first one holding start-up.
+vcp cps 0 pwl(0 {vcm-0.120*sweep}
++ 349.8n {vcm-0.120*sweep} 350n {vcm-0.110*sweep}
++ 379.8n {vcm-0.110*sweep} 380n {vcm-0.100*sweep}
++ 409.8n {vcm-0.100*sweep} 410n {vcm-0.090*sweep}
++ 439.8n {vcm-0.090*sweep} 440n {vcm-0.080*sweep}
++ 469.8n {vcm-0.080*sweep} 470n {vcm-0.070*sweep}
++ 499.8n {vcm-0.070*sweep} 500n {vcm-0.060*sweep}
++ 529.8n {vcm-0.060*sweep} 530n {vcm-0.050*sweep}
++ 559.8n {vcm-0.050*sweep} 560n {vcm-0.040*sweep}
++ 589.8n {vcm-0.040*sweep} 590n {vcm-0.030*sweep}
++ 619.8n {vcm-0.030*sweep} 620n {vcm-0.020*sweep}
++ 649.8n {vcm-0.020*sweep} 650n {vcm-0.010*sweep}
++ 679.8n {vcm-0.010*sweep} 680n {vcm+0.000*sweep}
++ 709.8n {vcm+0.000*sweep} 710n {vcm+0.010*sweep}
++ 739.8n {vcm+0.010*sweep} 740n {vcm+0.020*sweep}
++ 769.8n {vcm+0.020*sweep} 770n {vcm+0.030*sweep}
++ 799.8n {vcm+0.030*sweep} 800n {vcm+0.040*sweep}
++ 829.8n {vcm+0.040*sweep} 830n {vcm+0.050*sweep}
++ 859.8n {vcm+0.050*sweep} 860n {vcm+0.060*sweep}
++ 889.8n {vcm+0.060*sweep} 890n {vcm+0.070*sweep}
++ 919.8n {vcm+0.070*sweep} 920n {vcm+0.080*sweep}
++ 949.8n {vcm+0.080*sweep} 950n {vcm+0.090*sweep}
++ 979.8n {vcm+0.090*sweep} 980n {vcm+0.100*sweep}
++ 1009.8n {vcm+0.100*sweep} 1010n {vcm+0.110*sweep}
++ 1039.8n {vcm+0.110*sweep} 1040n {vcm+0.120*sweep})
+vcn cns 0 pwl(0 {vcm+0.120*sweep}
++ 349.8n {vcm+0.120*sweep} 350n {vcm+0.110*sweep}
++ 379.8n {vcm+0.110*sweep} 380n {vcm+0.100*sweep}
++ 409.8n {vcm+0.100*sweep} 410n {vcm+0.090*sweep}
++ 439.8n {vcm+0.090*sweep} 440n {vcm+0.080*sweep}
++ 469.8n {vcm+0.080*sweep} 470n {vcm+0.070*sweep}
++ 499.8n {vcm+0.070*sweep} 500n {vcm+0.060*sweep}
++ 529.8n {vcm+0.060*sweep} 530n {vcm+0.050*sweep}
++ 559.8n {vcm+0.050*sweep} 560n {vcm+0.040*sweep}
++ 589.8n {vcm+0.040*sweep} 590n {vcm+0.030*sweep}
++ 619.8n {vcm+0.030*sweep} 620n {vcm+0.020*sweep}
++ 649.8n {vcm+0.020*sweep} 650n {vcm+0.010*sweep}
++ 679.8n {vcm+0.010*sweep} 680n {vcm-0.000*sweep}
++ 709.8n {vcm-0.000*sweep} 710n {vcm-0.010*sweep}
++ 739.8n {vcm-0.010*sweep} 740n {vcm-0.020*sweep}
++ 769.8n {vcm-0.020*sweep} 770n {vcm-0.030*sweep}
++ 799.8n {vcm-0.030*sweep} 800n {vcm-0.040*sweep}
++ 829.8n {vcm-0.040*sweep} 830n {vcm-0.050*sweep}
++ 859.8n {vcm-0.050*sweep} 860n {vcm-0.060*sweep}
++ 889.8n {vcm-0.060*sweep} 890n {vcm-0.070*sweep}
++ 919.8n {vcm-0.070*sweep} 920n {vcm-0.080*sweep}
++ 949.8n {vcm-0.080*sweep} 950n {vcm-0.090*sweep}
++ 979.8n {vcm-0.090*sweep} 980n {vcm-0.100*sweep}
++ 1009.8n {vcm-0.100*sweep} 1010n {vcm-0.110*sweep}
++ 1039.8n {vcm-0.110*sweep} 1040n {vcm-0.120*sweep})
+rcp cps vctlp 50
+rcn cns vctln 50
+vt0 t0s 0 {bit0*vdd}
+vt1 t1s 0 {bit1*vdd}
+vt2 t2s 0 {bit2*vdd}
+rt0 t0s t0 50
+rt1 t1s t1 50
+rt2 t2s t2 50
+
+xvco vdd 0 vctlp vctln ibias t0 t1 t2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cclk0 cclk4 reaq_vco
+
+* SAMPLER INPUT COPIES
+xl0 0 ph0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl1 0 ph1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl2 0 ph2 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl3 0 ph3 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl4 0 ph4 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl5 0 ph5 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl6 0 ph6 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xl7 0 ph7 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw0 ph0 0 2f
+cw1 ph1 0 2f
+cw2 ph2 0 2f
+cw3 ph3 0 2f
+cw4 ph4 0 2f
+cw5 ph5 0 2f
+cw6 ph6 0 2f
+cw7 ph7 0 2f
+cc0 cclk0 0 5f
+cc4 cclk4 0 5f
+
+.control
+set num_threads=1
+let target = 200
+let freq = vector(8)
+let best = vector(1) - 1
+let besterr = vector(1) + 1e9
+
+* SEARCH
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      alterparam bit0 = $b0
+      alterparam bit1 = $b1
+      alterparam bit2 = $b2
+      reset
+      save v(ph0) v(half)
+      tran 10p 380n 0 20p uic
+      let code = 4*$b2 + 2*$b1 + $b0
+      unlet ta tb
+      meas tran ta when v(ph0)=v(half) rise=1 td=300n
+      meas tran tb when v(ph0)=v(half) rise=7 td=300n
+      let f = 6/(tb - ta)/1e6
+      let freq[code] = f
+      if abs(f - target) < besterr
+        let besterr[0] = abs(f - target)
+        let best[0] = code
+      end
+      destroy all
+    end
+  end
+end
+if best < 0
+  echo "error: search incomplete"
+  quit 1
+end
+foreach b2 0 1
+  foreach b1 0 1
+    foreach b0 0 1
+      if 4*$b2 + 2*$b1 + $b0 = best
+        alterparam bit0 = $b0
+        alterparam bit1 = $b1
+        alterparam bit2 = $b2
+      end
+    end
+  end
+end
+
+* SWEEP
+alterparam sweep = 1
+reset
+save v(ph0) v(half)
+tran 10p 1100n 0 20p uic
+echo "vdiff_v freq_mhz" > vco_lin.txt
+let k = 0
+while k < 25
+  let vd = -0.24 + 0.02*k
+  let tstart = (320 + 30*k + 7)*1e-9
+  let tend = (320 + 30*(k + 1))*1e-9
+  unlet ta tb
+  meas tran ta when v(ph0)=v(half) rise=1 td=$&tstart
+  meas tran tb when v(ph0)=v(half) rise=2 td=$&tstart
+  if tb < tend
+    let f = 1/(tb - ta)/1e6
+    echo "$&vd $&f" >> vco_lin.txt
+  end
+  let k = k + 1
+end
+let f0 = freq[best]
+echo "trim_code = $&best"
+echo "f0_mhz = $&f0"
+.endc
+.end

@@ -1,0 +1,163 @@
+.subckt reaq_vco vdd vss vctlp vctln ibias trim0 trim1 trim2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cclk0 cclk4
+
+* BIAS
+XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, so every 2 um of width at l=1 copies 2 uA
+
+* CONTROL PAIR
+XMCP vpd vctlp sp vss sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vt and wide, so the tail keeps 0.17 V at 0.9 V control, ss_cold
+XMCN vdd vctln sn vss sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ its current is not used
+XRD sp sn vss sky130_fd_pr__res_high_po_0p35 l=11.0 $ about 10 kOhm between the sources sets Kvco
+XMTP sp ibias vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA, so full control still stays under 387 MHz
+XMTN sn ibias vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* TRIM DAC
+XMF vpd ibias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA floor, code 0 at about -16%
+XMD0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, 10% of f0
+XMW0 vpd trim0 ts0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
+XMD1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
+XMW1 vpd trim1 ts1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMD2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
+XMW2 vpd trim2 ts2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* STARVING MIRRORS
+XMPD vpd vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt diode sums control, trim and floor and leaves the pair 0.8 V at ss_cold
+XMPB vgn vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half copy to save bias current
+XMND vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink reference
+
+* RING
+* Each stage inverts n(k) into n(k+5), modulo 8, so n(k) lags n0 by k*45 degrees and n(k+4) is its complement.
+* Keepers of a tenth of the forward inverter let the ring latch at start-up with both outputs of every stage equal, so they are near 0.4 of it.
+XMS1 pt1 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.0 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ about 1.8 times the diode current, 200 MHz at code 2
+XMK1 nb1 vgn vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.5 ad=2.0735 as=2.0735 pd=14.88 ps=14.88 $ same current as the source
+XMPA1 n5 n0 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so the starving current sets the delay
+XMNA1 n5 n0 nb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wide, so the starving current sets the delay
+XMPB1 n1 n4 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB1 n1 n4 nb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMQA1 n5 n1 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ keeper
+XMRA1 n5 n1 nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMQB1 n1 n5 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMRB1 n1 n5 nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+XMS2 pt2 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.0 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMK2 nb2 vgn vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.5 ad=2.0735 as=2.0735 pd=14.88 ps=14.88
+XMPA2 n2 n5 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNA2 n2 n5 nb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPB2 n6 n1 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB2 n6 n1 nb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMQA2 n2 n6 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMRA2 n2 n6 nb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMQB2 n6 n2 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMRB2 n6 n2 nb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+XMS3 pt3 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.0 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMK3 nb3 vgn vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.5 ad=2.0735 as=2.0735 pd=14.88 ps=14.88
+XMPA3 n7 n2 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNA3 n7 n2 nb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPB3 n3 n6 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB3 n3 n6 nb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMQA3 n7 n3 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMRA3 n7 n3 nb3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMQB3 n3 n7 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMRB3 n3 n7 nb3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+XMS4 pt4 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.0 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58
+XMK4 nb4 vgn vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.5 ad=2.0735 as=2.0735 pd=14.88 ps=14.88
+XMPA4 n4 n7 pt4 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNA4 n4 n7 nb4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPB4 n0 n3 pt4 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNB4 n0 n3 nb4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMQA4 n4 n0 pt4 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMRA4 n4 n0 nb4 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMQB4 n0 n4 pt4 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XMRB4 n0 n4 nb4 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+
+* BUFFERS
+XMU0 m0 n0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, to load the ring node lightly
+XMV0 m0 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMY0 ph0 m0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives one SAFF input
+XMZ0 ph0 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG0 cclk0 m0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ counter clock
+XMH0 cclk0 m0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU1 m1 n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV1 m1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMY1 ph1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMZ1 ph1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG1 dm1 m1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ unused copy keeps every ring node equally loaded
+XMH1 dm1 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU2 m2 n2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV2 m2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMY2 ph2 m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMZ2 ph2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG2 dm2 m2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMH2 dm2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU3 m3 n3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV3 m3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMY3 ph3 m3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMZ3 ph3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG3 dm3 m3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMH3 dm3 m3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU4 m4 n4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV4 m4 n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMY4 ph4 m4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMZ4 ph4 m4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG4 cclk4 m4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMH4 cclk4 m4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU5 m5 n5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV5 m5 n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMY5 ph5 m5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMZ5 ph5 m5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG5 dm5 m5 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMH5 dm5 m5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU6 m6 n6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV6 m6 n6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMY6 ph6 m6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMZ6 ph6 m6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG6 dm6 m6 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMH6 dm6 m6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMU7 m7 n7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV7 m7 n7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMY7 ph7 m7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMZ7 ph7 m7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG7 dm7 m7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMH7 dm7 m7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* WIRE LOADS
+CW0 n0 vss 10f
+CW1 n1 vss 10f
+CW2 n2 vss 10f
+CW3 n3 vss 10f
+CW4 n4 vss 10f
+CW5 n5 vss 10f
+CW6 n6 vss 10f
+CW7 n7 vss 10f
+Cvpd vpd vss 2f
+Cvgn vgn vss 2f
+Csp sp vss 2f
+Csn sn vss 2f
+Cts0 ts0 vss 2f
+Cts1 ts1 vss 2f
+Cts2 ts2 vss 2f
+Cpt1 pt1 vss 2f
+Cpt2 pt2 vss 2f
+Cpt3 pt3 vss 2f
+Cpt4 pt4 vss 2f
+Cnb1 nb1 vss 2f
+Cnb2 nb2 vss 2f
+Cnb3 nb3 vss 2f
+Cnb4 nb4 vss 2f
+Cm0 m0 vss 2f
+Cm1 m1 vss 2f
+Cm2 m2 vss 2f
+Cm3 m3 vss 2f
+Cm4 m4 vss 2f
+Cm5 m5 vss 2f
+Cm6 m6 vss 2f
+Cm7 m7 vss 2f
+Cdm1 dm1 vss 2f
+Cdm2 dm2 vss 2f
+Cdm3 dm3 vss 2f
+Cdm5 dm5 vss 2f
+Cdm6 dm6 vss 2f
+Cdm7 dm7 vss 2f
+
+.ends reaq_vco

@@ -1,0 +1,111 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import vco_fit  # noqa: E402
+
+SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "vco_fit.py"
+
+
+def write(folder, control, freq, header="vdiff_v freq_mhz"):
+    lines = [header] + [f"{c:.6f} {f:.6f}" for c, f in zip(control, freq)]
+    (folder / vco_fit.DATA_NAME).write_text("\n".join(lines) + "\n")
+
+
+def run(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+
+
+def figures(output):
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in output.splitlines())}
+
+
+GRID = np.round(np.arange(-0.24, 0.2401, 0.001), 6)
+
+
+# KNOWN ANSWERS
+def test_straight_line(tmp_path):
+    write(tmp_path, GRID, 200 + 400 * GRID)
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["deviation_pct"] < 0.01
+    assert values["kvco_mhz_per_v"] == pytest.approx(400, rel=1e-3)
+    assert values["range_low_v"] == pytest.approx(-0.125, abs=1e-4)
+    assert values["range_high_v"] == pytest.approx(0.125, abs=1e-4)
+
+
+def test_cubic_bend():
+    # 400 h - 1600 h^3 = 50 gives h = 0.13494; a least-squares line leaves 0.4 c h^3 at the ends
+    freq = 200 + 400 * GRID - 1600 * GRID**3
+    deviation, slope, low, high = vco_fit.fit(GRID, freq)
+    assert low == pytest.approx(-0.13494, abs=2e-4)
+    assert high == pytest.approx(0.13494, abs=2e-4)
+    assert deviation == pytest.approx(0.4 * 1600 * 0.13494**3, rel=0.03)
+    assert slope == pytest.approx(400 - 1600 * 0.6 * 0.13494**2, rel=0.01)
+
+
+@pytest.mark.parametrize("side", [-1, +1])
+def test_worst_point_either_side(side):
+    control = np.round(np.arange(-0.2, 0.2001, 0.02), 6)
+    freq = 200 + 400 * control
+    bump = int(np.argmin(np.abs(control - side * 0.08)))
+    freq[bump] += 3.0
+    deviation, _, low, high = vco_fit.fit(control, freq)
+
+    # residual of a lone bump is its height times one minus its leverage
+    xs = np.concatenate(([low], control[(control > low) & (control < high)], [high]))
+    leverage = 1 / len(xs) + (control[bump] - xs.mean()) ** 2 / np.sum((xs - xs.mean()) ** 2)
+    assert deviation == pytest.approx(3.0 * (1 - leverage), rel=0.02)
+
+
+# REFUSALS
+def test_range_not_reached():
+    with pytest.raises(ValueError, match="never reaches"):
+        vco_fit.fit(GRID, 200 + 150 * GRID)
+
+
+def test_falling_frequency_fails():
+    with pytest.raises(ValueError):
+        vco_fit.fit(GRID, 200 - 400 * GRID)
+
+
+def test_missing_point_fails(tmp_path):
+    control = np.round(np.arange(-0.24, 0.2401, 0.02), 6)
+    keep = np.ones(len(control), bool)
+    keep[7] = False
+    write(tmp_path, control[keep], 200 + 400 * control[keep])
+    assert run(tmp_path).returncode != 0
+
+
+def test_garbled_file_fails(tmp_path):
+    write(tmp_path, GRID, 200 + 400 * GRID)
+    path = tmp_path / vco_fit.DATA_NAME
+    text = path.read_text()
+    assert "0.010000 204.000000" in text
+    path.write_text(text.replace("0.010000 204.000000", "0.010000 2o4.0"))
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "deviation_pct" not in result.stdout
+
+
+def test_short_row_fails(tmp_path):
+    write(tmp_path, GRID, 200 + 400 * GRID)
+    path = tmp_path / vco_fit.DATA_NAME
+    path.write_text(path.read_text() + "0.250000\n")
+    assert run(tmp_path).returncode != 0
+
+
+def test_missing_file_fails(tmp_path):
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_header_fails(tmp_path):
+    write(tmp_path, GRID, 200 + 400 * GRID, header="0.0 0.0")
+    assert run(tmp_path).returncode != 0

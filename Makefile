@@ -1,5 +1,8 @@
 # REAQ: build the logic, convert at the typical corner, run the tests and sign-off
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
@@ -15,7 +18,7 @@ modulator: cosim
 	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner tt --at vin=-0.3,0.3 | tee build/modulator_tt.log
 
 # TESTS AND SIGN-OFF
-test: cosim pytest logic-test signoff
+test: cosim pytest logic-test cosim-smoke signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -rxX tests

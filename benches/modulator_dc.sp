@@ -12,6 +12,7 @@ REAQ modulator, DC transfer from a zero state
 .csparam first_edge_c={tramp + 5n}
 .csparam tsettle_c={tsettle}
 .csparam tstop_c={tstop}
+.csparam trelease_c={trelease}
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
@@ -42,13 +43,13 @@ Cq1 q1 0 5f
 
 .control
 set num_threads=1
-save v(q0) v(q1) i(vdd) v(clk)
+save v(q0) v(q1) i(vdd) v(xdut.voutp) v(xdut.voutn)
 tran 50p $&tstop_c uic
 
 * MEAN CODE
 * q changes 50 ps after each falling clock edge, so each code is read 2.5 ns after the rising edge.
 * The waveforms are put on a 50 ps grid first, because meas would print every read as a figure.
-linearize v(q0) v(q1) vdd#branch
+linearize v(q0) v(q1) vdd#branch v(xdut.voutp) v(xdut.voutn)
 let start = first_edge_c + ceil((tsettle_c - first_edge_c) / 10n) * 10n
 let stop = start + 128 * 10n
 let grid = 50p
@@ -73,11 +74,42 @@ let first = floor(start / grid + 0.5)
 let last = floor(stop / grid + 0.5)
 let power_mw = -mean(vdd#branch[first, last]) * vdd_c * 1e3
 
+* INTEGRATOR AFTER RESET
+* magnitudes read at the rising edges from the 16th after release up to the window, -1 where a read fails
+let vdiff = v(xdut.voutp) - v(xdut.voutn)
+let vout_release_mv = -1
+let vout_release_mv = 1e3 * abs(vdiff[floor((trelease_c - 1n) / grid + 0.5)])
+let window_mean = 1e9
+let window_mean = mean(vdiff[first, last])
+let release_edge = first_edge_c + ceil((trelease_c - first_edge_c) / 10n) * 10n
+let vout_settle_mv = -1
+if window_mean lt 1e8
+  let vout_settle_mv = 0
+end
+let k = 16
+while k lt 32
+  let deviation = -1
+  let deviation = 1e3 * abs(vdiff[floor((release_edge + k * 10n) / grid + 0.5)] - window_mean)
+  if deviation lt 0
+    let vout_settle_mv = -1
+    let misses = misses + 1
+  end
+  if deviation gt vout_settle_mv and vout_settle_mv ge 0
+    let vout_settle_mv = deviation
+  end
+  let k = k + 1
+end
+if vout_release_mv lt 0 or vout_settle_mv lt 0
+  let misses = misses + 1
+end
+
 * a failed read leaves no figure, so the run fails instead of printing a wrong mean
 if misses eq 0
   echo "mean_code = $&mean_code"
   echo "error_pct_fs = $&error_pct_fs"
   echo "power_mw = $&power_mw"
+  echo "vout_release_mv = $&vout_release_mv"
+  echo "vout_settle_mv = $&vout_settle_mv"
 else
   echo "error: $&misses codes could not be read"
 end

@@ -22,6 +22,7 @@ test: cosim pytest logic-test cosim-smoke signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -rxX tests
+	$(PYTHON) -m model.place
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)

@@ -6,7 +6,7 @@ REAQ modulator, DC transfer from a zero state
 .param trelease=400n
 .param tsettle={trelease + 32*10n}
 .param tstop={tsettle + 128*10n + 20n}
-.param trim_bit0=0 trim_bit1=1 trim_bit2=0
+.param trim_bit0=1 trim_bit1=1 trim_bit2=0
 .csparam vin_c={vin}
 .csparam vdd_c={vdd}
 .csparam first_edge_c={tramp + 5n}

@@ -1,5 +1,5 @@
 REAQ VCO frequency against differential control, after trim
-.param bit0=0 bit1=1 bit2=0 vcm=1.0 sweep=0
+.param bit0=1 bit1=1 bit2=0 vcm=1.0 sweep=0
 
 * SUPPLIES AND REFERENCE
 * The reference has its own supply source, so vsup carries the ring's current alone.

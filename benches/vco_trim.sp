@@ -1,5 +1,5 @@
 REAQ VCO trim search, free-running frequency and ceiling
-.param bit0=0 bit1=1 bit2=0 rail=0
+.param bit0=1 bit1=1 bit2=0 rail=0
 
 * SUPPLIES AND REFERENCE
 * The reference has its own supply source, so vsup carries the ring's current alone.
@@ -19,8 +19,9 @@ xmob ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 cocm vocm 0 20f
 
 * CONTROL AND TRIM
-vcp cps 0 {1.0 + rail*(vdd - 1.0)}
-vcn cns 0 {1.0 - rail}
+* rail = 1 puts vctlp at vdd and vctln at 0, rail = -1 the reverse
+vcp cps 0 {1.0 + max(rail, 0)*(vdd - 1.0) - max(-rail, 0)}
+vcn cns 0 {1.0 - max(rail, 0) + max(-rail, 0)*(vdd - 1.0)}
 rcp cps vctlp 50
 rcn cns vctln 50
 vt0 t0s 0 {bit0*vdd}
@@ -55,7 +56,7 @@ cc4 cclk4 0 5f
 .control
 set num_threads=1
 let target = 200
-let default = 2
+let default = 3
 let freq = vector(8)
 let best = vector(1) - 1
 let besterr = vector(1) + 1e9
@@ -99,6 +100,7 @@ foreach b2 0 1
 end
 
 * CEILING
+* Runs 0 and 1 hold the default code with the control at either rail, run 2 the fastest code at the upper rail.
 let fastest = vector(1)
 let fmaxcode = vector(1)
 foreach c 0 1 2 3 4 5 6 7
@@ -107,30 +109,44 @@ foreach c 0 1 2 3 4 5 6 7
     let fmaxcode[0] = $c
   end
 end
-foreach b2 0 1
-  foreach b1 0 1
-    foreach b0 0 1
-      if 4*$b2 + 2*$b1 + $b0 = fmaxcode
-        alterparam bit0 = $b0
-        alterparam bit1 = $b1
-        alterparam bit2 = $b2
+let ceiling = vector(3)
+foreach run 0 1 2
+  let pick = default
+  let side = 1 - 2*($run = 1)
+  if $run = 2
+    let pick = fmaxcode
+  end
+  foreach b2 0 1
+    foreach b1 0 1
+      foreach b0 0 1
+        if 4*$b2 + 2*$b1 + $b0 = pick
+          alterparam bit0 = $b0
+          alterparam bit1 = $b1
+          alterparam bit2 = $b2
+        end
       end
     end
   end
+  alterparam rail = $&side
+  reset
+  save v(ph0) v(half)
+  tran 10p 380n 0 20p uic
+  unlet ta tm tb
+  meas tran ta when v(ph0)=v(half) rise=1 td=300n
+  meas tran tm when v(ph0)=v(half) rise=3 td=300n
+  meas tran tb when v(ph0)=v(half) rise=5 td=300n
+  if abs((tb - tm) - (tm - ta)) > 0.01*(tb - ta)/2
+    echo "error: ring not settled at the ceiling, run $run"
+    quit 1
+  end
+  let ceiling[$run] = 4/(tb - ta)/1e6
+  destroy all
 end
-alterparam rail = 1
-reset
-save v(ph0) v(half)
-tran 10p 340n 0 20p uic
-unlet ta tm tb
-meas tran ta when v(ph0)=v(half) rise=1 td=300n
-meas tran tm when v(ph0)=v(half) rise=5 td=300n
-meas tran tb when v(ph0)=v(half) rise=9 td=300n
-if abs((tb - tm) - (tm - ta)) > 0.01*(tb - ta)/2
-  echo "error: ring not settled at the ceiling"
-  quit 1
+let fmaxdef = ceiling[0]
+if ceiling[1] > fmaxdef
+  let fmaxdef = ceiling[1]
 end
-let fmax = 8/(tb - ta)/1e6
+let fmax = ceiling[2]
 
 if best < 0 | power <= 0
   echo "error: search incomplete"
@@ -141,6 +157,7 @@ let f0u = freq[default]
 echo "f0_mhz = $&f0"
 echo "trim_code = $&best"
 echo "f0_untrimmed_mhz = $&f0u"
+echo "fmax_default_mhz = $&fmaxdef"
 echo "fmax_mhz = $&fmax"
 echo "power_mw = $&power"
 .endc

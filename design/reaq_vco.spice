@@ -7,16 +7,16 @@ XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=1 ad=5.8 as=5.8 pd=40.5
 XMCP vpd vctlp sp vss sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vt and wide, so the tail keeps 0.17 V at 0.9 V control, ss_cold
 XMCN vdd vctln sn vss sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ its current is not used
 XRD sp sn vss sky130_fd_pr__res_high_po_0p35 l=11.0 $ about 10 kOhm between the sources sets Kvco
-XMTP sp ibias vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12 uA, so full control still stays under 387 MHz
-XMTN sn ibias vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMTP sp ibias vss vss sky130_fd_pr__nfet_01v8 w=11.0 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 11 uA, so the fastest code at full control stays under 387 MHz
+XMTN sn ibias vss vss sky130_fd_pr__nfet_01v8 w=11.0 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * TRIM DAC
-XMF vpd ibias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA floor, code 0 at about -16%
-XMD0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA, 10% of f0
+XMF vpd ibias vss vss sky130_fd_pr__nfet_01v8 w=5.025 l=1 ad=1.4573 as=1.4573 pd=10.63 ps=10.63 $ 5 uA floor, code 0 at about -16%
+XMD0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.325 l=1 ad=0.3843 as=0.3843 pd=3.23 ps=3.23 $ 1.3 uA, about 5% of f0
 XMW0 vpd trim0 ts0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XMD1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA
+XMD1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ 2.65 uA
 XMW1 vpd trim1 ts1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMD2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 uA
+XMD2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ 5.3 uA, code 7 at about +20% for ss_cold
 XMW2 vpd trim2 ts2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
@@ -27,7 +27,7 @@ XMND vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58
 * RING
 * Each stage inverts n(k) into n(k+5), modulo 8, so n(k) lags n0 by k*45 degrees and n(k+4) is its complement.
 * Keepers of a tenth of the forward inverter let the ring latch at start-up with both outputs of every stage equal, so they are near 0.4 of it.
-XMS1 pt1 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.0 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ about 1.8 times the diode current, 200 MHz at code 2
+XMS1 pt1 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.0 l=0.5 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ about 1.8 times the diode current, 200 MHz at code 3
 XMK1 nb1 vgn vss vss sky130_fd_pr__nfet_01v8 w=7.15 l=0.5 ad=2.0735 as=2.0735 pd=14.88 ps=14.88 $ same current as the source
 XMPA1 n5 n0 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so the starving current sets the delay
 XMNA1 n5 n0 nb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wide, so the starving current sets the delay

@@ -20,7 +20,8 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        and the ideal SQNR falls to 53 to 59 dB.
      - serious
      - Loop placed for an out-of-band NTF gain near 2. The model chose C_f = 9 pF and an
-       effective R_z of 300 ohm, which clip no cycle at -3 dBFS for a spread of 0.78 to 1.35.
+       effective R_z of 300 ohm, which clip no cycle at -3 dBFS for a spread of 0.78 to 1.35
+       around the measured Kvco of 330 MHz/V.
      - ``tests/test_model.py::test_no_clipping_at_minus_3_dbfs`` (413 and 620 kHz tones,
        prints the ideal SQNR)
    * - 2
@@ -30,14 +31,16 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - Low-Vt transmission gates short voutp to voutn and vgp to vgn while rst_n is low,
        and the selects alternate between codes 1 and 2.
      - ``make reset-release`` (modulator_dc at tt and ss_cold, +0.3 V, release 100 ns and
-       1 us after the ramp), recorded in ``doc/runs/reset_release.txt``
+       1 us after the ramp), recorded in ``doc/runs/reset_release.txt``. The integrator is
+       under 10 mV at release and within 21 mV of its window mean from cycle 16. The errors
+       agree at ss_cold and differ by one code in 128 (0.52% FS) at tt, against 0.1% FS.
    * - 3
      - The 128-cycle mean differs from the input by the change of loop state across the
        window, up to 0.94% FS at +0.3 V with a bad start phase.
      - serious
      - Softer loop of finding 1. Full scale is stated once (0.5 V, 1.5 codes).
-     - ``tests/test_model.py::test_window_residue_over_start_phases``, a listed miss
-       (0.54% FS against 0.4%, see the notes), and row dc_typical
+     - ``tests/test_model.py::test_window_residue_over_start_phases`` (0.33% FS at the
+       measured Kvco) and row dc_typical
    * - 4
      - The untrimmed ring spread (about 150 to 270 MHz at the ring's extremes) is beyond the
        control's reach, and the ring's extremes are not the CI corners.

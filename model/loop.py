@@ -24,7 +24,7 @@ class LoopParameters:
     r_in: float = 25e3               # input resistor, ohm
     c_f: float = 9.0e-12             # feedback MIM capacitor, F
     r_z: float = 300.0               # proportional resistance seen by the loop (R_z - 1/gm), ohm
-    kvco: float = 400e6              # Hz/V differential
+    kvco: float = 330e6              # Hz/V differential, vco_linearity at tt
     f_centre: float = 193.75e6       # ring at zero control, Hz
     curvature: tuple = (0.0, 0.0)    # (k2 Hz/V^2, k3 Hz/V^3)
     unit_weights: tuple = (1.0, 1.0, 1.0)

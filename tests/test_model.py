@@ -51,13 +51,6 @@ def test_poles_match_a_known_loop():
     assert np.allclose(np.sort_complex(poles(0.0, 1.0)), expected)
 
 
-WINDOW_RESIDUE_REASON = (
-    "listed miss: at u = 2.4 the ideal 2-bit pattern has period 5 and 128 = 3 mod 5, so a window "
-    "can hold two extra threes, 0.8 code over 128 (0.42% FS), before the loop state adds to it"
-)
-
-
-@pytest.mark.xfail(reason=WINDOW_RESIDUE_REASON, strict=False)
 def test_window_residue_over_start_phases():
     worst = 0.0
     for vin in (-0.3, 0.3):

@@ -6,7 +6,21 @@ Failures met while building the first cut, with their cause and fix.
 
 - The first loop placement (C_f = 7 pF, effective R_z = 1 kohm) clipped 27 cycles of 16,384 at -3 dBFS in the ideal model, and 446 with every coefficient scaled by 1.35. The proportional path was too strong for a 2-bit code. We moved to C_f = 9 pF and an effective R_z of 300 ohm, which clips nothing over the spread and still keeps every pole within radius 0.79.
 - The first SQNR figures at 620 kHz read 54 dB. The tone was generated on a bin of the record including its settling cycles, so it was not coherent with the analysed record and leaked past the guard bins. The tone is now placed on a bin of the analysed record.
-- The worst 128-cycle window residue over start phases is 0.54% FS, above the 0.4% budget. At u = 2.4 the ideal 2-bit pattern has period 5, and 128 is 3 modulo 5, so a window can hold 0.8 of a code more than its share (0.42% FS) before any loop state adds to it. We kept the test as a listed miss. The budget of row dc_typical (1% FS) still holds with 0.35% of static error.
+- With Kvco at the planned 400 MHz/V (b = 0.47) the worst 128-cycle window residue over start phases and small input offsets was 0.54% FS, above the 0.4% budget. With the 330 MHz/V that the ring reaches at tt (b = 0.39) it is 0.33% FS. The model now takes the measured Kvco, and the test holds the residue to 0.4%.
+
+## Reset
+
+- The reset runs at +0.3 V released 100 ns and 1 us after the ramp differ by 0.52% FS at tt and agree at ss_cold (``doc/runs/reset_release.txt``). That is one code in the 128-cycle window, the finest step the mean can take, so a 0.1% FS agreement holds only when both runs land on the same total. The integrator shows no wind-up: its differential output is under 10 mV at release, and from cycle 16 it stays within 21 mV of its window mean in all four runs. We keep the 0.1% FS check as recorded and missed.
+
+## Ring VCO
+
+- With keepers about a tenth of the forward inverter, the ring latched at start-up with both outputs of every stage equal, since four inverting stages make an even common-mode loop. It showed at ss_cold and whenever the reference overshoot reached the ring. The keepers are now about 0.4 of the inverter, which costs some Kvco and linearity margin.
+- Minimum-size switches gave about 1 ns of fixed delay in a 5 ns period, which bent the frequency against current and spread f0 by 1.4 at a fixed current. Wider forward inverters and mirrors with less overdrive cut the fixed delay to about 0.37 ns.
+- The trim sinks and the ring sources had the same instance names, and ngspice said nothing. They were renamed and every earlier result was discarded.
+- The linearity bench first searched the trim code at the first step of its control staircase and picked code 7. The staircase is now scaled by a parameter that is zero during the search.
+- The first trim range (-16% to +38%, default code 2) reached 408 MHz at ff_hot and 429 MHz at the fast extreme with the top code and the control at a rail. Above 387 MHz the advance wraps modulo 32 and the loop drives the ring faster still. The range is now -15% to +20% with default code 3, and the control pair's tails were cut from 12 to 11 uA. The fastest case is now 381.8 MHz at the fast extreme.
+- A series PMOS limiter on the ring supply barely clamped at the fast extreme and slowed the top code at ss_cold to 187 MHz, because its limit follows the bias too. Low-Vt NMOS in the ring raised the fast extreme to 432 MHz. Both were dropped.
+- Tails of 10 uA would have held the fast extreme at 372 MHz, but the control pair compressed and the linearity at ss_cold rose to 2.5%. A ceiling that does not follow the bias is still needed for margin.
 
 ## Quantizer logic
 

@@ -45,7 +45,8 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - The untrimmed ring spread (about 150 to 270 MHz at the ring's extremes) is beyond the
        control's reach, and the ring's extremes are not the CI corners.
      - serious
-     - Kvco near 400 MHz/V and a trim range from -20% to +50%. The extremes are run by hand.
+     - Kvco of 330 MHz/V at tt and a trim of -15% to +20% with default code 3. The
+       extremes are run outside CI.
      - ``vco_trim`` at every corner (untrimmed f0 printed), ``make vco-crossings``
    * - 5
      - (1 - z^-1)^2 cannot be reached with half a period of loop delay and two coefficients.
@@ -87,11 +88,14 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - A trim of -30% to +35% from the ring's own bias cannot lift the slowest ring to
        185 MHz.
      - serious
-     - Trim range moved to about -20% to +50%.
-     - ``make vco-crossings``
+     - Trim re-centred on the measured spread (155 to 237 MHz untrimmed) to -15% to +20%,
+       which reaches 189.7 MHz at ss_cold and 198.9 MHz at the slow extreme and keeps the
+       fast extreme under 387 MHz.
+     - ``make vco-crossings``, recorded in ``doc/runs/vco_crossings.txt``
    * - 12
      - Plain transmission gates at 1.0 V do not conduct at ss_cold, so the reset leaves the
        integrator wound up.
      - serious
      - pfet_01v8_lvt and nfet_01v8_lvt in both reset gates, sized at ss_cold.
-     - ``make reset-release``
+     - every modulator_dc run prints the output at release (at most 19 mV over the three
+       corners, +-0.3 V and mismatch in CI), and ``make reset-release``

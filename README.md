@@ -20,7 +20,37 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/reaq.toml` in the CI run of a clean clone of commit f3d4d8a (`bash .ci/run`, 8 cores). Every transistor figure is from the schematic with junction areas and estimated wire loads; nothing is laid out or extracted yet. The verdict of that run is `SIGNOFF OPEN`: every row below that is not met is listed in `signoff/pending`.
+
+| row | limit | worst | where | from | status |
+|---|---|---|---|---|---|
+| dc_typical: DC error at +-60% FS, 128 cycles after 32, before trim | at most 1 %FS | 0.104 %FS | tt, vin = -0.3 and +0.3 V | schematic | met |
+| dc_corners: the same with mismatch, 3 samples | at most 3 %FS | 1.98 %FS | tt, ss_cold and ff_hot, vin = +0.3 V, sample 1 | schematic | met |
+| power: total supply power while converting | at most 3 mW | 1.10 mW | tt, vin = +0.3 V | schematic | met |
+| power_stretch | at most 2 mW | 1.10 mW | tt | schematic | met (stretch) |
+| vco_f0: free-running frequency after trim | 185 to 215 MHz | 189.7 MHz | ss_cold (189.7 to 204.8) | schematic, held to an extracted-layout row | met on the schematic |
+| vco_linearity: deviation over +-50 MHz | at most 1.5 % of span | 1.31 % | ff_hot (1.27 to 1.31) | schematic, held to an extracted-layout row | met on the schematic |
+| ota_gain | at least 40 dB | 44.7 dB | ff_hot | schematic | met |
+| integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic | met |
+| cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic | met |
+| vref_pm | at least 55 deg | 81.4 deg | ff_hot | schematic | met |
+| vref_startup: I_ref within 1% after the supply | at most 300 ns | 168 ns | ss_cold, 100 ns ramp | schematic | met |
+| model_sndr: SNDR at -3 dBFS, worst corner with mismatch | at least 60 dB | | | model | not built yet |
+| model_sndr_stretch | at least 66 dB | | | model | not built yet (stretch) |
+| model_agreement | at most 1 %FS | | | model and schematic | not built yet |
+| logic_bench, logic_reset | 0 | | | RTL | not built yet |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | routed logic | not built yet |
+
+The ideal loop in the model (no noise, no mismatch, measured Kvco of 330 MHz/V) gives 65.9 to 71.5 dB of SQNR at -3 dBFS for tones of 413 and 620 kHz, with every loop coefficient scaled from 0.78 to 1.35, and clips no cycle (`python3 -m model.place`, run by `make test`). This is not the model_sndr row, which also needs noise, mismatch and the measured curvature.
+
+The ring at the extremes of the specification's ranges is recorded in `doc/runs/vco_crossings.txt` (`make vco-crossings`, schematic). The untrimmed ring runs from 155 MHz (ss_cold) to 237 MHz (ff_hot), every corner trims into 189.7 to 204.8 MHz, and the fastest code with the control at a rail reaches 381.8 MHz at the fast extreme, under the counter's ceiling of 387 MHz.
+
+### Simulation time
+
+| run | CPU time | wall time |
+|---|---|---|
+| one modulator_dc run at tt (2.07 us from a zero state, one ngspice thread) | 3.3 min | 3.3 min |
+| the whole CI run (`bash .ci/run`, 8 cores) | 95 min | 14.3 min |
 
 ## Set-up and use
 

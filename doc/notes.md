@@ -11,6 +11,7 @@ Failures met while building the first cut, with their cause and fix.
 ## Reset
 
 - The reset runs at +0.3 V released 100 ns and 1 us after the ramp differ by 0.52% FS at tt and agree at ss_cold (``doc/runs/reset_release.txt``). That is one code in the 128-cycle window, the finest step the mean can take, so a 0.1% FS agreement holds only when both runs land on the same total. The integrator shows no wind-up: its differential output is under 10 mV at release, and from cycle 16 it stays within 21 mV of its window mean in all four runs. We keep the 0.1% FS check as recorded and missed.
+- Every modulator_dc run now prints the integrator's differential output at release and its worst distance from the window mean over cycles 16 to 31. In the 20 CI runs (three corners, +-0.3 V, mismatch) it is at most 19 mV at release. From cycle 16 it is within 23 mV in 18 runs, but 92 mV in ff_hot, +0.3 V, sample 1 and 121 mV in ss_cold, -0.3 V, sample 2. Neither run starts wound up, and both meet dc_corners. The cause is not found yet.
 
 ## Ring VCO
 

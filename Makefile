@@ -7,18 +7,21 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all test pytest signoff modulator reset-release vco-crossings clean
+.PHONY: all setup test pytest signoff modulator reset-release vco-crossings clean
 
-all: cosim modulator
+all: setup cosim modulator
+
+setup:
+	bash scripts/setup.sh
 
 include rtl/cosim.mk
 
 # WHOLE MODULATOR AT TT
 modulator: cosim
-	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner tt --at vin=-0.3,0.3 | tee build/modulator_tt.log
+	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner tt --at vin=-0.3,0.3 --samples 0 | tee build/modulator_tt.log
 
 # TESTS AND SIGN-OFF
-test: cosim pytest logic-test cosim-smoke signoff
+test: setup cosim pytest logic-test cosim-smoke signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -rxX tests

@@ -54,12 +54,12 @@ The ring at the extremes of the specification's ranges is recorded in `doc/runs/
 
 ## Set-up and use
 
-Two commands do all the work on a fresh clone, once the tools below are on the machine:
+Two commands do all the work on a fresh clone. Both first run `scripts/setup.sh`, which installs any missing tool below from Debian's packages and the Python packages from PyPI (root is needed for the former):
 
 - `make` builds the logic for ngspice from source and converts at the typical corner (vin = -0.3 V and +0.3 V), printing the mean codes and the supply power.
 - `make test` runs the Python tests, the logic testbench and then `signoff run signoff/reaq.toml`.
 
-`.ci/run` installs the Python packages and any missing system tool, and then calls `make test`.
+`.ci/run` calls `make test` and prints `signoff/pending`.
 
 The project needs these tools:
 

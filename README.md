@@ -20,11 +20,11 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
 
 ## Results
 
-Figures from `signoff run signoff/reaq.toml` in the CI run of a clean clone of commit f3d4d8a (`bash .ci/run`, 8 cores). Every transistor figure is from the schematic with junction areas and estimated wire loads; nothing is laid out or extracted yet. The verdict of that run is `SIGNOFF OPEN`: every row below that is not met is listed in `signoff/pending`.
+Figures from `signoff run signoff/reaq.toml` in the CI run of a clean clone of commit 3db240c (`bash .ci/run`, 8 cores). Every transistor figure is from the schematic with junction areas and estimated wire loads; nothing is laid out or extracted yet. The verdict of that run is `SIGNOFF OPEN`: every row below that is not met is listed in `signoff/pending`.
 
 | row | limit | worst | where | from | status |
 |---|---|---|---|---|---|
-| dc_typical: DC error at +-60% FS, 128 cycles after 32, before trim | at most 1 %FS | 0.104 %FS | tt, vin = -0.3 and +0.3 V | schematic | met |
+| dc_typical: DC error at +-60% FS, 128 cycles after 32, before trim | at most 1 %FS | 0.625 %FS | tt, vin = -0.3 V (mean code 0.6094) and +0.3 V (2.3906) | schematic | met |
 | dc_corners: the same with mismatch, 3 samples | at most 3 %FS | 1.98 %FS | tt, ss_cold and ff_hot, vin = +0.3 V, sample 1 | schematic | met |
 | power: total supply power while converting | at most 3 mW | 1.10 mW | tt, vin = +0.3 V | schematic | met |
 | power_stretch | at most 2 mW | 1.10 mW | tt | schematic | met (stretch) |
@@ -50,7 +50,7 @@ The ring at the extremes of the specification's ranges is recorded in `doc/runs/
 | run | CPU time | wall time |
 |---|---|---|
 | one modulator_dc run at tt (2.07 us from a zero state, one ngspice thread) | 3.3 min | 3.3 min |
-| the whole CI run (`bash .ci/run`, 8 cores) | 95 min | 14.3 min |
+| the whole CI run (`bash .ci/run`, 8 cores) | 89 min | 13.4 min |
 
 ## Set-up and use
 

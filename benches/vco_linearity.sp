@@ -11,10 +11,9 @@ vhalf half 0 {vdd/2}
 xref vdda 0 vref vocm ibota ibias ibdac reaq_vref
 
 * REFERENCE LOADS
-* DAC reference branch, OTA bias diode and the CMFB gate on vocm
-xrc ibdac dvb 0 sky130_fd_pr__res_high_po_0p35 l=44
-xmdc dvb ibdac dsrc 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmds dsrc dvb 0 0 sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* the DAC with its units idle into 0.65 V, the OTA bias diode and the CMFB gate on vocm
+xdac vdda 0 ibdac 0 0 0 dout dout reaq_dac
+vdout dout 0 0.65
 xmob ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cocm vocm 0 20f
 

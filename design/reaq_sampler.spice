@@ -48,11 +48,10 @@ XMn y a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 .subckt reaq_sampler vdd vss clk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 d0 d1 d2 d3 d4 d5 d6 d7 clko
 * CLOCK BUFFERS
-* clko takes the same first stage as the flip-flops, so the logic sees the sampling edge one stage late
+* clko is one inversion after clkb, like clks, so the logic samples the counter at the flip-flops' edge
 Xin vdd vss clk clkb reaq_sampler_inv
 Xdrv vdd vss clkb clks reaq_sampler_drv
-Xo1 vdd vss clkb clkob reaq_sampler_inv
-Xo2 vdd vss clkob clko reaq_sampler_inv
+Xo vdd vss clkb clko reaq_sampler_inv
 
 * PHASE FLIP-FLOPS
 * flip-flop k compares ph(k) with ph(k+4), so every ring buffer drives exactly one input
@@ -68,5 +67,4 @@ Xff7 vdd vss clks ph7 ph3 d7 reaq_saff
 * WIRE LOADS
 Cclkb clkb vss 2f
 Cclks clks vss 10f
-Cclkob clkob vss 2f
 .ends

@@ -1,76 +1,187 @@
-"""The readout of benches/modulator_dc.sp, run on waveforms with a known answer."""
-
-import re
 import subprocess
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import modulator_readout as readout  # noqa: E402
 
-HEADER = """readout check
-.csparam vin_c={vin}
-.csparam vdd_c=1.8
-.csparam first_edge_c=105n
-.csparam tsettle_c=720n
-.csparam trelease_c=400n
-Vdd vdd 0 1.8
-Rload vdd 0 3k
-{sources}
-.subckt integrator
-{integrator}
-.ends
-xdut integrator
-.control
-tran 50p 2.05u
-"""
-
-# q is registered on the falling edge, so a new code appears 5.05 ns after each rising edge at 105 ns + k 10 ns
-TOGGLE = "PULSE(0 1.8 110.05n 50p 50p 9.9n 20n)"
+SCRIPT = Path(readout.__file__)
+VDD = 1.8
+PERIOD = 10e-9
+FIRST_EDGE = 105e-9
+RELEASE = 400e-9
+SETTLE = 720e-9
+STOP = 2040e-9
+GRID = 50e-12
 
 
-def readout():
-    deck = (ROOT / "benches" / "modulator_dc.sp").read_text()
-    return deck[deck.index("* MEAN CODE"):]
+def constant(frequency):
+    return lambda time: frequency * time
 
 
-INTEGRATOR = "Vp voutp 0 {voutp}\nVn voutn 0 1.0\nRp voutp 0 1k\nRn voutn 0 1k"
+def waves(ring_cycles=constant(195e6), codes=None, current=-1e-3, voutp=None, q_stuck=None):
+    """Waveforms as the deck writes them: codes follow the ring unless given, q moves 5.05 ns after an edge."""
+    time = np.arange(0, STOP, GRID)
+    edges = FIRST_EDGE + PERIOD * np.arange(int((STOP - FIRST_EDGE) / PERIOD) + 1)
+    clk = np.where(((time - FIRST_EDGE) % PERIOD < PERIOD / 2) & (time >= FIRST_EDGE), VDD, 0.0)
+    phase = ring_cycles(time)
+    ph0 = np.where(phase % 1 < 0.5, VDD, 0.0)
+
+    if codes is None:
+        codes = []
+        for k, edge in enumerate(edges):
+            if edge < RELEASE:
+                codes.append(1 + k % 2)
+            else:
+                advance = 8 * (ring_cycles(edge) - ring_cycles(edge - PERIOD))
+                codes.append(int(np.clip(np.floor(advance) - 14, 0, 3)))
+    code = np.zeros_like(time)
+    for edge, value in zip(edges, codes):
+        code[time >= edge + 5.05e-9] = value
+    if q_stuck is not None:
+        code[:] = q_stuck
+    q0 = VDD * (code.astype(int) % 2)
+    q1 = VDD * (code.astype(int) // 2)
+    supply = np.full_like(time, current)
+    outp = np.full_like(time, 1.0) if voutp is None else voutp(time)
+    outn = np.full_like(time, 1.0)
+    return np.column_stack([time, clk, ph0, q0, q1, supply, outp, outn]), edges, codes
 
 
-def run(tmp_path, sources, vin=0.3, voutp="1.0", integrator=INTEGRATOR):
-    deck = tmp_path / "readout.sp"
-    deck.write_text(HEADER.format(vin=vin, sources=sources, integrator=integrator.format(voutp=voutp)) + readout())
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+def write(folder, data, vin=0.3, header=readout.COLUMNS, params=None):
+    lines = [" ".join(header)] + [" ".join(f"{value:.7e}" for value in row) for row in data]
+    (folder / readout.DATA_NAME).write_text("\n".join(lines) + "\n")
+    params = params or {"vin": vin, "vdd": VDD, "trelease": RELEASE, "tsettle": SETTLE, "period": PERIOD}
+    (folder / readout.PARAMS_NAME).write_text("".join(f"{name} {value}\n" for name, value in params.items()))
 
 
-def test_alternating_low_bit(tmp_path):
-    figures = run(tmp_path, f"V0 q0 0 {TOGGLE}\nV1 q1 0 1.8\nR0 q0 0 1k\nR1 q1 0 1k")
-    assert figures["mean_code"] == pytest.approx(2.5)
-    assert figures["error_pct_fs"] == pytest.approx(100 * 0.1 / 1.5)
-    assert figures["power_mw"] == pytest.approx(1.08, rel=1e-3)
+def measure(folder):
+    return readout.measure(*readout.load(str(folder)))
 
 
-def test_bit_weights_are_not_swapped(tmp_path):
-    figures = run(tmp_path, f"V0 q0 0 1.8\nV1 q1 0 {TOGGLE}\nR0 q0 0 1k\nR1 q1 0 1k", vin=-0.3)
-    assert figures["mean_code"] == pytest.approx(2.0)
-    assert figures["error_pct_fs"] == pytest.approx(100 * 1.4 / 1.5)
+# KNOWN ANSWERS
+def test_mean_code_and_bit_weights(tmp_path):
+    # 215 MHz gives an advance of 17.2 steps, so every followed code is 3
+    data, _, _ = waves(constant(215e6))
+    write(tmp_path, data, vin=0.3)
+    figures = measure(tmp_path)
+    assert figures["mean_code"] == pytest.approx(3.0)
+    assert figures["error_pct_fs"] == pytest.approx(100 * 0.6 / 1.5)
+    assert figures["slips"] == 0
+
+    # 16.5 steps give code 2 (q1 alone) and 15.5 steps code 1 (q0 alone)
+    for frequency, code in ((206.25e6, 2), (193.75e6, 1)):
+        data, _, _ = waves(constant(frequency))
+        write(tmp_path, data, vin=-0.3)
+        figures = measure(tmp_path)
+        assert figures["mean_code"] == pytest.approx(code)
+        assert figures["error_pct_fs"] == pytest.approx(100 * abs(code - 0.6) / 1.5)
 
 
-def test_missing_output_gives_no_figure(tmp_path):
-    figures = run(tmp_path, "V0 q0 0 0\nR0 q0 0 1k")
-    assert not figures
+def test_power_from_supply_current(tmp_path):
+    data, _, _ = waves(current=-0.5e-3)
+    write(tmp_path, data)
+    assert measure(tmp_path)["power_mw"] == pytest.approx(0.9, rel=1e-6)
 
 
 def test_integrator_settling_figures(tmp_path):
-    # 20 mV at release, 50 mV up to 600 ns and 0 in the window (edges 16 to 31 after release: 565 to 715 ns)
-    voutp = "PWL(0 1.02 450n 1.02 451n 1.05 600n 1.05 601n 1.0)"
-    figures = run(tmp_path, f"V0 q0 0 0\nV1 q1 0 1.8\nR0 q0 0 1k\nR1 q1 0 1k", voutp=voutp)
+    # 20 mV at release, 50 mV from edge 16 to 600 ns, then 0
+    def voutp(time):
+        return np.where(time < 450e-9, 1.02, np.where(time < 600e-9, 1.05, 1.0))
+    data, _, _ = waves(voutp=voutp)
+    write(tmp_path, data)
+    figures = measure(tmp_path)
     assert figures["vout_release_mv"] == pytest.approx(20, abs=0.5)
     assert figures["vout_settle_mv"] == pytest.approx(50, abs=0.5)
 
 
-def test_missing_integrator_gives_no_figure(tmp_path):
-    figures = run(tmp_path, "V0 q0 0 0\nV1 q1 0 1.8\nR0 q0 0 1k\nR1 q1 0 1k", integrator="Rx x 0 1k")
-    assert not figures
+def test_slip_in_either_direction(tmp_path):
+    ring = constant(195e6)    # 15.6 steps a clock
+    _, edges, codes = waves(ring)
+    clean = len(codes)
+    assert clean > 100
+    for wrong in (3, 0):
+        changed = list(codes)
+        index = int(np.searchsorted(edges, 1000e-9))
+        changed[index] = wrong if abs(wrong - changed[index]) > 1 else 3 - wrong
+        data, _, _ = waves(ring, codes=changed)
+        write(tmp_path, data)
+        assert measure(tmp_path)["slips"] == 1
+
+
+def test_codes_one_clock_late_are_slips(tmp_path):
+    # a ring that steps between 12 and 17.5 a clock: codes shifted by one clock disagree with the advance
+    def ring(time):
+        return np.where(time < 1000e-9, 150e6 * time, 150e6 * 1000e-9 + 218.75e6 * (time - 1000e-9))
+    _, edges, codes = waves(ring)
+    late = codes[:1] + codes[:-1]
+    data, _, _ = waves(ring, codes=late)
+    write(tmp_path, data)
+    assert measure(tmp_path)["slips"] >= 1
+    data, _, _ = waves(ring, codes=codes)
+    write(tmp_path, data)
+    assert measure(tmp_path)["slips"] == 0
+
+
+def test_last_clipped_cycle(tmp_path):
+    # 12 steps a clock up to 500 ns, then 15.5: edges 4 to 10 after release are clipped
+    def ring(time):
+        return np.where(time < 500e-9, 150e6 * time, 150e6 * 500e-9 + 193.75e6 * (time - 500e-9))
+    data, _, _ = waves(ring)
+    write(tmp_path, data)
+    figures = measure(tmp_path)
+    assert figures["last_clipped_cycle"] == 10
+    assert figures["max_advance"] == pytest.approx(15.5, abs=0.1)
+
+    data, _, _ = waves(constant(195e6))
+    write(tmp_path, data)
+    assert measure(tmp_path)["last_clipped_cycle"] == 0
+
+
+# MISSING OR GARBLED INPUT
+def run(folder):
+    return subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
+
+
+def test_logic_that_did_not_run_gives_no_figure(tmp_path):
+    data, _, _ = waves(q_stuck=3)
+    write(tmp_path, data)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+    assert "reset" in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_garbled_data_fails(tmp_path):
+    data, _, _ = waves()
+    write(tmp_path, data)
+    path = tmp_path / readout.DATA_NAME
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert run(tmp_path).returncode != 0
+
+
+def test_wrong_columns_fail(tmp_path):
+    data, _, _ = waves()
+    header = list(readout.COLUMNS)
+    header[3], header[4] = header[4], header[3]
+    write(tmp_path, data, header=header)
+    assert run(tmp_path).returncode != 0
+
+
+def test_missing_parameter_fails(tmp_path):
+    data, _, _ = waves()
+    write(tmp_path, data, params={"vin": 0.3, "vdd": VDD, "trelease": RELEASE, "period": PERIOD})
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "tsettle" in result.stderr

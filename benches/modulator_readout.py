@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+DATA_NAME = "modulator.txt"
+PARAMS_NAME = "modulator_params.txt"
+COLUMNS = ("time", "v(clk)", "v(xdut.ph0)", "v(q0)", "v(q1)", "vdd#branch", "v(xdut.voutp)", "v(xdut.voutn)")
+PARAMS = ("vin", "vdd", "trelease", "tsettle", "period")
+
+CYCLES = 128
+CODE_OFFSET = 14       # advance in phase steps that gives code 0
+STEPS = 8              # phase steps a ring cycle
+READ_DELAY = 2.5e-9    # q changes just after the falling edge
+RESET_CHECK = 8        # codes before release that must show the reset pattern
+FOLLOW_AFTER = 3       # clocks after release before the codes follow the ring
+SETTLE_FIRST, SETTLE_LAST = 16, 31
+
+
+def load(folder):
+    path = os.path.join(folder, DATA_NAME)
+    with open(path) as handle:
+        header = handle.readline().split()
+        if tuple(header) != COLUMNS:
+            raise ValueError(f"{path}: columns {header}, expected {list(COLUMNS)}")
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise ValueError(f"{path}: unreadable row ({error})") from None
+    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: too few or broken rows")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time does not rise")
+    waves = dict(zip(COLUMNS, data.T))
+
+    params = {}
+    path = os.path.join(folder, PARAMS_NAME)
+    with open(path) as handle:
+        for line in handle:
+            fields = line.split()
+            if len(fields) != 2:
+                raise ValueError(f"{path}: unreadable line {line.strip()!r}")
+            params[fields[0]] = float(fields[1])
+    missing = [name for name in PARAMS if name not in params]
+    if missing:
+        raise ValueError(f"{path}: missing {', '.join(missing)}")
+    return waves, params
+
+
+def rising_edges(time, wave, level):
+    """Interpolated times at which wave rises through level."""
+    below = wave < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def ring_phase(ring_edges, times):
+    """Ring phase in steps at the given times, counted from the first rising edge."""
+    cycle = np.searchsorted(ring_edges, times, side="right") - 1
+    if np.any(cycle < 0) or np.any(cycle >= len(ring_edges) - 1):
+        raise ValueError("a clock edge lies outside the ring's recorded edges")
+    share = (times - ring_edges[cycle]) / (ring_edges[cycle + 1] - ring_edges[cycle])
+    return STEPS * (cycle + share)
+
+
+def codes_at(waves, vdd, times):
+    weight = 2 * np.interp(times, waves["time"], waves["v(q1)"]) + np.interp(times, waves["time"], waves["v(q0)"])
+    return np.rint(weight / vdd).astype(int)
+
+
+def measure(waves, params):
+    time = waves["time"]
+    vdd, vin, period = params["vdd"], params["vin"], params["period"]
+    trelease, tsettle = params["trelease"], params["tsettle"]
+
+    clock = rising_edges(time, waves["v(clk)"], vdd / 2)
+    clock = clock[clock < time[-1] - READ_DELAY - period]
+    if len(clock) < CYCLES + 8:
+        raise ValueError("too few clock edges")
+
+    # RESET PATTERN
+    # A logic that did not run leaves q at a constant, so no figure is given.
+    before = clock[(clock < trelease) & (clock > trelease - (RESET_CHECK + 1) * period)] + READ_DELAY
+    pattern = codes_at(waves, vdd, before)
+    if (len(pattern) < RESET_CHECK or not np.all(np.isin(pattern, (1, 2)))
+            or np.any(pattern[1:] == pattern[:-1])):
+        raise ValueError(f"no code-1/code-2 pattern during reset: {pattern.tolist()}")
+
+    # MEAN CODE
+    start = clock[np.searchsorted(clock, tsettle - period / 100)]
+    window = start + period * np.arange(CYCLES) + READ_DELAY
+    codes = codes_at(waves, vdd, window)
+    if np.any((codes < 0) | (codes > 3)):
+        raise ValueError("a code outside 0 to 3")
+    mean_code = codes.mean()
+    figures = {"mean_code": mean_code, "error_pct_fs": 100 * abs(mean_code - (1.5 + 3 * vin)) / 1.5}
+
+    # SUPPLY POWER
+    inside = (time >= start) & (time <= start + CYCLES * period)
+    figures["power_mw"] = -np.mean(waves["vdd#branch"][inside]) * vdd * 1e3
+
+    # INTEGRATOR AFTER RESET
+    vdiff = waves["v(xdut.voutp)"] - waves["v(xdut.voutn)"]
+    window_mean = np.mean(vdiff[inside])
+    after = clock[clock > trelease]
+    settle = after[SETTLE_FIRST - 1:SETTLE_LAST]
+    figures["vout_release_mv"] = 1e3 * abs(np.interp(trelease - 1e-9, time, vdiff))
+    figures["vout_settle_mv"] = 1e3 * np.max(np.abs(np.interp(settle, time, vdiff) - window_mean))
+
+    # SLIPS AND CLIPPING
+    # The advance from edge k-1 to edge k is registered on the falling edge after k and read 2.5 ns later.
+    ring = rising_edges(time, waves["v(xdut.ph0)"], vdd / 2)
+    followed = after[FOLLOW_AFTER:]
+    followed = followed[followed < time[-1] - period]
+    previous = followed - period
+    advance = ring_phase(ring, followed) - ring_phase(ring, previous)
+    expected = np.clip(advance - CODE_OFFSET, 0, 3)
+    read = codes_at(waves, vdd, followed + period / 2 + READ_DELAY)
+    figures["slips"] = int(np.sum(np.abs(read - expected) > 1))
+    clipped = np.nonzero((advance < CODE_OFFSET - 1) | (advance > CODE_OFFSET + 4))[0]
+    figures["last_clipped_cycle"] = int(clipped[-1] + 1 + FOLLOW_AFTER) if len(clipped) else 0
+    figures["max_advance"] = float(advance.max())
+    return figures
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = measure(*load(folder))
+    except (OSError, ValueError) as error:
+        print(f"modulator_readout: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -18,7 +18,7 @@ FOLLOW_AFTER = 3       # clocks after release before the codes follow the ring
 SETTLE_FIRST, SETTLE_LAST = 16, 31
 
 
-def load(folder):
+def load(folder, params_name=PARAMS_NAME, required=PARAMS):
     path = os.path.join(folder, DATA_NAME)
     with open(path) as handle:
         header = handle.readline().split()
@@ -35,14 +35,14 @@ def load(folder):
     waves = dict(zip(COLUMNS, data.T))
 
     params = {}
-    path = os.path.join(folder, PARAMS_NAME)
+    path = os.path.join(folder, params_name)
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if len(fields) != 2:
                 raise ValueError(f"{path}: unreadable line {line.strip()!r}")
             params[fields[0]] = float(fields[1])
-    missing = [name for name in PARAMS if name not in params]
+    missing = [name for name in required if name not in params]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
     return waves, params
@@ -70,23 +70,37 @@ def codes_at(waves, vdd, times):
     return np.rint(weight / vdd).astype(int)
 
 
-def measure(waves, params):
+def clock_edges(waves, vdd, period):
     time = waves["time"]
-    vdd, vin, period = params["vdd"], params["vin"], params["period"]
-    trelease, tsettle = params["trelease"], params["tsettle"]
-
     clock = rising_edges(time, waves["v(clk)"], vdd / 2)
-    clock = clock[clock < time[-1] - READ_DELAY - period]
-    if len(clock) < CYCLES + 8:
-        raise ValueError("too few clock edges")
+    return clock[clock < time[-1] - READ_DELAY - period]
 
-    # RESET PATTERN
-    # A logic that did not run leaves q at a constant, so no figure is given.
+
+def check_reset(waves, vdd, clock, trelease, period):
+    """A logic that did not run leaves q at a constant, so no figure may be given."""
     before = clock[(clock < trelease) & (clock > trelease - (RESET_CHECK + 1) * period)] + READ_DELAY
     pattern = codes_at(waves, vdd, before)
     if (len(pattern) < RESET_CHECK or not np.all(np.isin(pattern, (1, 2)))
             or np.any(pattern[1:] == pattern[:-1])):
         raise ValueError(f"no code-1/code-2 pattern during reset: {pattern.tolist()}")
+
+
+def advances(waves, vdd, edges, period):
+    """Ring phase advance in steps over the clock period that ends at each edge."""
+    ring = rising_edges(waves["time"], waves["v(xdut.ph0)"], vdd / 2)
+    return ring_phase(ring, edges) - ring_phase(ring, edges - period)
+
+
+def measure(waves, params):
+    time = waves["time"]
+    vdd, vin, period = params["vdd"], params["vin"], params["period"]
+    trelease, tsettle = params["trelease"], params["tsettle"]
+
+    clock = clock_edges(waves, vdd, period)
+    if len(clock) < CYCLES + 8:
+        raise ValueError("too few clock edges")
+
+    check_reset(waves, vdd, clock, trelease, period)
 
     # MEAN CODE
     start = clock[np.searchsorted(clock, tsettle - period / 100)]
@@ -108,14 +122,13 @@ def measure(waves, params):
     settle = after[SETTLE_FIRST - 1:SETTLE_LAST]
     figures["vout_release_mv"] = 1e3 * abs(np.interp(trelease - 1e-9, time, vdiff))
     figures["vout_settle_mv"] = 1e3 * np.max(np.abs(np.interp(settle, time, vdiff) - window_mean))
+    figures["vout_window_mv"] = 1e3 * np.max(np.abs(np.interp(window - READ_DELAY, time, vdiff) - window_mean))
 
     # SLIPS AND CLIPPING
     # The advance from edge k-1 to edge k is registered on the falling edge after k and read 2.5 ns later.
-    ring = rising_edges(time, waves["v(xdut.ph0)"], vdd / 2)
     followed = after[FOLLOW_AFTER:]
     followed = followed[followed < time[-1] - period]
-    previous = followed - period
-    advance = ring_phase(ring, followed) - ring_phase(ring, previous)
+    advance = advances(waves, vdd, followed, period)
     expected = np.clip(advance - CODE_OFFSET, 0, 3)
     read = codes_at(waves, vdd, followed + period / 2 + READ_DELAY)
     figures["slips"] = int(np.sum(np.abs(read - expected) > 1))

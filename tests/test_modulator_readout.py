@@ -36,8 +36,9 @@ def waves(ring_cycles=constant(195e6), codes=None, current=-1e-3, voutp=None, q_
             if edge < RELEASE:
                 codes.append(1 + k % 2)
             else:
-                advance = 8 * (ring_cycles(edge) - ring_cycles(edge - PERIOD))
-                codes.append(int(np.clip(np.floor(advance) - 14, 0, 3)))
+                # the logic differences whole steps, offset by a sixteenth so no edge lands on a boundary
+                steps = np.floor(8 * ring_cycles(np.array([edge - PERIOD, edge])) + 1 / 16)
+                codes.append(int(np.clip(steps[1] - steps[0] - 14, 0, 3)))
     code = np.zeros_like(time)
     for edge, value in zip(edges, codes):
         code[time >= edge + 5.05e-9] = value
@@ -72,8 +73,8 @@ def test_mean_code_and_bit_weights(tmp_path):
     assert figures["error_pct_fs"] == pytest.approx(100 * 0.6 / 1.5)
     assert figures["slips"] == 0
 
-    # 16.5 steps give code 2 (q1 alone) and 15.5 steps code 1 (q0 alone)
-    for frequency, code in ((206.25e6, 2), (193.75e6, 1)):
+    # 16 steps give code 2 (q1 alone) and 15 steps code 1 (q0 alone)
+    for frequency, code in ((200e6, 2), (187.5e6, 1)):
         data, _, _ = waves(constant(frequency))
         write(tmp_path, data, vin=-0.3)
         figures = measure(tmp_path)
@@ -88,28 +89,30 @@ def test_power_from_supply_current(tmp_path):
 
 
 def test_integrator_settling_figures(tmp_path):
-    # 20 mV at release, 50 mV from edge 16 to 600 ns, then 0
+    # 20 mV at release, 50 mV from edge 16 to 600 ns, then +-10 mV about 1.0 V in the window
     def voutp(time):
-        return np.where(time < 450e-9, 1.02, np.where(time < 600e-9, 1.05, 1.0))
+        ripple = np.where((time - FIRST_EDGE) % (2 * PERIOD) < PERIOD, 0.01, -0.01)
+        return np.where(time < 450e-9, 1.02, np.where(time < 600e-9, 1.05, 1.0 + ripple))
     data, _, _ = waves(voutp=voutp)
     write(tmp_path, data)
     figures = measure(tmp_path)
     assert figures["vout_release_mv"] == pytest.approx(20, abs=0.5)
     assert figures["vout_settle_mv"] == pytest.approx(50, abs=0.5)
+    assert figures["vout_window_mv"] == pytest.approx(10, abs=0.5)
 
 
 def test_slip_in_either_direction(tmp_path):
-    ring = constant(195e6)    # 15.6 steps a clock
-    _, edges, codes = waves(ring)
-    clean = len(codes)
-    assert clean > 100
-    for wrong in (3, 0):
+    # a 0 among 3s at 17.2 steps a clock, and a 3 among 0s and 1s at 14.4
+    for frequency, wrong in ((215e6, 0), (180e6, 3)):
+        _, edges, codes = waves(constant(frequency))
         changed = list(codes)
-        index = int(np.searchsorted(edges, 1000e-9))
-        changed[index] = wrong if abs(wrong - changed[index]) > 1 else 3 - wrong
-        data, _, _ = waves(ring, codes=changed)
+        changed[int(np.searchsorted(edges, 1000e-9))] = wrong
+        data, _, _ = waves(constant(frequency), codes=changed)
         write(tmp_path, data)
         assert measure(tmp_path)["slips"] == 1
+        data, _, _ = waves(constant(frequency), codes=codes)
+        write(tmp_path, data)
+        assert measure(tmp_path)["slips"] == 0
 
 
 def test_codes_one_clock_late_are_slips(tmp_path):

@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator reset-release vco-crossings clean
+.PHONY: all setup test pytest signoff modulator reset-release vco-crossings overload clean
 
 all: setup cosim modulator
 
@@ -33,6 +33,9 @@ signoff: cosim
 # RECORDED RUNS
 reset-release: cosim
 	$(PYTHON) benches/reset_release.py | tee doc/runs/reset_release.txt
+
+overload: cosim
+	$(PYTHON) -m benches.overload | tee doc/runs/overload.txt
 
 vco-crossings:
 	sh benches/vco_crossings.sh | tee doc/runs/vco_crossings.txt

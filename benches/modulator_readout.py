@@ -132,7 +132,7 @@ def measure(waves, params):
     expected = np.clip(advance - CODE_OFFSET, 0, 3)
     read = codes_at(waves, vdd, followed + period / 2 + READ_DELAY)
     figures["slips"] = int(np.sum(np.abs(read - expected) > 1))
-    clipped = np.nonzero((advance < CODE_OFFSET - 1) | (advance > CODE_OFFSET + 4))[0]
+    clipped = np.nonzero((advance < CODE_OFFSET) | (advance > CODE_OFFSET + 4))[0]
     figures["last_clipped_cycle"] = int(clipped[-1] + 1 + FOLLOW_AFTER) if len(clipped) else 0
     figures["max_advance"] = float(advance.max())
     return figures

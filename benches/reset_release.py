@@ -14,13 +14,16 @@ CODE_MV = 14.8
 FIGURE = re.compile(r"(\w+)=(-?[0-9.]+(?:e[-+]?[0-9]+)?)")
 
 
-def parse_figures(text, bench="modulator_dc"):
+NAMES = ("mean_code", "error_pct_fs", "vout_release_mv", "vout_settle_mv", "vout_window_mv")
+
+
+def parse_figures(text, bench="modulator_dc", names=NAMES):
     """Figures of the one result line that signoff sim prints for the bench."""
     lines = [line for line in text.splitlines() if line.startswith(bench + " ")]
     if len(lines) != 1 or ":" not in lines[0]:
         raise ValueError(f"expected one result line of {bench}, got {len(lines)}")
     figures = dict((name, float(value)) for name, value in FIGURE.findall(lines[0].split(":", 1)[1]))
-    for name in ("mean_code", "error_pct_fs", "vout_release_mv", "vout_settle_mv", "vout_window_mv"):
+    for name in names:
         if name not in figures:
             raise ValueError(f"{name} missing from: {lines[0]}")
     return figures

@@ -130,13 +130,13 @@ def test_codes_one_clock_late_are_slips(tmp_path):
 
 
 def test_last_clipped_cycle(tmp_path):
-    # 12 steps a clock up to 500 ns, then 15.5: edges 4 to 10 after release are clipped
+    # 12 steps a clock up to 500 ns, then 15.5: edges 4 to 10 after release are clipped, and edge 11 spans both
     def ring(time):
         return np.where(time < 500e-9, 150e6 * time, 150e6 * 500e-9 + 193.75e6 * (time - 500e-9))
     data, _, _ = waves(ring)
     write(tmp_path, data)
     figures = measure(tmp_path)
-    assert figures["last_clipped_cycle"] == 10
+    assert figures["last_clipped_cycle"] == 11
     assert figures["max_advance"] == pytest.approx(15.5, abs=0.1)
 
     data, _, _ = waves(constant(195e6))

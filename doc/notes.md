@@ -25,6 +25,8 @@ Failures met while building the first cut, with their cause and fix.
 
 ## Quantizer logic
 
+- Isolated full-scale codes (a 3 among 0s, a 0 among 3s) appeared after release at ss_cold and ff_hot. We saved the clock, ph0, the logic clock clko and the codes of ss_cold, -0.3 V, sample 2 and compared each code with the ring's true advance from the ph0 crossings. The slips came at 11.2 to 11.5 steps a clock, and clko was the complement of the clock: the sampler buffered it through three inverters. The logic therefore sampled the Gray counter on the falling edge, 5 ns after the flip-flops sampled the ring, and registered the selects on the next rising edge. The counter was then read 8 f T/2 - 8 steps away from the sampled fine state, outside the two-state margin of the A/B table once the ring runs under about 150 MHz (12 steps a clock), and the loop delay became a whole clock instead of half. clko now comes from a single inverter after clkb, as clks does. Every modulator_dc run now counts slips against the ring's advance (row count_slips).
+
 - `<` and `>` inside a `.control` block are read as output redirection, and ngspice wrote a stray file. Control scripts use `lt`, `gt` and `ne`.
 - `ngspice vlnggen` exits 0 when Verilator fails. The make rule removes the old library first and fails when none is written.
 - A missing d_cosim library is not fatal in ngspice: the outputs stay at 0. The smoke deck checks the reset pattern in every run, so a missing library fails it.

@@ -4,10 +4,11 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator reset-release vco-crossings clean
+.PHONY: all setup test pytest signoff modulator reset-release vco-crossings layout layout-png clean
 
 all: setup cosim modulator
 
@@ -29,6 +30,13 @@ pytest:
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/reaq_vco.py build/gds/reaq_vco.gds
+
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/reaq_vco.gds -rd png=doc/reaq_vco_layout.png
 
 # RECORDED RUNS
 reset-release: cosim

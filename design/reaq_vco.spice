@@ -1,7 +1,7 @@
 .subckt reaq_vco vdd vss vctlp vctln ibias trim0 trim1 trim2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cclk0 cclk4
 
 * BIAS
-XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20.0 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA, so every 2 um of width at l=1 copies 2 uA
+XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20.08 l=1 ad=5.8232 as=5.8232 pd=40.74 ps=40.74 $ 20 uA, so every 2 um of width at l=1 copies 2 uA
 
 * CONTROL PAIR
 XMCP vpd vctlp sp vss sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vt and wide, so the tail keeps 0.17 V at 0.9 V control, ss_cold
@@ -11,12 +11,12 @@ XMTP sp ibias vss vss sky130_fd_pr__nfet_01v8 w=11.0 l=1 ad=3.19 as=3.19 pd=22.5
 XMTN sn ibias vss vss sky130_fd_pr__nfet_01v8 w=11.0 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * TRIM DAC
-XMF vpd ibias vss vss sky130_fd_pr__nfet_01v8 w=5.025 l=1 ad=1.4573 as=1.4573 pd=10.63 ps=10.63 $ 5 uA floor, code 0 at about -16%
-XMD0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.325 l=1 ad=0.3843 as=0.3843 pd=3.23 ps=3.23 $ 1.3 uA, about 5% of f0
+XMF vpd ibias vss vss sky130_fd_pr__nfet_01v8 w=5.32 l=1 ad=1.5428 as=1.5428 pd=11.22 ps=11.22 $ 5.3 uA floor, four pairs on the trim row's finger grid
+XMD0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ 1.3 uA, about 5% of f0
 XMW0 vpd trim0 ts0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XMD1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=1 ad=0.7685 as=0.7685 pd=5.88 ps=5.88 $ 2.65 uA
+XMD1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.66 l=1 ad=0.7714 as=0.7714 pd=5.9 ps=5.9 $ 2.66 uA
 XMW1 vpd trim1 ts1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMD2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5.3 l=1 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ 5.3 uA, code 7 at about +20% for ss_cold
+XMD2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5.32 l=1 ad=1.5428 as=1.5428 pd=11.22 ps=11.22 $ 5.3 uA, code 7 at about +20% for ss_cold
 XMW2 vpd trim2 ts2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
@@ -120,44 +120,5 @@ XMY7 ph7 m7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.487
 XMZ7 ph7 m7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMG7 dm7 m7 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMH7 dm7 m7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* WIRE LOADS
-CW0 n0 vss 10f
-CW1 n1 vss 10f
-CW2 n2 vss 10f
-CW3 n3 vss 10f
-CW4 n4 vss 10f
-CW5 n5 vss 10f
-CW6 n6 vss 10f
-CW7 n7 vss 10f
-Cvpd vpd vss 2f
-Cvgn vgn vss 2f
-Csp sp vss 2f
-Csn sn vss 2f
-Cts0 ts0 vss 2f
-Cts1 ts1 vss 2f
-Cts2 ts2 vss 2f
-Cpt1 pt1 vss 2f
-Cpt2 pt2 vss 2f
-Cpt3 pt3 vss 2f
-Cpt4 pt4 vss 2f
-Cnb1 nb1 vss 2f
-Cnb2 nb2 vss 2f
-Cnb3 nb3 vss 2f
-Cnb4 nb4 vss 2f
-Cm0 m0 vss 2f
-Cm1 m1 vss 2f
-Cm2 m2 vss 2f
-Cm3 m3 vss 2f
-Cm4 m4 vss 2f
-Cm5 m5 vss 2f
-Cm6 m6 vss 2f
-Cm7 m7 vss 2f
-Cdm1 dm1 vss 2f
-Cdm2 dm2 vss 2f
-Cdm3 dm3 vss 2f
-Cdm5 dm5 vss 2f
-Cdm6 dm6 vss 2f
-Cdm7 dm7 vss 2f
 
 .ends reaq_vco

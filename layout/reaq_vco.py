@@ -27,8 +27,9 @@ DEVICES = {
     "XRD": (0.35, 11.0, 1),
 }
 # Mirrors of ibias at l = 1 are rows of drain pairs, one letter a pair: B is XMB, P XMTP, N XMTN, F XMF, 0 to 2 XMD0 to XMD2.
+# The tails take two rows, centred on each other, with as many P as N pairs in each.
 MIRROR_L = 1.0
-TAIL_FINGER, TAIL_PAIRS = 0.55, "PNBPNBPNBPNBPNB" + "B" + "BNPBNPBNPBNPBNP"
+TAIL_FINGER, TAIL_PAIRS = 0.55, ["PNBPNBPN" + "NPBNPBNP", "BPNBPNB" + "B" + "BNPBNPB"]
 TRIM_FINGER, TRIM_PAIRS = 0.665, "BF2B1F2B" + "0" + "B2F1B2FB"
 
 # LAYERS
@@ -410,11 +411,11 @@ def draw(path):
     s.rect(PSDM, ring_left - 0.2, y_btap - 0.33, ring_right + 0.7, y_btap + 0.33)
 
     # MIRROR ROWS
-    def mirror_row(y_top, finger, pairs, nets, drains):
+    def mirror_row(y_top, finger, pairs, nets, drains, shift=0):
         """Drain pairs between vss sources at l = 1, a dummy gate at each end; returns the y below the row's tap."""
         pitch = SD + MIRROR_L
         count = 2 * len(pairs) + 3
-        xs = [snap(x0 + n * pitch) for n in range(count)]
+        xs = [snap(x0 + (n + shift) * pitch) for n in range(count)]
         edge = y_top - 0.73 - 0.73
         gate_y = edge + 0.73
         groups = [([0], [xs[0]]), ([count - 2], [xs[-1]]), (range(1, count - 2), xs[3:count - 3:2])]
@@ -440,7 +441,10 @@ def draw(path):
         to_spine("vss", tap_y, x0 - 0.5)
         return tap_y - 0.205
 
-    bottom = mirror_row(y_ptap - 0.205 - 0.4, TAIL_FINGER, TAIL_PAIRS, {"P": "sp", "N": "sn", "B": "ibias"}, ["sp", "sn", "ibias"])
+    bottom = y_ptap - 0.205
+    widest = max(map(len, TAIL_PAIRS))
+    for pairs in TAIL_PAIRS:
+        bottom = mirror_row(bottom - 0.4, TAIL_FINGER, pairs, {"P": "sp", "N": "sn", "B": "ibias"}, ["sp", "sn", "ibias"], widest - len(pairs))
     bottom = mirror_row(bottom - 0.4, TRIM_FINGER, TRIM_PAIRS, {"B": "ibias", "F": "vpd", "0": "ts0", "1": "ts1", "2": "ts2"},
                         ["ibias", "vpd", "ts0", "ts1", "ts2"])
 

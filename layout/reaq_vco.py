@@ -35,7 +35,7 @@ TRIM_FINGER, TRIM_PAIRS = 0.665, "BF2B1F2B" + "0" + "B2F1B2FB"
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, NSDM, PSDM, LVTN, NPC = (68, 20), (68, 44), (69, 20), (93, 44), (94, 20), (125, 44), (95, 20)
-RPM, POLYRES, BOUNDARY = (86, 20), (66, 13), (235, 4)
+RPM, POLYRES = (86, 20), (66, 13)
 TEXT = {MET1: (68, 5), MET2: (69, 5)}
 
 # RULES
@@ -43,7 +43,7 @@ CUT, CUT_PITCH = 0.17, 0.34
 END = 0.145  # stripe centre to the end of a diffusion
 SD = 0.29  # contacted diffusion between two gates
 PITCH = 0.46  # metal 1 tracks
-BUS_PITCH = 0.85  # ring node tracks, wide apart because their coupling is most of a node's wiring
+BUS_PITCH = 0.85  # ring node tracks: closer adds coupling between nodes, wider lengthens every stripe across them
 TRACK = 0.23
 RAIL = 0.48
 GAP = 0.6  # between the last stripe of one device and the first of the next

@@ -4,10 +4,11 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator reset-release vco-crossings overload clean
+.PHONY: all setup test pytest signoff modulator reset-release vco-crossings overload layout layout-png clean
 
 all: setup cosim modulator
 
@@ -17,7 +18,7 @@ setup:
 include rtl/cosim.mk
 
 # WHOLE MODULATOR AT TT
-modulator: cosim
+modulator: cosim layout
 	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner tt --at vin=-0.3,0.3 --samples 0 | tee build/modulator_tt.log
 
 # TESTS AND SIGN-OFF
@@ -27,8 +28,19 @@ pytest:
 	$(PYTHON) -m pytest -q -rxX tests
 	$(PYTHON) -m model.place
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+# The drawn core's own run takes three of the eight cores beside the modulator's.
+signoff: cosim layout
+	$(SIGNOFF) run signoff/reaq_vco.toml -j 3 > build/signoff_vco.log 2>&1 & vco=$$!; \
+	    $(SIGNOFF) run $(CONFIG) -j 5; status=$$?; \
+	    wait $$vco; vco_status=$$?; cat build/signoff_vco.log; \
+	    test $$status -eq 0 && test $$vco_status -eq 0
+
+# LAYOUT
+layout:
+	$(PYTHON_EXE) layout/reaq_vco.py build/gds/reaq_vco.gds
+
+layout-png: layout
+	klayout -zz -r layout/plot.py -rd gds=build/gds/reaq_vco.gds -rd png=doc/reaq_vco_layout.png
 
 # RECORDED RUNS
 reset-release: cosim

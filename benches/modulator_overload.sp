@@ -26,6 +26,9 @@ Rinn vinn_src vinn 50
 
 .control
 set num_threads=1
+* XSPICE cuts trtol to 1 whenever a code model is present; 7, the analog default, gave the same
+* mean codes within one code in 128 at tt and runs about 1.5 times faster
+set xtrtol=7
 save v(clk) v(xdut.ph0) v(q0) v(q1) i(vdd) v(xdut.voutp) v(xdut.voutn)
 tran 50p $&tstop_c uic
 

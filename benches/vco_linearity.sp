@@ -102,50 +102,7 @@ cc4 cclk4 0 5f
 
 .control
 set num_threads=1
-let target = 200
-let freq = vector(8)
-let best = vector(1) - 1
-let besterr = vector(1) + 1e9
-
-* SEARCH
-foreach b2 0 1
-  foreach b1 0 1
-    foreach b0 0 1
-      alterparam bit0 = $b0
-      alterparam bit1 = $b1
-      alterparam bit2 = $b2
-      reset
-      save v(ph0) v(half)
-      tran 10p 380n 0 20p uic
-      let code = 4*$b2 + 2*$b1 + $b0
-      unlet ta tb
-      meas tran ta when v(ph0)=v(half) rise=1 td=300n
-      meas tran tb when v(ph0)=v(half) rise=7 td=300n
-      let f = 6/(tb - ta)/1e6
-      let freq[code] = f
-      if abs(f - target) < besterr
-        let besterr[0] = abs(f - target)
-        let best[0] = code
-      end
-      destroy all
-    end
-  end
-end
-if best < 0
-  echo "error: search incomplete"
-  quit 1
-end
-foreach b2 0 1
-  foreach b1 0 1
-    foreach b0 0 1
-      if 4*$b2 + 2*$b1 + $b0 = best
-        alterparam bit0 = $b0
-        alterparam bit1 = $b1
-        alterparam bit2 = $b2
-      end
-    end
-  end
-end
+.include $ROOT/benches/vco_code_search.inc
 
 * SWEEP
 alterparam sweep = 1

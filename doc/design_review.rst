@@ -99,3 +99,61 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - pfet_01v8_lvt and nfet_01v8_lvt in both reset gates, sized at ss_cold.
      - every modulator_dc run prints the output at release (at most 19 mV over the three
        corners, +-0.3 V and mismatch in CI), and ``make reset-release``
+   * - 13
+     - Isolated full-scale codes after release (a 3 among 0s at ss_cold, -0.3 V, mismatch
+       sample 2, cycles 5, 10 and 16; a 0 among 3s at ff_hot, +0.3 V, sample 1). Each is a
+       slip of eight steps between the coarse count and the fine phase, which pushes the
+       integrator the wrong way and in steady state puts a full-scale error into the
+       spectrum.
+     - serious
+     - The sampler buffered clko through three inverters, so the logic sampled the counter
+       on the falling edge, 5 ns after the flip-flops, and the loop delay was a whole clock.
+       clko now comes one inversion after clkb, in phase with the flip-flops' clock.
+     - row count_slips (modulator_dc.slips, every corner, +-0.3 V, mismatch), which compares
+       every code after release with the ring's advance from the ph0 crossings
+   * - 14
+     - A -3 dBFS sine through the whole modulator at tt gave about 59 dB SNDR against 70 to
+       72 dB in the ideal-loop model, with H2 and H3 at -65 dBc.
+     - serious
+     - SPECTRUM_FIX
+     - ``make spectrum``, recorded in ``doc/runs/spectrum.txt``
+   * - 15
+     - At ff_hot, +0.3 V and ss_cold, -0.3 V the untrimmed ring is far from the frequency
+       that the input asks for, and after release the code stays clipped while the
+       integrator slews about 9 mV a cycle.
+     - moderate
+     - SETTLE_FIX
+     - every modulator_dc run prints last_clipped_cycle; ``make crossings``
+   * - 16
+     - With the logic library missing, modulator_dc printed figures from codes stuck at 3.
+     - moderate
+     - The readout checks the code-1 and code-2 pattern during reset before it gives any
+       figure.
+     - ``tests/test_modulator_readout.py::test_logic_that_did_not_run_gives_no_figure``
+       and every modulator_dc run
+   * - 17
+     - The reset-release record compared two 128-cycle means to 0.1% FS, finer than the
+       mean's own step of one code in 128 (0.52% FS).
+     - moderate
+     - The release is judged by the integrator. Less than one code of charge (14.8 mV
+       differential) may be left at release, and from cycle 16 the output must stay inside
+       the range that the loop covers in the measured window.
+     - ``make reset-release``, recorded in ``doc/runs/reset_release.txt``
+   * - 18
+     - The reference's L = 1 um bias copies for the OTA and the ring follow process and
+       drain voltage, and the untrimmed ring spread follows them.
+     - moderate
+     - MIRROR_FIX
+     - ``make crossings`` (untrimmed f0 at every corner and the ring's extremes)
+   * - 19
+     - The fastest trim code with the control at a rail came within 5 MHz of the 387 MHz
+       ceiling at the fast ring extreme, above which the advance wraps.
+     - moderate
+     - CEILING_FIX
+     - ``vco_trim`` (fmax_mhz) in ``make crossings``
+   * - 20
+     - An overcurrent drives the shunt input beyond full scale, and the modulator must come
+       back once the input returns.
+     - moderate
+     - OVERLOAD_FIX
+     - ``make overload``, recorded in ``doc/runs/overload.txt``

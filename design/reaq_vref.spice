@@ -38,12 +38,14 @@ XRV5 v4 v5 vss sky130_fd_pr__res_high_po_0p35 l=24.16
 XRV6 v5 vss vss sky130_fd_pr__res_high_po_0p35 l=24.16
 
 * BIAS OUTPUTS
-XMO1 ibota pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMO2 ibota pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMO3 ibota pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMO4 ibvco pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMO5 ibvco pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XMO6 ibvco pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+* the copies share the length of XMR, so ibota and ibvco follow I_ref over process
+* W is 5.8 um rather than 6 because they sit at a larger drain voltage than XMR
+XMO1 ibota pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.8 l=2 ad=1.682 as=1.682 pd=12.18 ps=12.18
+XMO2 ibota pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.8 l=2 ad=1.682 as=1.682 pd=12.18 ps=12.18
+XMO3 ibota pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.8 l=2 ad=1.682 as=1.682 pd=12.18 ps=12.18
+XMO4 ibvco pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.8 l=2 ad=1.682 as=1.682 pd=12.18 ps=12.18
+XMO5 ibvco pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.8 l=2 ad=1.682 as=1.682 pd=12.18 ps=12.18
+XMO6 ibvco pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.8 l=2 ad=1.682 as=1.682 pd=12.18 ps=12.18
 
 * START-UP
 * kick stays high until the amplifier's load carries current, and meanwhile XSU3 pulls pb down

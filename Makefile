@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator reset-release vco-crossings clean
+.PHONY: all setup test pytest signoff modulator reset-release crossings clean
 
 all: setup cosim modulator
 
@@ -34,8 +34,8 @@ signoff: cosim
 reset-release: cosim
 	$(PYTHON) benches/reset_release.py | tee doc/runs/reset_release.txt
 
-vco-crossings:
-	sh benches/vco_crossings.sh | tee doc/runs/vco_crossings.txt
+crossings: cosim
+	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
 
 clean:
 	rm -rf build spec

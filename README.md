@@ -84,7 +84,7 @@ The project needs these tools:
 | `tests/` | pytest |
 | `doc/` | design review table, design notes, recorded runs |
 
-Other make targets record runs that are too long for CI, failures included: `make reset-release` (reset released 100 ns and 1 us after the ramp) and `make vco-crossings` (the ring at the extremes of the specification's ranges). Both records in `doc/runs/` were made on the schematic, from the tree of commit f3d4d8a.
+Other make targets record runs that are too long for CI, failures included: `make reset-release` (reset released 100 ns and 1 us after the ramp) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, with options such as `CROSSINGS_FLAGS="--workers 3 --skip modulator_dc"`). Both records in `doc/runs/` were made on the schematic. The reset record comes from the tree of commit f3d4d8a, and the crossings record names its own commit.
 
 ## Reference
 

@@ -174,7 +174,7 @@ def simulate(run, config):
                                    env=environment)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = (usage.ru_utime + usage.ru_stime) / 60
+    cpu = usage.ru_utime + usage.ru_stime
     return log.read_text(errors="replace"), cpu
 
 
@@ -189,19 +189,19 @@ def commit():
 # TABLE
 def table_lines(results, rows):
     lines = []
-    header = ("crossing", "bench", "row", "figure", "value", "limit", "status", "cpu min")
+    header = ("crossing", "bench", "row", "figure", "value", "limit", "status", "cpu s")
     body = []
     for run, text, cpu in results:
         figures = parse_result(text, run.bench, run.crossing) or {}
         judged = [row for row in rows if applies(row, run)]
         if not judged:
-            body.append((run.crossing, run.label, "-", "-", "-", "-", "failed: no row", f"{cpu:.1f}"))
+            body.append((run.crossing, run.label, "-", "-", "-", "-", "failed: no row", f"{cpu:.0f}"))
         for row in judged:
             values = figures.get(row.quantity, [])
             status = judge(values, row)
             value = f"{worst(values, row):.6g}" if values else "-"
             body.append((run.crossing, run.label, row.name, row.figure, value, row.limit(), status,
-                         f"{cpu:.1f}"))
+                         f"{cpu:.0f}"))
     widths = [max(len(str(item[i])) for item in [header] + body) for i in range(len(header))]
     for item in [header] + body:
         lines.append("  ".join(str(cell).ljust(width) for cell, width in zip(item, widths)).rstrip())
@@ -245,7 +245,7 @@ def main(argv=None):
     missed = [item for item in body if item[6] != "met"]
     summary = [
         f"Crossings of the specification's ranges, schematic, commit {revision}.",
-        f"Run by benches/crossings.py with {args.workers} workers, one ngspice thread each.",
+        f"Run by benches/crossings.py, at most {args.workers} runs at a time, one ngspice thread each.",
     ]
     if args.skip:
         summary.append("Not run: " + ", ".join(args.skip) + ".")

@@ -47,7 +47,7 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - serious
      - Kvco of 330 MHz/V at tt and a trim of -15% to +20% with default code 3. The
        extremes are run outside CI.
-     - ``vco_trim`` at every corner (untrimmed f0 printed), ``make vco-crossings``
+     - ``vco_trim`` at every corner (untrimmed f0 printed), ``make crossings``
    * - 5
      - (1 - z^-1)^2 cannot be reached with half a period of loop delay and two coefficients.
      - moderate
@@ -91,7 +91,7 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - Trim re-centred on the measured spread (155 to 237 MHz untrimmed) to -15% to +20%,
        which reaches 189.7 MHz at ss_cold and 198.9 MHz at the slow extreme and keeps the
        fast extreme under 387 MHz.
-     - ``make vco-crossings``, recorded in ``doc/runs/vco_crossings.txt``
+     - ``make crossings``, recorded in ``doc/runs/crossings.txt``
    * - 12
      - Plain transmission gates at 1.0 V do not conduct at ss_cold, so the reset leaves the
        integrator wound up.

@@ -46,3 +46,4 @@ Failures met while building the first cut, with their cause and fix.
 - The CMFB loop had 42 degrees of margin, because the 250 kohm sense node with about 60 fF made a pole inside the loop. Bypass capacitors across the sense resistors and a smaller CMFB pair give 74 to 90 degrees.
 - Injecting only at vocm under-read the CMFB loop gain by 10 dB through the CMFB pair's finite common-mode rejection. The bench uses two runs.
 - The integrator loop bench repeated the integrator's devices with the amplifier inputs cut. The passive network is now a subcircuit of its own, so the bench cuts the loop without a copy.
+- The bias copies XMO1 to XMO6 were L = 1 um devices without a cascode beside the cascoded L = 2 um XMR, so their ratio to I_ref moved with process and drain voltage and the ring's bias with it. The untrimmed ring spread from 155.5 MHz (ss_cold) to 237.5 MHz (ff_hot), 82 MHz, in the vco_trim record of commit f3d4d8a. With copies of XMR's length (W = 5.8 um, for the same current at tt), vco_trim on the schematic of commit e0facc5 gives 165.6 MHz (ss_cold) to 233.8 MHz (ff_hot), 68.2 MHz, over tt, ss_cold, ff_hot, ring_slow and ring_fast. Cascoding them from pc as well (W = 6.13 um) gives 162.8 to 234.6 MHz, 71.8 MHz, because exact copies follow only I_ref and its poly resistor, while the plain copies gain a little current where the ring is slow. We kept the plain L = 2 um copies. Every case trims into 197.5 to 202.1 MHz, and fmax_mhz is at most 371.8 MHz (ring_fast), down from 381.8 MHz. vref_pm (81.5 to 83.8 deg), vref_startup (at most 185.9 ns, ss_cold with the 100 ns ramp, where pb now drives five times the gate area) and ota_gain (44.7 to 45.8 dB) still meet their rows at tt, ss_cold and ff_hot (signoff sim of signoff/reaq.toml, same schematic).

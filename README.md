@@ -43,7 +43,7 @@ Figures from `signoff run signoff/reaq.toml` in the CI run of a clean clone of c
 
 The ideal loop in the model (no noise, no mismatch, measured Kvco of 330 MHz/V) gives 65.9 to 71.5 dB of SQNR at -3 dBFS for tones of 413 and 620 kHz, with every loop coefficient scaled from 0.78 to 1.35, and clips no cycle (`python3 -m model.place`, run by `make test`). This is not the model_sndr row, which also needs noise, mismatch and the measured curvature.
 
-The ring at the extremes of the specification's ranges is recorded in `doc/runs/vco_crossings.txt` (`make vco-crossings`, schematic). The untrimmed ring runs from 155 MHz (ss_cold) to 237 MHz (ff_hot), every corner trims into 189.7 to 204.8 MHz, and the fastest code with the control at a rail reaches 381.8 MHz at the fast extreme, under the counter's ceiling of 387 MHz.
+Each block's shortest bench at the crossings of the specification's ranges is recorded in `doc/runs/crossings.txt` (`make crossings`, schematic, commit bb0da75, modulator_dc not run). Wherever the ring runs, it trims into 195.9 to 202.6 MHz and its fastest code stays under the counter's ceiling of 387 MHz (371.8 MHz at ring_fast). At ss with 1.62 V, -40 C and the passives low (ss_cold_rc_low) the ring stops at trim code 4 in both VCO benches, so neither gives a figure there. The linearity misses its 1.5% row at ff with 1.62 V and 105 C (2.33%), at ff with the passives high (2.58%) and at ring_slow (2.06%). Every other row is met.
 
 ### Simulation time
 

@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator reset-release vco-crossings overload layout layout-png clean
+.PHONY: all setup test pytest signoff modulator reset-release crossings overload layout layout-png clean
 
 all: setup cosim modulator
 
@@ -49,8 +49,8 @@ reset-release: cosim
 overload: cosim
 	$(PYTHON) -m benches.overload | tee doc/runs/overload.txt
 
-vco-crossings:
-	sh benches/vco_crossings.sh | tee doc/runs/vco_crossings.txt
+crossings: cosim layout
+	$(PYTHON) benches/crossings.py $(CROSSINGS_FLAGS)
 
 clean:
 	rm -rf build spec

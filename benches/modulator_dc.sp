@@ -27,7 +27,7 @@ set num_threads=1
 * mean codes within one code in 128 at tt and runs about 1.5 times faster
 set xtrtol=7
 save v(clk) v(xdut.ph0) v(q0) v(q1) i(vdd) v(xdut.voutp) v(xdut.voutn)
-tran 50p $&tstop_c uic
+tran 50p $&tstop_c 0 100p uic
 
 * WAVEFORMS FOR THE READOUT
 * put on a 50 ps grid, so the readout reads every code and crossing the same way

@@ -30,7 +30,7 @@ set num_threads=1
 * mean codes within one code in 128 at tt and runs about 1.5 times faster
 set xtrtol=7
 save v(clk) v(xdut.ph0) v(q0) v(q1) i(vdd) v(xdut.voutp) v(xdut.voutn)
-tran 50p $&tstop_c uic
+tran 50p $&tstop_c 0 100p uic
 
 * WAVEFORMS FOR THE READOUT
 linearize v(clk) v(xdut.ph0) v(q0) v(q1) vdd#branch v(xdut.voutp) v(xdut.voutn)

@@ -10,8 +10,8 @@ Failures met while building the first cut, with their cause and fix.
 
 ## Reset
 
-- The reset runs at +0.3 V released 100 ns and 1 us after the ramp differ by 0.52% FS at tt and agree at ss_cold (``doc/runs/reset_release.txt``). That is one code in the 128-cycle window, the finest step the mean can take, so a 0.1% FS agreement holds only when both runs land on the same total. The integrator shows no wind-up: its differential output is under 10 mV at release, and from cycle 16 it stays within 21 mV of its window mean in all four runs. We keep the 0.1% FS check as recorded and missed.
-- Every modulator_dc run now prints the integrator's differential output at release and its worst distance from the window mean over cycles 16 to 31. In the 20 CI runs (three corners, +-0.3 V, mismatch) it is at most 19 mV at release. From cycle 16 it is within 23 mV in 18 runs, but 92 mV in ff_hot, +0.3 V, sample 1 and 121 mV in ss_cold, -0.3 V, sample 2. Neither run starts wound up, and both meet dc_corners. The cause is not found yet.
+- Every modulator_dc run prints the integrator's differential output at release and its worst distance from the window mean over cycles 16 to 31. In the first CI runs two of them sat 92 and 121 mV from the window mean from cycle 16 (ff_hot, +0.3 V, sample 1 and ss_cold, -0.3 V, sample 2). The waveforms showed count slips in both, which pushed the integrator the wrong way after release (see the quantizer logic below).
+- The reset-release record compared two 128-cycle means to 0.1% FS, which is finer than one code in 128 (0.52% FS), so it passed or failed by chance. It now judges the integrator instead. At release less than one code of charge may be left, which is 14.8 mV differential (6.67 uA for 10 ns on each 9 pF C_f). From cycle 16 the output must stay inside the range that the loop itself covers in the measured window, so no wind-up is left to unwind.
 
 ## Ring VCO
 
@@ -26,7 +26,6 @@ Failures met while building the first cut, with their cause and fix.
 ## Quantizer logic
 
 - Isolated full-scale codes (a 3 among 0s, a 0 among 3s) appeared after release at ss_cold and ff_hot. We saved the clock, ph0, the logic clock clko and the codes of ss_cold, -0.3 V, sample 2 and compared each code with the ring's true advance from the ph0 crossings. The slips came at 11.2 to 11.5 steps a clock, and clko was the complement of the clock: the sampler buffered it through three inverters. The logic therefore sampled the Gray counter on the falling edge, 5 ns after the flip-flops sampled the ring, and registered the selects on the next rising edge. The counter was then read 8 f T/2 - 8 steps away from the sampled fine state, outside the two-state margin of the A/B table once the ring runs under about 150 MHz (12 steps a clock), and the loop delay became a whole clock instead of half. clko now comes from a single inverter after clkb, as clks does. Every modulator_dc run now counts slips against the ring's advance (row count_slips).
-
 - `<` and `>` inside a `.control` block are read as output redirection, and ngspice wrote a stray file. Control scripts use `lt`, `gt` and `ne`.
 - `ngspice vlnggen` exits 0 when Verilator fails. The make rule removes the old library first and fails when none is written.
 - A missing d_cosim library is not fatal in ngspice: the outputs stay at 0. The smoke deck checks the reset pattern in every run, so a missing library fails it.

@@ -22,7 +22,7 @@ modulator: cosim layout
 	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner tt --at vin=-0.3,0.3 --samples 0 | tee build/modulator_tt.log
 
 # TESTS AND SIGN-OFF
-test: setup cosim pytest logic-test cosim-smoke signoff
+test: setup cosim layout pytest logic-test cosim-smoke signoff
 
 pytest:
 	$(PYTHON) -m pytest -q -rxX tests

@@ -28,10 +28,10 @@ pytest:
 	$(PYTHON) -m pytest -q -rxX tests
 	$(PYTHON) -m model.place
 
-# The drawn core's own run takes three of the eight cores beside the modulator's.
+# The drawn core's own run takes one core beside the seven of the modulator's configuration.
 signoff: cosim layout
-	$(SIGNOFF) run signoff/reaq_vco.toml -j 3 > build/signoff_vco.log 2>&1 & vco=$$!; \
-	    $(SIGNOFF) run $(CONFIG) -j 5; status=$$?; \
+	$(SIGNOFF) run signoff/reaq_vco.toml -j 1 > build/signoff_vco.log 2>&1 & vco=$$!; \
+	    $(SIGNOFF) run $(CONFIG) -j 7; status=$$?; \
 	    wait $$vco; vco_status=$$?; cat build/signoff_vco.log; \
 	    test $$status -eq 0 && test $$vco_status -eq 0
 

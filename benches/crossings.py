@@ -234,17 +234,20 @@ def main(argv=None):
     crossings = [name for name in crossings if not args.only or name in args.only]
     benches = [name for name in benches if name not in args.skip]
 
+    # a bench that no row judges is a record of its own, run by its own make target
+    rows = crossing_rows()
     runs = [Run(crossing, bench, at)
             for bench in benches for crossing in crossings for at in AT.get(bench, [""])]
+    runs = [run for run in runs if any(applies(row, run) for row in rows)]
     revision = commit()
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         outputs = list(pool.map(lambda run: simulate(run, CROSSINGS), runs))
     results = [(run, text, cpu) for run, (text, cpu) in zip(runs, outputs)]
 
-    lines, body = table_lines(results, crossing_rows())
+    lines, body = table_lines(results, rows)
     missed = [item for item in body if item[6] != "met"]
     summary = [
-        f"Crossings of the specification's ranges, schematic, commit {revision}.",
+        f"Crossings of the specification's ranges, extracted VCO core and schematic blocks, commit {revision}.",
         f"Run by benches/crossings.py, at most {args.workers} runs at a time, one ngspice thread each.",
     ]
     if args.skip:

@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator reset-release vco-crossings clean
+.PHONY: all setup test pytest signoff modulator spectrum phase-steps reset-release vco-crossings clean
 
 all: setup cosim modulator
 
@@ -36,6 +36,13 @@ reset-release: cosim
 
 vco-crossings:
 	sh benches/vco_crossings.sh | tee doc/runs/vco_crossings.txt
+
+# A -3 dBFS tone over 2048 cycles takes about two CPU hours.
+spectrum: cosim
+	sh benches/spectrum_record.sh build/spectrum | tee doc/runs/spectrum.txt
+
+phase-steps:
+	sh benches/phase_steps_record.sh build/phase_steps | tee doc/runs/phase_steps.txt
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,38 @@
+#!/bin/sh
+set -u
+cd "$(dirname "$0")/.."
+
+out=${1:-build/spectrum}
+config=${2:-signoff/reaq.toml}
+figures="sndr_db h2_dbc h3_dbc noise_0p6_1p25_dbfs noise_5_10_dbfs slips clipped_in_record min_advance max_advance vout_peak_mv"
+
+# RUN
+mkdir -p "$out"
+commit=$(git rev-parse --short HEAD)
+git diff --quiet HEAD -- design rtl benches signoff || commit="$commit with local changes"
+/usr/bin/time -f "%U %S" -o "$out.time" \
+    signoff sim "$config" modulator_spectrum --corner tt --out "$out" > "$out.log" 2>&1
+status=$?
+
+# RECORD
+echo "modulator_spectrum, schematic, corner tt, commit $commit, config $config"
+echo "-3 dBFS at 341.8 kHz, 2048 cycles after 32, Hann window, 1.25 MHz band"
+for figure in $figures; do
+    value=$(sed -n "s/^.*\b$figure = \([-+0-9.eE]*\).*\$/\1/p" "$out.log" | tail -n 1)
+    if [ -z "$value" ]; then
+        echo "error: no $figure" >&2
+        value=-
+        status=1
+    fi
+    printf '%-22s %s\n' "$figure" "$value"
+done
+printf '%-22s %s\n' cpu_minutes "$(awk '{ printf "%.1f", ($1 + $2) / 60 }' "$out.time")"
+echo "model, same tone and record:"
+python3 -c "
+import sys
+sys.path.insert(0, 'benches')
+import spectrum_readout
+for name, value in spectrum_readout.model_figures(7).items():
+    print(f'  {name:20s} {value:.2f}')
+"
+exit $status

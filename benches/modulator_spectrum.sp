@@ -51,10 +51,6 @@ Cq1 q1 0 5f
 .control
 set num_threads=1
 save v(clk) v(xdut.ph0) v(q0) v(q1) v(xdut.voutp) v(xdut.voutn)
-
-* XSPICE forces trtol = 1, which costs about a fifth of the run time here. At 7 the codes
-* of modulator_dc at tt are unchanged (doc/notes.md, spectrum section).
-set xtrtol=7
 tran 50p $&tstop_c uic
 
 * WAVEFORMS FOR THE READOUT

@@ -18,7 +18,7 @@ status=$?
 echo "modulator_spectrum, schematic, corner tt, commit $commit, config $config"
 echo "-3 dBFS at 341.8 kHz, 2048 cycles after 32, Hann window, 1.25 MHz band"
 for figure in $figures; do
-    value=$(sed -n "s/^.*\b$figure = \([-+0-9.eE]*\).*\$/\1/p" "$out.log" | tail -n 1)
+    value=$(sed -n "s/^$figure = \([-+0-9.eE]*\)$/\1/p" "$out/spec/modulator_spectrum/tt/post.log" 2>/dev/null | tail -n 1)
     if [ -z "$value" ]; then
         echo "error: no $figure" >&2
         value=-

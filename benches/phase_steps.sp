@@ -60,7 +60,7 @@ tran 10p 400n 0 20p uic
 meas tran ta when v(ph0)=v(half) rise=1 td=250n
 meas tran tb when v(ph0)=v(half) rise=21 td=250n
 let ring = (tb - ta)/20
-let walk = 2*ring*(1 + 1/640)
+let walk = ring*(1 + 1/320)
 let tstop = 300n + 360*walk
 set ringvar = "$&ring"
 set walkvar = "$&walk"
@@ -68,8 +68,9 @@ set stopvar = "$&tstop"
 destroy all
 
 * WALK
-* The clock runs 1/320 of a ring period slower than two ring periods, so the sampling point
-* moves by 1/40 step each clock and crosses one ring period in 320 clocks.
+* The clock period is one ring period and 1/320 more, so the sampling point moves by 1/40
+* step each clock and crosses one ring period in 320 clocks. One ring period rather than two
+* halves the run, and the flip-flops still have half of it to precharge.
 alterparam tclk = $walkvar
 reset
 save v(clk) v(ph0) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7)

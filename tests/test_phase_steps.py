@@ -11,7 +11,7 @@ import phase_steps as steps  # noqa: E402
 SCRIPT = Path(steps.__file__)
 VDD = 1.8
 RING = 5.0e-9
-CLOCK = 2 * RING * (1 + 1 / 640)
+CLOCK = RING * (1 + 1 / 320)
 GRID = 50e-12
 
 
@@ -113,7 +113,7 @@ def test_short_walk_fails(tmp_path):
 
 
 def test_fast_walk_fails(tmp_path):
-    clock = 2 * RING * (1 + 1 / 20)
+    clock = RING * (1 + 1 / 10)
     write(tmp_path, waves(clock=clock), params={"vdd": VDD, "ring_period": RING, "clock_period": clock})
     with pytest.raises(ValueError, match="too fast"):
         measure(tmp_path)

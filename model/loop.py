@@ -33,6 +33,9 @@ class LoopParameters:
     vref: float = 0.5
     r_ref_ratio: float = 3.0         # R_ref = 3 R_in
     input_noise_vrms: float = 0.0    # differential input-referred noise over the whole Nyquist band
+    dac_delay: float = 0.0           # from the sampling edge to the DAC step, in periods
+    toggle_error: float = 0.0        # DAC charge error of one unit switching, in codes (one unit for one period)
+    boundaries: tuple = (0.0,) * STEPS_PER_CYCLE  # offset of each fine-state boundary, in steps
     seed: int = 1
 
     @property
@@ -91,6 +94,7 @@ class LoopState:
     last_count: int = 0          # floor of the phase at the previous clock
     pointer: int = 0
     dac_level: float = 1.5       # effective code driven by the DAC
+    selected: tuple = ()         # units on in the last period
     history: list = field(default_factory=list)
 
 
@@ -108,6 +112,13 @@ class Loop:
         """Effective code of a DAC pattern: selected units pull vgp, the rest vgn."""
         on = self.weights[selected].sum() if selected else 0.0
         return on + (UNITS - self.weights.sum()) / 2
+
+    def count(self, phase):
+        """Whole steps of phase as the flip-flops see them, with each boundary moved by its offset."""
+        cycle, fine = divmod(phase, STEPS_PER_CYCLE)
+        edges = np.arange(STEPS_PER_CYCLE) + np.asarray(self.p.boundaries, dtype=float)
+        state = int(np.searchsorted(edges, fine, side="right")) - 1
+        return int(cycle) * STEPS_PER_CYCLE + state
 
     def advance_half(self, state, u, duration):
         """Integrate over one interval in which the DAC level and input are held."""
@@ -130,11 +141,18 @@ class Loop:
         if p.input_noise_vrms > 0:
             noise = 3.0 * p.input_noise_vrms * self.rng.standard_normal(len(u))
         clipped = 0
+        # The DAC level of the last code takes over dac_delay after the edge that sampled it.
+        pending = state.dac_level
+        delay = min(max(p.dac_delay, 0.0), 1.0) * PERIOD
         for n in range(len(u)):
             level = u[n] + noise[n]
-            self.advance_half(state, level, PERIOD / 2)
-            self.advance_half(state, level, PERIOD / 2)
-            count = int(np.floor(state.phase))
+            if delay > 0:
+                self.advance_half(state, level, delay)
+            state.dac_level = pending
+            if delay < PERIOD:
+                self.advance_half(state, level, (PERIOD - delay) / 2)
+                self.advance_half(state, level, (PERIOD - delay) / 2)
+            count = self.count(state.phase) if any(p.boundaries) else int(np.floor(state.phase))
             raw = (count - state.last_count) % 32 - FIXED_COUNT
             code = clip_code(count - state.last_count)
             clipped += raw != code
@@ -143,7 +161,12 @@ class Loop:
                 state.integrator_v = 0.0
                 code = 1 + (n % 2)
             selected, state.pointer = dwa_select(code, state.pointer)
-            state.dac_level = self.dac_level(selected)
+            pending = self.dac_level(selected)
+            if p.toggle_error:
+                pending += p.toggle_error * len(set(selected) ^ set(state.selected))
+            state.selected = tuple(selected)
+            if delay == 0:
+                state.dac_level = pending
             codes[n] = code
         self.clipped = clipped
         self.state = state

@@ -74,3 +74,43 @@ def test_loop_polarity():
     low = Loop(LoopParameters()).run(np.full(512, input_to_code(-0.3)))[64:].mean()
     high = Loop(LoopParameters()).run(np.full(512, input_to_code(0.3)))[64:].mean()
     assert high - low == pytest.approx(1.8, abs=0.05)
+
+
+# FLIP-FLOP BOUNDARIES AND DAC DELAY
+def test_count_with_moved_boundaries():
+    even = Loop(LoopParameters())
+    assert even.count(8.95) == 8 and even.count(15.2) == 15
+    moved = Loop(LoopParameters(boundaries=(0.1, -0.1, 0.1, -0.1, 0.1, -0.1, 0.1, -0.1)))
+    assert moved.count(8.05) == 7
+    assert moved.count(8.15) == 8
+    assert moved.count(8.92) == 9
+    assert moved.count(10.05) == 9
+
+
+def test_zero_delay_and_boundaries_keep_the_codes():
+    level = sine_input(-3.0, 7, 512)
+    plain = Loop(LoopParameters()).run(level)
+    explicit = Loop(LoopParameters(dac_delay=0.0, boundaries=(0.0,) * 8)).run(level)
+    assert np.array_equal(plain, explicit)
+
+
+@pytest.mark.parametrize("delay", [0.5, 0.6])
+def test_dc_mean_tracks_input_with_dac_delay(delay):
+    for vin in (-0.3, 0.3):
+        codes = Loop(LoopParameters(dac_delay=delay)).run(np.full(4096, input_to_code(vin)))
+        assert error_pct_fs(codes[64:].mean(), vin) < 0.1
+
+
+def test_dac_delay_moves_the_codes():
+    level = sine_input(-3.0, 7, 512)
+    plain = Loop(LoopParameters()).run(level)
+    late = Loop(LoopParameters(dac_delay=0.5)).run(level)
+    assert not np.array_equal(plain, late)
+
+
+def test_toggle_error_adds_charge_per_switching_unit():
+    # reset codes 1 then 2 select unit 0, then units 1 and 2, so three units switch
+    loop = Loop(LoopParameters(toggle_error=0.01))
+    loop.run(np.full(2, input_to_code(0.0)), reset_cycles=2)
+    assert loop.state.selected == (1, 2)
+    assert loop.state.dac_level == pytest.approx(2.0 + 0.03)

@@ -7,7 +7,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator spectrum phase-steps reset-release vco-crossings clean
+.PHONY: all setup test pytest signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release vco-crossings clean
 
 all: setup cosim modulator
 
@@ -43,6 +43,16 @@ spectrum: cosim
 
 phase-steps:
 	sh benches/phase_steps_record.sh build/phase_steps | tee doc/runs/phase_steps.txt
+
+dac-toggle:
+	$(SIGNOFF) sim $(CONFIG) dac_toggle --corner tt,ss_cold,ff_hot -j 1 --out build/dac_toggle | tee doc/runs/dac_toggle.txt
+
+# toggle errors of doc/runs/dac_toggle.txt (tt, ss_cold, ff_hot) and boundaries of doc/runs/phase_steps.txt (tt)
+TOGGLE_ERRORS ?= 0.00087 0.0041 -0.00047
+BOUNDARIES_TT ?= 0 -0.0103 -0.0104 -0.0070 0.0088 -0.0080 -0.0043 -0.0008
+
+sensitivity:
+	$(PYTHON) -m model.sensitivity --toggle-error $(TOGGLE_ERRORS) --boundaries $(BOUNDARIES_TT) | tee doc/runs/sensitivity.txt
 
 clean:
 	rm -rf build spec

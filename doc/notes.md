@@ -46,3 +46,72 @@ Failures met while building the first cut, with their cause and fix.
 - The CMFB loop had 42 degrees of margin, because the 250 kohm sense node with about 60 fF made a pole inside the loop. Bypass capacitors across the sense resistors and a smaller CMFB pair give 74 to 90 degrees.
 - Injecting only at vocm under-read the CMFB loop gain by 10 dB through the CMFB pair's finite common-mode rejection. The bench uses two runs.
 - The integrator loop bench repeated the integrator's devices with the amplifier inputs cut. The passive network is now a subcircuit of its own, so the bench cuts the loop without a copy.
+
+## Spectrum and quantizer errors
+
+The spectrum bench (`make spectrum`) runs the whole modulator from a zero state with the sources, reset and trim of modulator_dc and a -3 dBFS differential tone at 341.8 kHz, which is 7 cycles of the 2048-cycle record taken after 32 settling cycles. The codes are read as in modulator_dc. SNDR is taken over 1.25 MHz with a Hann window. The band noise is given in dBFS, and the bins of the tone and of its second and third harmonics are replaced by the mean of the band's other bins. The run takes about 2.8 CPU hours on one thread, and `make spectrum` writes its record to `doc/runs/spectrum.txt` with the same figures of the ideal loop model beside it.
+
+### XSPICE trtol
+
+We ran modulator_dc at tt on the schematic, commit abc1fb8, once as it is and once with `set xtrtol=7` (runs `build/dc_base` and `build/dc_xt`).
+
+| vin | figure | trtol 1 | trtol 7 |
+|---|---|---|---|
+| +0.3 V | mean code | 2.39062 | 2.39062 |
+| +0.3 V | power (mW) | 1.1007 | 1.1026 |
+| -0.3 V | mean code | 0.60156 | 0.59375 |
+| -0.3 V | error (%FS) | 0.104 | 0.417 |
+| both | CPU time (min) | 31.7 | 23.9 |
+
+At -0.3 V the mean moved by one code in 128, so the spectrum bench keeps the trtol of 1 that XSPICE forces and pays about a third more CPU time.
+
+### Phase-step widths
+
+The phase_steps bench holds the VCO at zero control and its default trim, fed as in vco_trim, and drives the real sampler. Its clock runs 1/320 of a ring period slower than the ring, so the sampling point walks across one ring period in 1/40-step increments, and each flip-flop's 0-to-1 decision marks the start of one fine state. Figures from the schematic, `make phase-steps` at commit d8a1cd0 (`doc/runs/phase_steps.txt`):
+
+| corner | ring (MHz) | widest step | narrowest step | even/odd alternation of the boundaries |
+|---|---|---|---|---|
+| tt | 197.9 | 1.016 | 0.983 | 0.0025 |
+| ss_cold | 155.5 | 1.020 | 0.983 | 0.0039 |
+| ff_hot | 237.5 | 1.016 | 0.990 | -0.0006 |
+
+The bench resolves 0.025 step, so every width is within its resolution of 0.02 step of ideal. With the measured tt boundaries the model gives 67.7 dB against 68.4 dB with even steps (16384-cycle record), which is within its scatter. The alternation at which the model starts to lose SNDR (0.1 step) is about 25 times the largest one found.
+
+### Model sensitivity
+
+`make sensitivity` (`doc/runs/sensitivity.txt`) runs the loop model at the bench's tone with one mechanism at a time. The 2048-cycle record scatters by 2 to 3 dB from case to case, so the 16384-cycle figures are used here. All are model figures.
+
+| case | SNDR (dB) | H2 (dBc) | H3 (dBc) |
+|---|---|---|---|
+| DAC step half a period late, otherwise ideal | 68.4 | -95 | -82 |
+| DAC step 0.6 period late | 68.8 | -91 | -83 |
+| VCO gain, f0 and cubic fit at tt | 69.0 | -94 | -78 |
+| boundaries as measured at tt | 67.7 | -93 | -82 |
+| DAC error of 0.00087 code a toggle (tt) | 61.7 | -63 | -86 |
+| DAC error of 0.0041 code a toggle (ss_cold) | 49.3 | -49 | -80 |
+| DAC error of -0.00047 code a toggle (ff_hot) | 65.5 | -69 | -82 |
+
+- The model used to switch the DAC at the sampling edge, while `poles()` and `ntf()` assume half a period. `dac_delay` now sets the step (default 0, as before). Half a period and 0.6 period cost nothing, so the loop delay of the circuit is not a cause.
+- The VCO curvature at tt comes from a cubic fit of the vco_linearity staircase within +-0.16 V (schematic, tt): 340 MHz/V, -26.5 MHz/V^2 and -0.70 GHz/V^3 about 197.9 MHz. The loop needs -12 mV of control to reach 193.75 MHz, where the cubic term cancels most of the quadratic one, so H2 stays below -90 dBc and H3 at -78 dBc costs about 1 dB.
+- The one-sided control pair takes only the current of its vctlp side. Its curvature is inside the vco_linearity fit above, and its common-mode gain matters only with common-mode ripple on voutp and voutn, which the spectrum run records.
+
+### DAC charge per toggle
+
+The dac_toggle bench switches one unit every 10 ns and every 40 ns into 0.65 V and compares the mean differential currents. A unit that switches more often delivers more charge, so the error is a charge per toggle rather than a mismatch, and DWA does not shape it. Figures from the schematic, `make dac-toggle` (`doc/runs/dac_toggle.txt`):
+
+| corner | unit current (uA) | error a toggle (code) | longer pulse of the selected side (ps) |
+|---|---|---|---|
+| tt | 6.67 | 0.00087 | 17.4 |
+| ss_cold | 6.21 | 0.0041 | 82.5 |
+| ff_hot | 7.27 | -0.00047 | -9.4 |
+
+With DWA the number of units that switch each clock follows the code, so this error gives mostly H2. It is the only mechanism found that costs more than 2 dB: the model puts the tt case at 61.7 dB with H2 at -63 dBc and the ss_cold case at 49 dB, below the specification's 60 dB. The spectrum run at tt shows whether the transistors agree.
+
+The cause is the select path of each unit. selp passes two inverters, so each of its transitions has one PMOS-driven and one NMOS-driven edge. seln passes the first inverter and then the always-on transmission gate, so it rises through two PMOS-driven edges and falls through two NMOS-driven ones. The pulse width of the steering pair therefore follows the PMOS-to-NMOS strength ratio, which is lowest at ss_cold (pfet_01v8 threshold 1.08 V at 1.62 V).
+
+Resizing within the present topology does not fix every corner (scratch runs of the same bench on copies of reaq_dac). Widening the first inverter's PMOS from 1 to 1.4 um brings tt to 1.2 ps but leaves ss_cold at -51 ps and moves ff_hot to +17 ps. A higher crossing point from stronger pull-ups and 0.42 um pull-downs in the second inverter and the gate made ss_cold worse (-73 to -91 ps). No size change is made. The proposed fix is to drive seln and selp through paths with the same edges:
+
+- take the complement of each select from the logic's falling-edge register and pass both selects through two equal inverters, or
+- add a cross-coupled inverter pair between selp and seln, so that both switch at one crossing.
+
+The target is an error of 0.0002 code a toggle (4 ps) at every corner, where the model gives H2 below -75 dBc and no loss of SNDR at tt. Either fix changes the unit's netlist or the logic's ports, so it needs the DAC bench, a spectrum run and the review.

@@ -31,9 +31,12 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - Low-Vt transmission gates short voutp to voutn and vgp to vgn while rst_n is low,
        and the selects alternate between codes 1 and 2.
      - ``make reset-release`` (modulator_dc at tt and ss_cold, +0.3 V, release 100 ns and
-       1 us after the ramp), recorded in ``doc/runs/reset_release.txt``. The integrator is
-       under 10 mV at release and within 21 mV of its window mean from cycle 16. The errors
-       agree at ss_cold and differ by one code in 128 (0.52% FS) at tt, against 0.1% FS.
+       1 us after the ramp, extracted VCO), recorded in ``doc/runs/reset_release.txt``. The
+       integrator is at most 6 mV at release in all four runs. At ss_cold with the release
+       100 ns after the ramp it is 31 mV from its window mean at cycle 16 to 31, beyond the
+       15 mV that the loop covers in the window, so that case is missed. That release comes
+       before the reference settles at ss_cold (vref_startup, 186 ns), which is the likely
+       cause; its waveforms have not been read yet.
    * - 3
      - The 128-cycle mean differs from the input by the change of loop state across the
        window, up to 0.94% FS at +0.3 V with a bad start phase.
@@ -115,15 +118,24 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - A -3 dBFS sine through the whole modulator at tt gave about 59 dB SNDR against 70 to
        72 dB in the ideal-loop model, with H2 and H3 at -65 dBc.
      - serious
-     - SPECTRUM_FIX
-     - ``make spectrum``, recorded in ``doc/runs/spectrum.txt``
+     - The clko fix of row 13 brought the loop delay back to half a clock. The phase steps
+       are within 0.02 step of ideal at every corner. The largest loss left is a charge error
+       each time a DAC unit switches, from its asymmetric select drivers (0.00087 code a
+       toggle at tt, 0.0041 at ss_cold), which the model puts at 61.7 dB at tt and 49 dB at
+       ss_cold. Resizing and a cross-coupled pair did not remove it. Complementary selects
+       from the logic's register are the fix still to be built, so this case is open.
+     - ``make phase-steps``, ``make dac-toggle`` and ``make sensitivity`` (records in
+       ``doc/runs/``), and ``make spectrum``
    * - 15
      - At ff_hot, +0.3 V and ss_cold, -0.3 V the untrimmed ring is far from the frequency
        that the input asks for, and after release the code stays clipped while the
        integrator slews about 9 mV a cycle.
      - moderate
-     - SETTLE_FIX
-     - every modulator_dc run prints last_clipped_cycle; ``make crossings``
+     - No change was needed. The equal-length bias copies of row 18 narrowed the untrimmed
+       spread, and the clipped cycles end before the window opens at cycle 33 (row
+       release_settling).
+     - row release_settling (modulator_dc.last_clipped_cycle, every corner, +-0.3 V,
+       mismatch) and ``make crossings``
    * - 16
      - With the logic library missing, modulator_dc printed figures from codes stuck at 3.
      - moderate
@@ -143,17 +155,23 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - The reference's L = 1 um bias copies for the OTA and the ring follow process and
        drain voltage, and the untrimmed ring spread follows them.
      - moderate
-     - MIRROR_FIX
-     - ``make crossings`` (untrimmed f0 at every corner and the ring's extremes)
+     - The copies now have the length of XMR (L = 2 um). On the schematic the untrimmed ring
+       spread fell from 82 MHz (155.5 to 237.5 MHz) to 68 MHz (165.6 to 233.8 MHz). A
+       cascoded variant gave 72 MHz and was not kept.
+     - ``vco_trim`` (f0_untrimmed_mhz) at every corner and in ``make crossings``
    * - 19
      - The fastest trim code with the control at a rail came within 5 MHz of the 387 MHz
        ceiling at the fast ring extreme, above which the advance wraps.
      - moderate
-     - CEILING_FIX
+     - No extra ceiling was needed. On the extracted ring the fastest code at the upper rail
+       reaches 361.8 MHz at ff_hot and 354.2 MHz at ring_fast, 25 MHz or more under the
+       ceiling.
      - ``vco_trim`` (fmax_mhz) in ``make crossings``
    * - 20
      - An overcurrent drives the shunt input beyond full scale, and the modulator must come
        back once the input returns.
      - moderate
-     - OVERLOAD_FIX
+     - No change was needed. At +-0.6 V for 1 us the ring reaches at most 309 MHz (24.7 steps
+       a clock, ring_fast, +0.6 V), and the mean of 16 codes is back within 0.1 code of
+       ideal 20 to 23 cycles after the input returns (extracted VCO, tt and ring_fast).
      - ``make overload``, recorded in ``doc/runs/overload.txt``

@@ -117,3 +117,4 @@ Resizing within the present topology does not fix every corner (scratch runs of 
 - add a cross-coupled inverter pair between selp and seln, so that both switch at one crossing.
 
 The target is an error of 0.0002 code a toggle (4 ps) at every corner, where the model gives H2 below -75 dBc and no loss of SNDR at tt. Either fix changes the unit's netlist or the logic's ports, so it needs the DAC bench, a spectrum run and the review.
+- A cross-coupled inverter pair between selp and seln, tried on copies of reaq_dac with the dac_toggle bench (W = 0.42 um, L = 0.15, 0.3 and 0.5 um), made the error worse at every corner: 63 to 97 ps at tt, 170 to 320 ps at ss_cold and 26 to 59 ps at ff_hot. The pair slows the edge that must overturn it. The complementary selects from the logic's register remain the fix to build, and until then the DAC error is the largest known loss of SNDR.

@@ -56,8 +56,8 @@ Each block's shortest bench at the crossings of the specification's ranges is re
 
 Two commands do all the work on a fresh clone. Both first run `scripts/setup.sh`, which installs any missing tool below from Debian's packages and the Python packages from PyPI (root is needed for the former):
 
-- `make` builds the logic for ngspice from source and converts at the typical corner (vin = -0.3 V and +0.3 V), printing the mean codes and the supply power.
-- `make test` runs the Python tests, the logic testbench and then `signoff run signoff/reaq.toml`.
+- `make` builds the logic for ngspice and the VCO core's GDS from source and converts at the typical corner (vin = -0.3 V and +0.3 V), printing the mean codes, the supply power and the count slips.
+- `make test` runs the Python tests, the logic testbench and then `signoff run` on `signoff/reaq_vco.toml` (the drawn core alone) and on `signoff/reaq.toml` (the whole design) side by side.
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
@@ -69,7 +69,9 @@ The project needs these tools:
 | ngspice (with XSPICE d_cosim and `vlnggen`) | every bench |
 | Verilator | the logic inside ngspice |
 | Icarus Verilog | the logic testbench |
-| Python 3 with numpy, scipy and pytest | the loop model, the fitting scripts and the tests |
+| Python 3 with numpy, scipy and pytest | the loop model, the readouts and fitting scripts, and the tests |
+| KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) | the layout script of the VCO core |
+| Magic, Netgen and KLayout | DRC, LVS and extraction, run by `signoff` |
 | sky130A under `$PDK_ROOT` | device models |
 
 ## Repository
@@ -79,12 +81,13 @@ The project needs these tools:
 | `design/` | one SPICE subcircuit a file |
 | `rtl/`, `tb/` | the quantizer logic, its d_cosim build and its testbench |
 | `benches/` | ngspice decks and their measurement scripts |
+| `layout/` | the klayout.db script of the VCO core and its picture script |
 | `model/` | the loop model, FFT and SNDR |
-| `signoff/` | `reaq.toml`, the locked limits and `pending` |
-| `tests/` | pytest |
+| `signoff/` | `reaq.toml`, `reaq_vco.toml`, the locked limits and `pending` |
+| `tests/` | pytest; `tests/faults/` holds the planted faults |
 | `doc/` | design review table, design notes, recorded runs |
 
-Other make targets record runs that are too long for CI, failures included: `make reset-release` (reset released 100 ns and 1 us after the ramp) and `make crossings` (each block's shortest bench at the crossings of the specification's ranges, with options such as `CROSSINGS_FLAGS="--workers 3 --skip modulator_dc"`). Both records in `doc/runs/` were made on the schematic. The reset record comes from the tree of commit f3d4d8a, and the crossings record names its own commit.
+Other make targets record runs that are too long for CI, failures included: `make crossings`, `make overload`, `make reset-release`, `make spectrum`, `make phase-steps`, `make dac-toggle` and `make sensitivity`. Their records are in `doc/runs/` and are summarised under Results, each with the commit and the view it ran on.
 
 ## Reference
 

@@ -23,6 +23,10 @@ Failures met while building the first cut, with their cause and fix.
 - A series PMOS limiter on the ring supply barely clamped at the fast extreme and slowed the top code at ss_cold to 187 MHz, because its limit follows the bias too. Low-Vt NMOS in the ring raised the fast extreme to 432 MHz. Both were dropped.
 - Tails of 10 uA would have held the fast extreme at 372 MHz, but the control pair compressed and the linearity at ss_cold rose to 2.5%. A ceiling that does not follow the bias is still needed for margin.
 
+- The drawn ring's wiring puts about 15.2 fF on each ring node, against the 10 fF estimated on the schematic. On the extracted core the untrimmed f0 at tt fell from 197.9 to 176.9 MHz, and the top code at ss_cold reached only 185.9 MHz. XMS and XMK were widened by 13% (12.4 and 8.08 um), which gives 193.9 MHz untrimmed at tt and 200.2 MHz at code 7 at ss_cold (extracted, with the equal-length bias copies).
+- On the schematic before that resize, the crossings run found the ring stopped at trim code 4 at ss, 1.62 V, -40 C with the passives low. On the extracted, resized core a run of code 4 at that crossing (scratch deck, tran from a zero state) oscillates at 219.4 MHz.
+- On the extracted core the linearity misses its row at ff_hot (1.70%) and at four crossings (1.50 to 3.71%, worst at 105 C). The frequency bends down above about +0.1 V of control (317 MHz/V at zero, about 250 MHz/V at +0.17 V at ff_hot). Whether the control pair or the ring's current-to-frequency law bends it has not been separated yet. The row is listed in signoff/pending.
+
 ## Quantizer logic
 
 - Isolated full-scale codes (a 3 among 0s, a 0 among 3s) appeared after release at ss_cold and ff_hot. We saved the clock, ph0, the logic clock clko and the codes of ss_cold, -0.3 V, sample 2 and compared each code with the ring's true advance from the ph0 crossings. The slips came at 11.2 to 11.5 steps a clock, and clko was the complement of the clock: the sampler buffered it through three inverters. The logic therefore sampled the Gray counter on the falling edge, 5 ns after the flip-flops sampled the ring, and registered the selects on the next rising edge. The counter was then read 8 f T/2 - 8 steps away from the sampled fine state, outside the two-state margin of the A/B table once the ring runs under about 150 MHz (12 steps a clock), and the loop delay became a whole clock instead of half. clko now comes from a single inverter after clkb, as clks does. Every modulator_dc run now counts slips against the ring's advance (row count_slips).

@@ -20,37 +20,19 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
 
 ## Results
 
-Figures from `signoff run signoff/reaq.toml` in the CI run of a clean clone of commit 3db240c (`bash .ci/run`, 8 cores). Every transistor figure is from the schematic with junction areas and estimated wire loads; nothing is laid out or extracted yet. The verdict of that run is `SIGNOFF OPEN`: every row below that is not met is listed in `signoff/pending`.
+CI run of a clean clone of commit 932ffd4 (`bash .ci/run`, 8 cores, locked limits beside it): `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC in KLayout and Magic, LVS, pex, vco_f0 on the drawn core alone at every corner, fault_ring_centroid caught), and `signoff run signoff/reaq.toml` ends in `SIGNOFF OPEN` (fault_cmfb_sense caught). Every bench simulates the extracted VCO core (capacitance only); the run's netlists folder lists `reaq_vco.spice` as extracted and the other blocks as `*.schematic.spice`. Every open item is listed in `signoff/pending`: vco_linearity on the extracted core (1.70% at ff_hot, limit 1.5%), the model, logic and flow rows and two faults not built yet. Power at tt is 1.16 mW. The whole CI run took 4245 s of wall time, above the 30-minute aim.
 
-| row | limit | worst | where | from | status |
-|---|---|---|---|---|---|
-| dc_typical: DC error at +-60% FS, 128 cycles after 32, before trim | at most 1 %FS | 0.625 %FS | tt, vin = -0.3 V (mean code 0.6094) and +0.3 V (2.3906) | schematic | met |
-| dc_corners: the same with mismatch, 3 samples | at most 3 %FS | 1.98 %FS | tt, ss_cold and ff_hot, vin = +0.3 V, sample 1 | schematic | met |
-| power: total supply power while converting | at most 3 mW | 1.10 mW | tt, vin = +0.3 V | schematic | met |
-| power_stretch | at most 2 mW | 1.10 mW | tt | schematic | met (stretch) |
-| vco_f0: free-running frequency after trim | 185 to 215 MHz | 189.7 MHz | ss_cold (189.7 to 204.8) | schematic, held to an extracted-layout row | met on the schematic |
-| vco_linearity: deviation over +-50 MHz | at most 1.5 % of span | 1.31 % | ff_hot (1.27 to 1.31) | schematic, held to an extracted-layout row | met on the schematic |
-| ota_gain | at least 40 dB | 44.7 dB | ff_hot | schematic | met |
-| integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic | met |
-| cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic | met |
-| vref_pm | at least 55 deg | 81.4 deg | ff_hot | schematic | met |
-| vref_startup: I_ref within 1% after the supply | at most 300 ns | 168 ns | ss_cold, 100 ns ramp | schematic | met |
-| model_sndr: SNDR at -3 dBFS, worst corner with mismatch | at least 60 dB | | | model | not built yet |
-| model_sndr_stretch | at least 66 dB | | | model | not built yet (stretch) |
-| model_agreement | at most 1 %FS | | | model and schematic | not built yet |
-| logic_bench, logic_reset | 0 | | | RTL | not built yet |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | | | routed logic | not built yet |
+![VCO core layout](doc/reaq_vco_layout.png)
 
-The ideal loop in the model (no noise, no mismatch, measured Kvco of 330 MHz/V) gives 65.9 to 71.5 dB of SQNR at -3 dBFS for tones of 413 and 620 kHz, with every loop coefficient scaled from 0.78 to 1.35, and clips no cycle (`python3 -m model.place`, run by `make test`). This is not the model_sndr row, which also needs noise, mismatch and the measured curvature.
+The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.2 fF of wiring on each ring node.
 
-Each block's shortest bench at the crossings of the specification's ranges is recorded in `doc/runs/crossings.txt` (`make crossings`, schematic, commit bb0da75, modulator_dc not run). Wherever the ring runs, it trims into 195.9 to 202.6 MHz and its fastest code stays under the counter's ceiling of 387 MHz (371.8 MHz at ring_fast). At ss with 1.62 V, -40 C and the passives low (ss_cold_rc_low) the ring stops at trim code 4 in both VCO benches, so neither gives a figure there. The linearity misses its 1.5% row at ff with 1.62 V and 105 C (2.33%), at ff with the passives high (2.58%) and at ring_slow (2.06%). Every other row is met.
+### Records outside CI
 
-### Simulation time
-
-| run | CPU time | wall time |
-|---|---|---|
-| one modulator_dc run at tt (2.07 us from a zero state, one ngspice thread) | 3.3 min | 3.3 min |
-| the whole CI run (`bash .ci/run`, 8 cores) | 89 min | 13.4 min |
+- Crossings (`make crossings`, extracted VCO core, commit 74f67eb): 66 rows met, vco_linearity missed at four crossings (1.50 to 3.71%). Record in `doc/runs/crossings.txt`.
+- Overload (`make overload`, extracted, commit 1cc0184): back within 0.1 code in 20 to 23 cycles, ring at most 309 MHz. Record in `doc/runs/overload.txt`.
+- Reset release (`make reset-release`, extracted, commit 0d475f4): three of four cases met; ss_cold with the release 100 ns after the ramp missed. Record in `doc/runs/reset_release.txt`.
+- Phase steps, DAC toggle error and model sensitivity (schematic and model): `doc/runs/`. The DAC charge per toggle is the largest known loss of SNDR.
+- The -3 dBFS spectrum of the whole modulator (`make spectrum`) has not been recorded yet.
 
 ## Set-up and use
 

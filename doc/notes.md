@@ -22,7 +22,6 @@ Failures met while building the first cut, with their cause and fix.
 - The first trim range (-16% to +38%, default code 2) reached 408 MHz at ff_hot and 429 MHz at the fast extreme with the top code and the control at a rail. Above 387 MHz the advance wraps modulo 32 and the loop drives the ring faster still. The range is now -15% to +20% with default code 3, and the control pair's tails were cut from 12 to 11 uA. The fastest case is now 381.8 MHz at the fast extreme.
 - A series PMOS limiter on the ring supply barely clamped at the fast extreme and slowed the top code at ss_cold to 187 MHz, because its limit follows the bias too. Low-Vt NMOS in the ring raised the fast extreme to 432 MHz. Both were dropped.
 - Tails of 10 uA would have held the fast extreme at 372 MHz, but the control pair compressed and the linearity at ss_cold rose to 2.5%. A ceiling that does not follow the bias is still needed for margin.
-
 - The drawn ring's wiring puts about 15.2 fF on each ring node, against the 10 fF estimated on the schematic. On the extracted core the untrimmed f0 at tt fell from 197.9 to 176.9 MHz, and the top code at ss_cold reached only 185.9 MHz. XMS and XMK were widened by 13% (12.4 and 8.08 um), which gives 193.9 MHz untrimmed at tt and 200.2 MHz at code 7 at ss_cold (extracted, with the equal-length bias copies).
 - On the schematic before that resize, the crossings run found the ring stopped at trim code 4 at ss, 1.62 V, -40 C with the passives low. On the extracted, resized core a run of code 4 at that crossing (scratch deck, tran from a zero state) oscillates at 219.4 MHz.
 - On the extracted core the linearity misses its row at ff_hot (1.70%) and at four crossings (1.50 to 3.71%, worst at 105 C). The frequency bends down above about +0.1 V of control (317 MHz/V at zero, about 250 MHz/V at +0.17 V at ff_hot). Whether the control pair or the ring's current-to-frequency law bends it has not been separated yet. The row is listed in signoff/pending.

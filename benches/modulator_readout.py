@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-import os
 import sys
 
 import numpy as np
+
+import wrdata
 
 DATA_NAME = "modulator.txt"
 PARAMS_NAME = "modulator_params.txt"
@@ -19,33 +20,7 @@ SETTLE_FIRST, SETTLE_LAST = 16, 31
 
 
 def load(folder, params_name=PARAMS_NAME, required=PARAMS):
-    path = os.path.join(folder, DATA_NAME)
-    with open(path) as handle:
-        header = handle.readline().split()
-        if tuple(header) != COLUMNS:
-            raise ValueError(f"{path}: columns {header}, expected {list(COLUMNS)}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ValueError(f"{path}: unreadable row ({error})") from None
-    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: too few or broken rows")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not rise")
-    waves = dict(zip(COLUMNS, data.T))
-
-    params = {}
-    path = os.path.join(folder, params_name)
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) != 2:
-                raise ValueError(f"{path}: unreadable line {line.strip()!r}")
-            params[fields[0]] = float(fields[1])
-    missing = [name for name in required if name not in params]
-    if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}")
-    return waves, params
+    return wrdata.load(folder, DATA_NAME, COLUMNS, params_name, required)
 
 
 def rising_edges(time, wave, level):
@@ -139,15 +114,7 @@ def measure(waves, params):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(*load(folder))
-    except (OSError, ValueError) as error:
-        print(f"modulator_readout: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return wrdata.main(argv, "modulator_readout", lambda folder: measure(*load(folder)))
 
 
 if __name__ == "__main__":

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-import os
 import sys
 
 import numpy as np
 
 import modulator_readout as readout
+import wrdata
 
 PARAMS_NAME = "overload_params.txt"
 PARAMS = ("vover", "vdd", "trelease", "tover", "tback", "period")
@@ -42,15 +42,7 @@ def measure(waves, params):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(*readout.load(folder, PARAMS_NAME, PARAMS))
-    except (OSError, ValueError) as error:
-        print(f"overload_readout: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return wrdata.main(argv, "overload_readout", lambda folder: measure(*readout.load(folder, PARAMS_NAME, PARAMS)))
 
 
 if __name__ == "__main__":

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-import os
 import sys
 
 import numpy as np
+
+import wrdata
+from modulator_readout import rising_edges
 
 DATA_NAME = "steps.txt"
 PARAMS_NAME = "steps_params.txt"
@@ -16,40 +18,7 @@ LEAST_SAMPLES = 100    # samples over one ring period
 
 
 def load(folder):
-    path = os.path.join(folder, DATA_NAME)
-    with open(path) as handle:
-        header = handle.readline().split()
-        if tuple(header) != COLUMNS:
-            raise ValueError(f"{path}: columns {header}, expected {list(COLUMNS)}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ValueError(f"{path}: unreadable row ({error})") from None
-    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: too few or broken rows")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not rise")
-    waves = dict(zip(COLUMNS, data.T))
-
-    params = {}
-    path = os.path.join(folder, PARAMS_NAME)
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) != 2:
-                raise ValueError(f"{path}: unreadable line {line.strip()!r}")
-            params[fields[0]] = float(fields[1])
-    missing = [name for name in PARAMS if name not in params]
-    if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}")
-    return waves, params
-
-
-def rising_edges(time, wave, level):
-    below = wave < level
-    index = np.nonzero(below[:-1] & ~below[1:])[0]
-    share = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    return wrdata.load(folder, DATA_NAME, COLUMNS, PARAMS_NAME, PARAMS)
 
 
 def sampled_phases(waves, params):
@@ -128,18 +97,15 @@ def step_widths(phase, decisions):
     return figures
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        waves, params = load(folder)
-        figures = step_widths(*sampled_phases(waves, params))
-    except (OSError, ValueError) as error:
-        print(f"phase_steps: {error}", file=sys.stderr)
-        return 1
+def figures_of(folder):
+    waves, params = load(folder)
+    figures = step_widths(*sampled_phases(waves, params))
     figures["ring_mhz"] = 1e-6 / params["ring_period"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return figures
+
+
+def main(argv):
+    return wrdata.main(argv, "phase_steps", figures_of)
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 from model import loop  # noqa: E402
 from model.spectrum import band_power_dbfs, harmonic_dbc, sndr_db  # noqa: E402
+import wrdata  # noqa: E402
 from modulator_readout import CODE_OFFSET, FOLLOW_AFTER, READ_DELAY, RESET_CHECK, codes_at, ring_phase, rising_edges  # noqa: E402
 
 DATA_NAME = "spectrum.txt"
@@ -25,33 +26,7 @@ NOISE_BANDS = {"noise_0p6_1p25_dbfs": (0.6e6, 1.25e6), "noise_5_10_dbfs": (5e6, 
 
 
 def load(folder):
-    path = os.path.join(folder, DATA_NAME)
-    with open(path) as handle:
-        header = handle.readline().split()
-        if tuple(header) != COLUMNS:
-            raise ValueError(f"{path}: columns {header}, expected {list(COLUMNS)}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise ValueError(f"{path}: unreadable row ({error})") from None
-    if data.shape[0] < 100 or data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: too few or broken rows")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time does not rise")
-    waves = dict(zip(COLUMNS, data.T))
-
-    params = {}
-    path = os.path.join(folder, PARAMS_NAME)
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if len(fields) != 2:
-                raise ValueError(f"{path}: unreadable line {line.strip()!r}")
-            params[fields[0]] = float(fields[1])
-    missing = [name for name in PARAMS if name not in params]
-    if missing:
-        raise ValueError(f"{path}: missing {', '.join(missing)}")
-    return waves, params
+    return wrdata.load(folder, DATA_NAME, COLUMNS, PARAMS_NAME, PARAMS)
 
 
 def spectral_figures(codes, tone_bin):
@@ -124,18 +99,14 @@ def model_figures(tone_bin, settle=32, parameters=None):
     return spectral_figures(codes, tone_bin)
 
 
+def figures_of(folder):
+    figures = measure(*load(folder))
+    np.savetxt(os.path.join(folder, "codes.txt"), figures.pop("codes"), fmt="%d")
+    return figures
+
+
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        figures = measure(*load(folder))
-    except (OSError, ValueError) as error:
-        print(f"spectrum_readout: {error}", file=sys.stderr)
-        return 1
-    codes = figures.pop("codes")
-    np.savetxt(os.path.join(folder, "codes.txt"), codes, fmt="%d")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return wrdata.main(argv, "spectrum_readout", figures_of)
 
 
 if __name__ == "__main__":

@@ -1,19 +1,13 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import modulator_readout as readout  # noqa: E402
+from modulator_timing import FIRST_EDGE, PERIOD, RELEASE, SETTLE, VDD
+import modulator_readout as readout
 
-SCRIPT = Path(readout.__file__)
-VDD = 1.8
-PERIOD = 10e-9
-FIRST_EDGE = 105e-9
-RELEASE = 400e-9
-SETTLE = 720e-9
+SCRIPT = readout.__file__
 STOP = 2040e-9
 GRID = 50e-12
 
@@ -101,32 +95,31 @@ def test_integrator_settling_figures(tmp_path):
     assert figures["vout_window_mv"] == pytest.approx(10, abs=0.5)
 
 
+def slips(folder, ring, codes):
+    data, _, _ = waves(ring, codes=codes)
+    write(folder, data)
+    return measure(folder)["slips"]
+
+
+def stepping_ring(time):
+    return np.where(time < 1000e-9, 150e6 * time, 150e6 * 1000e-9 + 218.75e6 * (time - 1000e-9))
+
+
 def test_slip_in_either_direction(tmp_path):
     # a 0 among 3s at 17.2 steps a clock, and a 3 among 0s and 1s at 14.4
     for frequency, wrong in ((215e6, 0), (180e6, 3)):
         _, edges, codes = waves(constant(frequency))
         changed = list(codes)
         changed[int(np.searchsorted(edges, 1000e-9))] = wrong
-        data, _, _ = waves(constant(frequency), codes=changed)
-        write(tmp_path, data)
-        assert measure(tmp_path)["slips"] == 1
-        data, _, _ = waves(constant(frequency), codes=codes)
-        write(tmp_path, data)
-        assert measure(tmp_path)["slips"] == 0
+        assert slips(tmp_path, constant(frequency), changed) == 1
+        assert slips(tmp_path, constant(frequency), codes) == 0
 
 
 def test_codes_one_clock_late_are_slips(tmp_path):
     # a ring that steps between 12 and 17.5 a clock: codes shifted by one clock disagree with the advance
-    def ring(time):
-        return np.where(time < 1000e-9, 150e6 * time, 150e6 * 1000e-9 + 218.75e6 * (time - 1000e-9))
-    _, edges, codes = waves(ring)
-    late = codes[:1] + codes[:-1]
-    data, _, _ = waves(ring, codes=late)
-    write(tmp_path, data)
-    assert measure(tmp_path)["slips"] >= 1
-    data, _, _ = waves(ring, codes=codes)
-    write(tmp_path, data)
-    assert measure(tmp_path)["slips"] == 0
+    _, _, codes = waves(stepping_ring)
+    assert slips(tmp_path, stepping_ring, codes[:1] + codes[:-1]) >= 1
+    assert slips(tmp_path, stepping_ring, codes) == 0
 
 
 def test_last_clipped_cycle(tmp_path):

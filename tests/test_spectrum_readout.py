@@ -1,19 +1,13 @@
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import spectrum_readout as readout  # noqa: E402
+from modulator_timing import FIRST_EDGE, PERIOD, RELEASE, SETTLE, VDD
+import spectrum_readout as readout
 
-SCRIPT = Path(readout.__file__)
-VDD = 1.8
-PERIOD = 10e-9
-FIRST_EDGE = 105e-9
-RELEASE = 400e-9
-SETTLE = 720e-9
+SCRIPT = readout.__file__
 LENGTH = readout.LENGTH
 TONE_BIN = 7
 TONE_HZ = TONE_BIN / (LENGTH * PERIOD)

@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release crossings overload layout layout-png clean
+.PHONY: all setup test pytest signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer layout layout-png clean
 
 all: setup cosim modulator
 
@@ -61,6 +61,16 @@ phase-steps: layout
 
 dac-toggle: layout
 	$(SIGNOFF) sim $(CONFIG) dac_toggle --corner tt,ss_cold,ff_hot -j 1 --out build/dac_toggle | tee doc/runs/dac_toggle.txt
+
+# mean codes across full scale at tt, the data of the DC transfer record
+dc-transfer: cosim layout
+	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner tt --samples 0 --at vin=-0.45,-0.3,-0.15,0,0.15,0.3,0.45 -j 1 --out build/dc_transfer
+
+# VCO at zero control on the extracted core, integrator referred to its input with three mismatch samples
+supply: cosim layout
+	{ $(SIGNOFF) sim $(CONFIG) vco_supply --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/vco_supply; \
+	  $(SIGNOFF) sim $(CONFIG) integrator_psrr --corner tt,ss_cold,ff_hot --samples 3 -j 1 --out build/integrator_psrr; } \
+	    | tee doc/runs/supply.txt
 
 # toggle errors of doc/runs/dac_toggle.txt (tt, ss_cold, ff_hot) and boundaries of doc/runs/phase_steps.txt (tt)
 TOGGLE_ERRORS ?= 0.00087 0.0041 -0.00047

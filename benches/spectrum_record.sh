@@ -15,7 +15,9 @@ git diff --quiet HEAD -- design rtl benches signoff || commit="$commit with loca
 status=$?
 
 # RECORD
-echo "modulator_spectrum, schematic, corner tt, commit $commit, config $config"
+view=schematic
+[ -f "$out/netlists/reaq_vco.spice" ] && view="extracted VCO core"
+echo "modulator_spectrum, $view, corner tt, commit $commit, config $config"
 echo "-3 dBFS at 341.8 kHz, 2048 cycles after 32, Hann window, 1.25 MHz band"
 for figure in $figures; do
     value=$(sed -n "s/^$figure = \([-+0-9.eE]*\)$/\1/p" "$out/spec/modulator_spectrum/tt/post.log" 2>/dev/null | tail -n 1)

@@ -121,3 +121,11 @@ Resizing within the present topology does not fix every corner (scratch runs of 
 
 The target is an error of 0.0002 code a toggle (4 ps) at every corner, where the model gives H2 below -75 dBc and no loss of SNDR at tt. Either fix changes the unit's netlist or the logic's ports, so it needs the DAC bench, a spectrum run and the review.
 - A cross-coupled inverter pair between selp and seln, tried on copies of reaq_dac with the dac_toggle bench (W = 0.42 um, L = 0.15, 0.3 and 0.5 um), made the error worse at every corner: 63 to 97 ps at tt, 170 to 320 ps at ss_cold and 26 to 59 ps at ff_hot. The pair slows the edge that must overturn it. The complementary selects from the logic's register remain the fix to build, and until then the DAC error is the largest known loss of SNDR.
+
+## Spectrum on the extracted VCO core
+
+`make spectrum` at e4914f4 (extracted VCO core, tt, 2048 cycles, 51.6 CPU minutes) gave 58.7 dB SNDR, H2 at -59.3 dBc and one count slip in the record, against 69.1 dB and H2 at -88.5 dBc from the ideal-parameter model on the same tone (doc/runs/spectrum.txt). The slip is the first seen since the clko fix, and the 160-cycle modulator_dc runs of CI do not reach it. Cause not found yet: the waveforms around the slip (clk, ph0, clko, q) have not been read, and the second harmonic has not been separated from the slip (the record with the slipped cycle removed has not been computed). The model with block parameters is still to be built, so the 3 dB comparison of model and transistors is open.
+
+## Supply sensitivity
+
+`make supply` at e4914f4 with local changes: the VCO at zero control, default trim code, moves 6.7 MHz/V at tt and 12.7 to 13.0 MHz/V at ss_cold and ff_hot with the reference on the same supply (extracted core). The integrator referred to its input rejects the supply by 18.6 dB at 1.25 MHz in the worst of three mismatch samples at ss_cold (24.3 dB at tt); at nominal it is above 180 dB, so the rejection is set by mismatch alone (doc/runs/supply.txt). A noisy motor-drive supply therefore needs filtering ahead of the IP's supply pin.

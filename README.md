@@ -32,7 +32,8 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 - Overload (`make overload`, extracted, commit 1cc0184): back within 0.1 code in 20 to 23 cycles, ring at most 309 MHz. Record in `doc/runs/overload.txt`.
 - Reset release (`make reset-release`, extracted, commit 0d475f4): three of four cases met; ss_cold with the release 100 ns after the ramp missed. Record in `doc/runs/reset_release.txt`.
 - Phase steps, DAC toggle error and model sensitivity (schematic and model): `doc/runs/`. The DAC charge per toggle is the largest known loss of SNDR.
-- The -3 dBFS spectrum of the whole modulator (`make spectrum`) has not been recorded yet.
+- Spectrum (`make spectrum`, extracted VCO core, tt, commit e4914f4): 58.7 dB SNDR at -3 dBFS over 2048 cycles, with one count slip in the record, against 69.1 dB from the ideal-parameter model. Record in `doc/runs/spectrum.txt`; the slip is not explained yet.
+- DC transfer (`make dc-transfer`, extracted, tt, commit e4914f4): within 0.83% of full scale from -0.45 V to +0.45 V. Supply sensitivity (`make supply`): the VCO moves 6.7 to 13.0 MHz/V (extracted), and the integrator rejects the supply by 18.6 dB at 1.25 MHz in its worst mismatch sample (schematic). Records in `doc/runs/`.
 
 ## Set-up and use
 

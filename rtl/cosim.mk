@@ -10,7 +10,7 @@ LOGIC_DIR := build/logic
 COSIM_CFLAGS := --CFLAGS -march=x86-64 --CFLAGS -mtune=generic
 COSIM_ENV    := env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS -u MFLAGS
 
-.PHONY: cosim cosim-smoke logic-test
+.PHONY: cosim cosim-smoke logic-test logic
 
 cosim: $(COSIM_LIB)
 
@@ -36,3 +36,7 @@ logic-test:
 	vvp -n $(LOGIC_DIR)/reaq_quantizer_tb.vvp > $(LOGIC_DIR)/reaq_quantizer_tb.log; status=$$?; \
 	    grep -E '^(FAIL|[0-9]+ passed)' $(LOGIC_DIR)/reaq_quantizer_tb.log | tail -n 21; \
 	    test $$status -eq 0 && grep -Eq '^[1-9][0-9]* passed, 0 failed$$' $(LOGIC_DIR)/reaq_quantizer_tb.log
+
+# the logic bench of the sign-off, both testbenches
+logic:
+	$(PYTHON) benches/logic.py $(LOGIC_DIR)

@@ -86,7 +86,9 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        makes P wrong by 8.
      - serious
      - The flow must compare the arrival of A and B with the sampling register's clock.
-     - not covered yet (the flow is not built)
+     - row logic_bench for the RTL, with the SAFF decision up to 1.8 steps before or after
+       the phase at which the counter is read; the arrival times are not covered yet (the
+       flow is not built)
    * - 11
      - A trim of -30% to +35% from the ring's own bias cannot lift the slowest ring to
        185 MHz.

@@ -43,6 +43,8 @@ Two commands do all the work on a fresh clone. Both first run `scripts/setup.sh`
 
 `.ci/run` calls `make test` and prints `signoff/pending`.
 
+The logic has two more Icarus testbenches, which sign-off runs as the bench `logic` and `make logic` runs alone. `tb/reaq_logic_tb.sv` drives the counter, quantizer and top from a behavioural ring and checks every cycle against a model of the phase, the code and DWA. `tb/reaq_reset_tb.sv` counts output bits that are x or z from the first falling clock edge on, with rst_n held low from power-up for at least two rising clock edges while the ring runs.
+
 The project needs these tools:
 
 | tool | use |
@@ -61,7 +63,7 @@ The project needs these tools:
 | folder | contents |
 |---|---|
 | `design/` | one SPICE subcircuit a file |
-| `rtl/`, `tb/` | the quantizer logic, its d_cosim build and its testbench |
+| `rtl/`, `tb/` | the quantizer logic, its d_cosim build and its testbenches |
 | `benches/` | ngspice decks and their measurement scripts |
 | `layout/` | the klayout.db script of the VCO core and its picture script |
 | `model/` | the loop model, FFT and SNDR |

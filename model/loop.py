@@ -28,14 +28,15 @@ class LoopParameters:
     f_centre: float = 193.75e6       # ring at zero control, Hz
     curvature: tuple = (0.0, 0.0)    # (k2 Hz/V^2, k3 Hz/V^3)
     unit_weights: tuple = (1.0, 1.0, 1.0)
-    ota_gain: float = float("inf")   # DC gain; finite gain leaks the integrator
-    ota_ugf_hz: float = float("inf")
+    g_leak: float = 0.0              # S, differential; finite OTA gain leaks C_f
+    ota_tau: float = 0.0             # s, lag of the amplifier on the control voltage
     vref: float = 0.5
     r_ref_ratio: float = 3.0         # R_ref = 3 R_in
     input_noise_vrms: float = 0.0    # differential input-referred noise over the whole Nyquist band
     dac_delay: float = 0.0           # from the sampling edge to the DAC step, in periods
     toggle_error: float = 0.0        # DAC charge error of one unit switching, in codes (one unit for one period)
     boundaries: tuple = (0.0,) * STEPS_PER_CYCLE  # offset of each fine-state boundary, in steps
+    jitter_s: float = 0.0            # rms clock jitter, moving each DAC edge
     seed: int = 1
 
     @property
@@ -90,6 +91,7 @@ def dwa_select(code, pointer):
 @dataclass
 class LoopState:
     integrator_v: float = 0.0    # differential voltage on C_f
+    control_v: float = 0.0       # differential control after the amplifier's lag
     phase: float = 0.0           # ring phase in steps, continuous
     last_count: int = 0          # floor of the phase at the previous clock
     pointer: int = 0
@@ -121,13 +123,22 @@ class Loop:
         return int(cycle) * STEPS_PER_CYCLE + state
 
     def advance_half(self, state, u, duration):
-        """Integrate over one interval in which the DAC level and input are held."""
+        """Integrate over one interval in which the DAC level and input are held.
+
+        The control follows x(t) = v + slope t + i R_z through the amplifier's first-order lag.
+        """
         p = self.p
         current = 2 * p.unit_current * (u - state.dac_level)
-        leak = 0.0 if np.isinf(p.ota_gain) else 1.0 / (p.ota_gain * p.r_in * 2 * p.c_f)
-        slope = current / p.c_f - leak * state.integrator_v
+        slope = (current - p.g_leak * state.integrator_v) / p.c_f
         times = _GL_X * duration
-        control = state.integrator_v + slope * times + current * p.r_z
+        target = state.integrator_v + current * p.r_z
+        if p.ota_tau > 0:
+            start = state.control_v - target + slope * p.ota_tau
+            control = target + slope * (times - p.ota_tau) + start * np.exp(-times / p.ota_tau)
+            state.control_v = target + slope * (duration - p.ota_tau) + start * np.exp(-duration / p.ota_tau)
+        else:
+            control = target + slope * times
+            state.control_v = target + slope * duration
         state.phase += STEPS_PER_CYCLE * duration * float(np.dot(_GL_W, self.frequency(control)))
         state.integrator_v += slope * duration
 
@@ -141,17 +152,20 @@ class Loop:
         if p.input_noise_vrms > 0:
             noise = 3.0 * p.input_noise_vrms * self.rng.standard_normal(len(u))
         clipped = 0
-        # The DAC level of the last code takes over dac_delay after the edge that sampled it.
+        # The DAC level of the last code takes over dac_delay after the edge that sampled it,
+        # and clock jitter moves that edge.
         pending = state.dac_level
         delay = min(max(p.dac_delay, 0.0), 1.0) * PERIOD
+        jitter = p.jitter_s * self.rng.standard_normal(len(u)) if p.jitter_s > 0 else np.zeros(len(u))
         for n in range(len(u)):
             level = u[n] + noise[n]
-            if delay > 0:
-                self.advance_half(state, level, delay)
+            edge = min(max(delay + jitter[n], 0.0), PERIOD)
+            if edge > 0:
+                self.advance_half(state, level, edge)
             state.dac_level = pending
-            if delay < PERIOD:
-                self.advance_half(state, level, (PERIOD - delay) / 2)
-                self.advance_half(state, level, (PERIOD - delay) / 2)
+            if edge < PERIOD:
+                self.advance_half(state, level, (PERIOD - edge) / 2)
+                self.advance_half(state, level, (PERIOD - edge) / 2)
             count = self.count(state.phase) if any(p.boundaries) else int(np.floor(state.phase))
             raw = (count - state.last_count) % 32 - FIXED_COUNT
             code = clip_code(count - state.last_count)
@@ -159,13 +173,14 @@ class Loop:
             state.last_count = count
             if n < reset_cycles:
                 state.integrator_v = 0.0
+                state.control_v = 0.0
                 code = 1 + (n % 2)
             selected, state.pointer = dwa_select(code, state.pointer)
             pending = self.dac_level(selected)
             if p.toggle_error:
                 pending += p.toggle_error * len(set(selected) ^ set(state.selected))
             state.selected = tuple(selected)
-            if delay == 0:
+            if delay == 0 and p.jitter_s == 0:
                 state.dac_level = pending
             codes[n] = code
         self.clipped = clipped

@@ -1,0 +1,360 @@
+#!/usr/bin/env python3
+import json
+import os
+import subprocess
+import sys
+from dataclasses import replace
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from model import blocks  # noqa: E402
+from model.loop import FS_HZ, PERIOD, Loop, LoopParameters, LoopState, input_to_code, sine_input  # noqa: E402
+from model.spectrum import sndr_db  # noqa: E402
+
+ROOT = os.getcwd()
+DECKS = os.path.join(ROOT, "benches", "model")
+
+TRIM_TARGET_HZ = 200e6
+DEFAULT_CODE = 3              # the code that modulator_dc runs at
+BAND_HZ = 1.25e6
+NOISE_FROM_HZ = 1e3
+FIT_TO_HZ = 30e6              # above it the amplifier's second pole bends the phase
+MISFIT_LIMIT = 0.02           # rms of the log ratio of fit and response
+LENGTH = 16384
+SETTLE = 512
+AMPLITUDE_DBFS = -3.0
+TONES_BELOW_HZ = (417e3, 625e3)
+EDGE_F0_HZ = (185e6, 215e6)   # the ring at zero control that trimming may leave
+
+# ring deck timing, ns
+START_NS = 230.0
+CODE_NS = 40.0
+PLATEAU_NS = 40.0
+CURVE_V = (-0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18)
+WALK_SHARE = 1 / 56           # of a ring period, each walking clock
+WALK_CLOCKS = 72
+CLOCK_NS = 10.0
+
+
+# RUNNING DECKS
+def run_deck(folder, name, params=None, extra=None):
+    """Write one deck of benches/model into folder with this run's models and cells, and run it."""
+    with open(os.path.join(DECKS, f"{name}.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    lines = [title,
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n" + body.replace("$ROOT", ROOT))
+    if extra is not None:
+        with open(os.path.join(folder, "sources.inc"), "w") as handle:
+            handle.write(extra)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if status != 0 or errors:
+        raise RuntimeError(f"{name}: ngspice ended with {status}: {errors[:3]}")
+    return text
+
+
+def read_columns(path, names):
+    """Columns of a wrdata file whose header must hold the given names (the scale comes first)."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    missing = [name for name in names if name not in header]
+    if missing or data.shape[1] != len(header) or data.shape[0] < 4 or not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: missing {missing} or broken rows")
+    return {name: data[:, header.index(name)] for name in header} | {"scale": data[:, 0]}
+
+
+def read_pairs(path, header):
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[0] != header.split():
+        raise ValueError(f"{path}: header {lines[:1]}, expected {header}")
+    pairs = []
+    for fields in lines[1:]:
+        if len(fields) != 2:
+            raise ValueError(f"{path}: unreadable line {fields}")
+        pairs.append((spice_number(fields[0]), float(fields[1])))
+    return pairs
+
+
+def spice_number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    for suffix in sorted(scale, key=len, reverse=True):
+        if text.lower().endswith(suffix):
+            return float(text[:-len(suffix)]) * scale[suffix]
+    return float(text)
+
+
+# RING SOURCES
+def pwl(name, plus, points):
+    body = " ".join(f"{time:.4f}n {value:.5g}" for time, value in points)
+    return f"{name} {plus} 0 pwl({body})\n"
+
+
+def level_steps(levels, start_ns, hold_ns, edge_ns=0.1):
+    """PWL points holding levels[0] until start_ns, then each level for hold_ns."""
+    points = [(0.0, levels[0])]
+    for k in range(1, len(levels)):
+        at = start_ns + hold_ns * (k - 1) + hold_ns
+        points += [(at - edge_ns, levels[k - 1]), (at, levels[k])]
+    return points
+
+
+def clock_points(vdd, edges_ns, high_ns):
+    points = [(0.0, 0.0)]
+    for edge in edges_ns:
+        points += [(edge, 0.0), (edge + 0.1, vdd), (edge + high_ns, vdd), (edge + high_ns + 0.1, 0.0)]
+    return points
+
+
+def control_sources(differential):
+    """Both control pins about 1.0 V, split by the differential levels given as PWL points."""
+    plus = [(time, 1.0 + value / 2) for time, value in differential]
+    minus = [(time, 1.0 - value / 2) for time, value in differential]
+    return pwl("vcp", "cps", plus) + pwl("vcn", "cns", minus)
+
+
+def scan_sources(vdd):
+    codes = list(range(8))
+    text = control_sources([(0.0, 0.0)])
+    for bit in range(3):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        text += pwl(f"vt{bit}", f"t{bit}s", level_steps(levels, START_NS, CODE_NS))
+    edges = np.arange(20.3, START_NS + CODE_NS * 8, CLOCK_NS)
+    text += pwl("vclk", "clk_src", clock_points(vdd, edges, CLOCK_NS / 2 - 0.1))
+    return text, START_NS + CODE_NS * 8
+
+
+def curve_walk_sources(vdd, code, ring_period_ns):
+    levels = list(CURVE_V) + [0.0]
+    text = control_sources(level_steps(levels, START_NS, PLATEAU_NS))
+    for bit in range(3):
+        text += f"vt{bit} t{bit}s 0 {vdd * ((code >> bit) & 1)}\n"
+    walk_start = START_NS + PLATEAU_NS * (len(CURVE_V) + 0.5)
+    walk_period = ring_period_ns * (1 + WALK_SHARE)
+    steady = np.arange(20.3, walk_start - CLOCK_NS / 2, CLOCK_NS)
+    walk = walk_start + walk_period * np.arange(WALK_CLOCKS)
+    text += pwl("vclk", "clk_src", clock_points(vdd, np.concatenate([steady, walk]), walk_period / 2 - 0.1))
+    return text, walk_start, walk_period, walk[-1] + walk_period
+
+
+def frequency_between(rises, low_s, high_s):
+    inside = rises[(rises >= low_s) & (rises <= high_s)]
+    if inside.size < 3:
+        raise ValueError(f"fewer than three ring edges between {low_s:.3g} and {high_s:.3g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+# BLOCKS
+def ring_blocks(folder, vdd, code=None):
+    """Trim code, VCO curve and fine-state boundaries from the extracted ring with the sampler."""
+    scan = os.path.join(folder, "scan")
+    os.makedirs(scan, exist_ok=True)
+    sources, stop = scan_sources(vdd)
+    run_deck(scan, "ring", {"tstop": f"{stop}n"}, sources)
+    waves = read_columns(os.path.join(scan, "ring.txt"), ["v(ph0)"])
+    rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
+    scanned = []
+    for k in range(8):
+        low = (START_NS + CODE_NS * k + 15) * 1e-9 if k else (START_NS - 25) * 1e-9
+        scanned.append(frequency_between(rises, low, (START_NS + CODE_NS * (k + 1)) * 1e-9 - 1e-10))
+    scanned = np.asarray(scanned)
+    if np.any(np.diff(scanned) <= 0):
+        raise ValueError(f"ring frequency does not rise with the trim code: {np.round(scanned / 1e6, 2).tolist()}")
+    trimmed = int(np.argmin(np.abs(scanned - TRIM_TARGET_HZ)))
+    code = trimmed if code is None else code
+
+    curve = os.path.join(folder, "curve")
+    os.makedirs(curve, exist_ok=True)
+    sources, walk_start, walk_period, stop = curve_walk_sources(vdd, code, 1e9 / scanned[code])
+    run_deck(curve, "ring", {"tstop": f"{stop}n"}, sources)
+    names = ["v(clk)", "v(ph0)"] + [f"v(d{k})" for k in range(8)]
+    waves = read_columns(os.path.join(curve, "ring.txt"), names)
+    time = waves["scale"]
+    rises = blocks.crossings(time, waves["v(ph0)"], vdd / 2, +1)
+    freq = [frequency_between(rises, (START_NS + PLATEAU_NS * k + 12) * 1e-9,
+                              (START_NS + PLATEAU_NS * (k + 1)) * 1e-9 - 1e-10) for k in range(len(CURVE_V))]
+    vco = blocks.fit_vco(CURVE_V, freq)
+
+    clock = blocks.crossings(time, waves["v(clk)"], vdd / 2, +1)
+    clock = clock[(clock > walk_start * 1e-9 - 1e-10) & (clock < rises[-1])]
+    phase = blocks.ring_phase_at(rises, clock)
+    read = clock + walk_period * 1e-9 / 2
+    decisions = np.array([np.interp(read, time, waves[f"v(d{k})"]) > vdd / 2 for k in range(8)])
+    boundaries = blocks.phase_boundaries(phase, decisions)
+    return {"trim_code": trimmed, "code": code, "scan_hz": scanned.tolist(), "curve_v": list(CURVE_V),
+            "curve_hz": [float(value) for value in freq], **vco, "boundaries": list(boundaries)}
+
+
+def dac_blocks(folder):
+    run_deck(folder, "dac_units")
+    levels = dict(read_pairs(os.path.join(folder, "dac_levels.txt"), "pattern level_a"))
+    if sorted(levels) != [0, 1, 2, 3]:
+        raise ValueError(f"DAC patterns {sorted(levels)}, expected 0 to 3")
+    units = [levels[0] - levels[k + 1] for k in range(3)]    # a selected unit lowers i(vop) - i(von)
+    toggles = dict(read_pairs(os.path.join(folder, "dac_toggle.txt"), "toggle_s level_a"))
+    if sorted(toggles) != [10e-9, 40e-9]:
+        raise ValueError(f"DAC toggle periods {sorted(toggles)}, expected 10 and 40 ns")
+    error = blocks.toggle_error_codes(toggles[10e-9], toggles[40e-9], 1 / 10e-9, 1 / 40e-9, units[0], PERIOD)
+    return {"unit_currents_a": [unit / 2 for unit in units], "toggle_error": error}
+
+
+def integrator_blocks(folder):
+    run_deck(folder, "integrator")
+    op = {}
+    with open(os.path.join(folder, "integrator_op.txt")) as handle:
+        for line in handle:
+            name, value = line.split()
+            op[name] = float(value)
+    if abs(op.get("vout_v", np.inf)) > 0.05:
+        raise ValueError(f"integrator operating point off: {op}")
+    current = read_columns(os.path.join(folder, "from_current.txt"), ["hr", "hi"])
+    voltage = read_columns(os.path.join(folder, "from_voltage.txt"), ["hr", "hi"])
+    freq = current["scale"]
+    # the test source drives +1 A into one virtual ground and -1 A out of the other
+    transimpedance = (current["hr"] + 1j * current["hi"]) / 2
+    gain = voltage["hr"] + 1j * voltage["hi"]
+    fitted = freq <= FIT_TO_HZ
+    fit = blocks.fit_integrator(freq[fitted], transimpedance[fitted])
+    if fit["misfit"] > MISFIT_LIMIT:
+        raise ValueError(f"the integrator fit misses its response by {fit['misfit']:.3f} rms")
+    r_in = blocks.input_resistance(freq, transimpedance, gain)
+    noise = read_columns(os.path.join(folder, "noise.txt"), ["inoise_spectrum"])
+    band = noise["scale"] >= NOISE_FROM_HZ
+    noise_vrms = blocks.band_noise_vrms(noise["scale"][band], noise["inoise_spectrum"][band], BAND_HZ)
+    return {**fit, "r_in": r_in, "noise_band_vrms": noise_vrms, "servo_v": op["servo_v"]}
+
+
+def delay_block(folder, vdd):
+    run_deck(folder, "delay")
+    waves = read_columns(os.path.join(folder, "delay.txt"), ["v(clk)", "idiff"])
+    time, current = waves["scale"], waves["idiff"]
+    after = time > 150e-9
+    middle = (current[after].max() + current[after].min()) / 2
+    if current[after].max() - current[after].min() < 1e-6:
+        raise ValueError("the DAC current does not step")
+    steps = blocks.crossings(time[after], current[after], middle)
+    clock = blocks.crossings(time, waves["v(clk)"], vdd / 2, +1)
+    return {"loop_delay_s": blocks.loop_delay(clock[clock > 140e-9], steps)}
+
+
+def block_parameters(folder, code=None):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    found = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED")}
+    found["ring"] = ring_blocks(folder, vdd, code)
+    found["integrator"] = integrator_blocks(folder)
+    found["dac"] = dac_blocks(folder)
+    found["delay"] = delay_block(folder, vdd)
+    with open(os.path.join(folder, "parameters.json"), "w") as handle:
+        json.dump(found, handle, indent=1)
+    return found
+
+
+def loop_parameters(found, seed=1):
+    ring, integrator, delay = found["ring"], found["integrator"], found["delay"]
+    in_band = integrator["noise_band_vrms"]
+    return LoopParameters(
+        r_in=integrator["r_in"], c_f=integrator["c_f"], r_z=integrator["r_z"],
+        g_leak=integrator["g_leak"], ota_tau=integrator["tau"],
+        kvco=ring["kvco"], f_centre=ring["f_centre"], curvature=(ring["k2"], ring["k3"]),
+        unit_weights=blocks.unit_weights(found["dac"]["unit_currents_a"], integrator["r_in"]),
+        toggle_error=found["dac"]["toggle_error"], dac_delay=delay["loop_delay_s"] / PERIOD,
+        boundaries=tuple(ring["boundaries"]),
+        # white noise over the Nyquist band with the in-band power that .noise gives
+        input_noise_vrms=in_band * np.sqrt((FS_HZ / 2) / (BAND_HZ - NOISE_FROM_HZ)),
+        seed=seed)
+
+
+# MODEL RUNS
+def tone_bin_below(frequency_hz, length=LENGTH):
+    """Highest odd bin below the frequency, so the record holds whole periods of the tone."""
+    k = int(np.floor(frequency_hz / FS_HZ * length))
+    return k if k % 2 else k - 1
+
+
+def tone_sndr(parameters, tone_bin):
+    codes = Loop(parameters).run(sine_input(AMPLITUDE_DBFS, tone_bin, LENGTH, SETTLE))[SETTLE:]
+    return sndr_db(codes, FS_HZ, BAND_HZ, tone_bin)
+
+
+def model_main():
+    folder = os.environ["SIGNOFF_DIR"]
+    found = block_parameters(folder)
+    parameters = loop_parameters(found, seed=int(os.environ.get("SIGNOFF_SEED") or 1))
+    print(f"trim_code = {found['ring']['trim_code']}")
+    print(f"f0_mhz = {parameters.f_centre / 1e6:.3f}")
+    print(f"kvco_mhz_per_v = {parameters.kvco / 1e6:.2f}")
+    print(f"r_z_ohm = {parameters.r_z:.1f}")
+    print(f"c_f_pf = {parameters.c_f * 1e12:.4f}")
+    print(f"loop_delay_periods = {parameters.dac_delay:.4f}")
+    print(f"toggle_error_codes = {parameters.toggle_error:.6f}")
+    print(f"noise_band_uvrms = {found['integrator']['noise_band_vrms'] * 1e6:.2f}")
+    lowest = np.inf
+    for f_centre in (parameters.f_centre, *EDGE_F0_HZ):
+        for tone in TONES_BELOW_HZ:
+            tone_bin = tone_bin_below(tone)
+            sndr = tone_sndr(replace(parameters, f_centre=f_centre), tone_bin)
+            print(f"sndr_f0_{f_centre / 1e6:.0f}mhz_tone_{tone_bin}_db = {sndr:.2f}")
+            lowest = min(lowest, sndr)
+    print(f"sndr_db = {lowest:.2f}")
+
+
+# AGREEMENT WITH THE TRANSISTORS
+RESET_CYCLES = 30    # clock edges from 105 ns to the release at 400 ns in modulator_dc
+SETTLE_CYCLES = 32
+WINDOW_CYCLES = 128
+
+
+def transistor_mean_code(folder, vin):
+    """modulator_dc as it stands, with this run's models and cells, read by its own readout."""
+    import modulator_readout
+
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(ROOT, "benches", "modulator_dc.sp")) as handle:
+        title, body = handle.read().split("\n", 1)
+    path = os.path.join(folder, "modulator_dc.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
+                                f".include {os.environ['SIGNOFF_NETLIST']}", f".param vin={vin}"]))
+        handle.write("\n" + body.replace("$ROOT", ROOT))
+    with open(os.path.join(folder, "modulator_dc.log"), "w") as log:
+        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise RuntimeError(f"modulator_dc: ngspice ended with {status}")
+    return modulator_readout.measure(*modulator_readout.load(folder))["mean_code"]
+
+
+def model_mean_code(parameters, vin):
+    level = np.full(RESET_CYCLES + SETTLE_CYCLES + WINDOW_CYCLES, float(input_to_code(vin)))
+    codes = Loop(parameters).run(level, LoopState(), reset_cycles=RESET_CYCLES)
+    return float(codes[RESET_CYCLES + SETTLE_CYCLES:].mean())
+
+
+def agreement_main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vin = float(os.environ["SIGNOFF_VIN"])
+    found = block_parameters(os.path.join(folder), code=DEFAULT_CODE)
+    modelled = model_mean_code(loop_parameters(found), vin)
+    measured = transistor_mean_code(os.path.join(folder, "transistors"), vin)
+    print(f"mean_code_model = {modelled:.4f}")
+    print(f"mean_code_transistors = {measured:.4f}")
+    print(f"error_pct_fs = {100 * abs(modelled - measured) / 1.5:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        agreement_main() if sys.argv[1:] == ["agreement"] else model_main()
+    except (RuntimeError, ValueError, OSError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,188 @@
+"""Loop parameters taken from block simulations: VCO curve, DAC units, integrator, quantizer, delay, noise."""
+
+import numpy as np
+from scipy import optimize
+
+STEPS = 8
+
+
+# VCO
+def fit_vco(control_v, freq_hz):
+    """Frequency at zero control, gain and the quadratic and cubic terms of a cubic fit."""
+    control_v, freq_hz = _pair(control_v, freq_hz, least=5)
+    if np.ptp(control_v) <= 0:
+        raise ValueError("control points do not spread")
+    k3, k2, k1, f0 = np.polyfit(control_v, freq_hz, 3)
+    if k1 <= 0:
+        raise ValueError(f"VCO gain {k1:.3g} Hz/V is not positive")
+    return {"f_centre": float(f0), "kvco": float(k1), "k2": float(k2), "k3": float(k3)}
+
+
+# DAC
+def unit_weights(unit_currents_a, r_in_ohm, vref_v=0.5, ratio=3.0):
+    """Each unit's current against the ideal vref / (ratio R_in) of the input resistor it must match."""
+    currents = np.asarray(unit_currents_a, dtype=float)
+    if currents.shape != (3,) or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise ValueError(f"three positive unit currents expected, got {currents.tolist()}")
+    if not r_in_ohm > 0:
+        raise ValueError("input resistance must be positive")
+    return tuple(float(value) for value in currents * ratio * r_in_ohm / vref_v)
+
+
+def toggle_error_codes(level_fast_a, level_slow_a, rate_fast_hz, rate_slow_hz, unit_a, period_s):
+    """DAC charge lost or gained each time one unit switches, in codes (one unit for one period).
+
+    A selected unit lowers the measured level, so a level that falls with the toggle rate is
+    charge added in the direction of the selection, a positive error.
+    """
+    if not unit_a > 0:
+        raise ValueError("the unit does not steer")
+    if rate_fast_hz <= rate_slow_hz:
+        raise ValueError("the fast toggle rate must be the higher")
+    slope = (level_fast_a - level_slow_a) / (rate_fast_hz - rate_slow_hz)
+    return float(-slope / (unit_a * period_s))
+
+
+# INTEGRATOR
+def integrator_response(freq_hz, r_z, c_f, g_leak, tau):
+    """Transimpedance from differential DAC current to differential output."""
+    s = 2j * np.pi * np.asarray(freq_hz)
+    return (r_z + 1.0 / (s * c_f + g_leak)) / (1.0 + s * tau)
+
+
+def fit_integrator(freq_hz, transimpedance):
+    """R_z - 1/gm, C_f, the leak of finite gain and the amplifier's lag, fitted in log magnitude and phase."""
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    z = np.asarray(transimpedance, dtype=complex)
+    if freq_hz.shape != z.shape or freq_hz.size < 10 or not np.all(np.isfinite(z)) or np.any(z == 0):
+        raise ValueError("transimpedance points missing or broken")
+    if np.any(np.diff(freq_hz) <= 0):
+        raise ValueError("frequencies do not rise")
+
+    # the circuit's sign depends on which output is called positive, so take the capacitive one
+    low = np.argmin(np.abs(freq_hz - np.sqrt(freq_hz[0] * freq_hz[-1]) / 30))
+    if z[low].imag > 0:
+        z = -z
+
+    # starting point: capacitance from mid band, R_z from the flat part, leak from the lowest point
+    middle = np.argmin(np.abs(freq_hz - 1e5))
+    c_f = -1.0 / (2 * np.pi * freq_hz[middle] * z[middle].imag)
+    flat = np.argmin(np.abs(freq_hz - 2e7))
+    r_z = max(z[flat].real, 1.0)
+    g_leak = max(1.0 / abs(z[0]) - 0.0, 1e-12)
+    start = np.array([r_z, np.log(c_f), np.log(g_leak), np.log(1e-10)])
+
+    def residual(x):
+        model = integrator_response(freq_hz, x[0], np.exp(x[1]), np.exp(x[2]), np.exp(x[3]))
+        ratio = np.log(model / z)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    fit = optimize.least_squares(residual, start, x_scale=[100.0, 1.0, 1.0, 1.0], max_nfev=2000)
+    if not fit.success:
+        raise ValueError(f"integrator fit failed: {fit.message}")
+    r_z, c_f, g_leak, tau = fit.x[0], *np.exp(fit.x[1:])
+    misfit = float(np.sqrt(np.mean(fit.fun ** 2)))
+    return {"r_z": float(r_z), "c_f": float(c_f), "g_leak": float(g_leak), "tau": float(tau), "misfit": misfit}
+
+
+def input_resistance(freq_hz, from_current, from_voltage, below_hz=1e6):
+    """R_in from the output per unit input voltage against per unit DAC current, as both meet the same network."""
+    freq_hz = np.asarray(freq_hz, dtype=float)
+    ratio = np.asarray(from_current, dtype=complex) / np.asarray(from_voltage, dtype=complex)
+    low = freq_hz < below_hz
+    if not np.any(low) or not np.all(np.isfinite(ratio[low])):
+        raise ValueError("no usable points below the limit")
+    return float(np.median(np.abs(ratio[low])))
+
+
+# QUANTIZER
+def phase_boundaries(phase_steps, decisions):
+    """Offset of each fine-state boundary from its ideal place, in steps, with the common shift removed.
+
+    phase_steps holds the ring phase at each sampling instant (steps, modulo 8) and decisions[k]
+    the output of flip-flop k there. Flip-flop k rises where fine state k starts, and each rise
+    is placed midway between the last sample below it and the first above.
+    """
+    phase = np.asarray(phase_steps, dtype=float) % STEPS
+    decisions = np.asarray(decisions, dtype=bool)
+    if decisions.shape != (STEPS, phase.size) or phase.size < 2 * STEPS:
+        raise ValueError("eight decision rows over the sampled phases expected")
+    order = np.argsort(phase)
+    phase, decisions = phase[order], decisions[:, order]
+    rises = []
+    for k, decision in enumerate(decisions):
+        after = np.roll(decision, -1)
+        up = np.nonzero(~decision & after)[0]
+        down = np.nonzero(decision & ~after)[0]
+        if len(up) != 1 or len(down) != 1:
+            raise ValueError(f"flip-flop {k} changes {len(up) + len(down)} times over one ring period")
+        below, above = phase[up[0]], phase[(up[0] + 1) % phase.size]
+        gap = (above - below) % STEPS
+        rises.append((below + gap / 2) % STEPS)
+    rises = np.asarray(rises)
+    error = ((rises - rises[0]) % STEPS - np.arange(STEPS) + STEPS / 2) % STEPS - STEPS / 2
+    error -= error.mean()
+    if np.max(np.abs(error)) > 0.5:
+        raise ValueError(f"boundaries out of place: {np.round(error, 3).tolist()}")
+    return tuple(float(value) for value in error)
+
+
+def ring_phase_at(ring_rises_s, times_s):
+    """Ring phase in steps at each time, from the rising crossings of phase 0 around it."""
+    ring = np.asarray(ring_rises_s, dtype=float)
+    times = np.asarray(times_s, dtype=float)
+    if ring.size < 2 or np.any(times <= ring[0]) or np.any(times >= ring[-1]):
+        raise ValueError("sampling instants outside the ring's recorded cycles")
+    cycle = np.searchsorted(ring, times, side="right") - 1
+    return STEPS * (times - ring[cycle]) / (ring[cycle + 1] - ring[cycle])
+
+
+# LOOP DELAY
+def loop_delay(clock_rises_s, step_times_s):
+    """Mean time from each DAC current step to the rising clock edge before it."""
+    clock = np.asarray(clock_rises_s, dtype=float)
+    steps = np.asarray(step_times_s, dtype=float)
+    if clock.size < 2 or steps.size < 2:
+        raise ValueError("too few clock edges or DAC steps")
+    steps = steps[steps > clock[0]]
+    before = clock[np.searchsorted(clock, steps, side="right") - 1]
+    delays = steps - before
+    if delays.size < 2 or np.ptp(delays) > 0.1 * np.mean(delays) + 20e-12:
+        raise ValueError(f"DAC steps do not keep one delay: {delays.tolist()}")
+    return float(np.mean(delays))
+
+
+def crossings(time_s, wave, level, direction=0):
+    """Times where wave crosses level, linearly interpolated; direction +1 rising, -1 falling, 0 both."""
+    time_s, wave = np.asarray(time_s, dtype=float), np.asarray(wave, dtype=float)
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    share = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time_s[index] + share * (time_s[index + 1] - time_s[index])
+
+
+# NOISE
+def band_noise_vrms(freq_hz, density_v_per_rthz, band_hz):
+    """RMS noise from the lowest frequency given up to band_hz, from a spectral density."""
+    freq_hz, density = _pair(freq_hz, density_v_per_rthz, least=4)
+    if np.any(density < 0) or np.any(np.diff(freq_hz) <= 0):
+        raise ValueError("noise density negative or frequencies not rising")
+    if freq_hz[-1] < band_hz:
+        raise ValueError("noise run stops below the band edge")
+    inside = freq_hz <= band_hz
+    power = np.trapezoid(density[inside] ** 2, freq_hz[inside])
+    power += density[inside][-1] ** 2 * (band_hz - freq_hz[inside][-1])
+    return float(np.sqrt(power))
+
+
+def _pair(x, y, least):
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or x.size < least:
+        raise ValueError(f"at least {least} matching points expected")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise ValueError("non-finite points")
+    return x, y

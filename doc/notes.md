@@ -122,6 +122,19 @@ Resizing within the present topology does not fix every corner (scratch runs of 
 The target is an error of 0.0002 code a toggle (4 ps) at every corner, where the model gives H2 below -75 dBc and no loss of SNDR at tt. Either fix changes the unit's netlist or the logic's ports, so it needs the DAC bench, a spectrum run and the review.
 - A cross-coupled inverter pair between selp and seln, tried on copies of reaq_dac with the dac_toggle bench (W = 0.42 um, L = 0.15, 0.3 and 0.5 um), made the error worse at every corner: 63 to 97 ps at tt, 170 to 320 ps at ss_cold and 26 to 59 ps at ff_hot. The pair slows the edge that must overturn it. The complementary selects from the logic's register remain the fix to build, and until then the DAC error is the largest known loss of SNDR.
 
+### Equal select paths
+
+The select path was rebuilt inside the unit, with no change to the logic's ports. selp is sel through two inverters, and seln is sel through the always-on gate and then a copy of the second inverter, so both switch gates are driven by equal inverters from edges of about equal delay. Three tries, each run with `signoff sim signoff/reaq.toml dac_toggle --corner tt,ss_cold,ff_hot` on the schematic (error a toggle in codes):
+
+| try | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| before | seln through the first inverter and the gate | 0.00087 | 0.0041 | -0.00047 |
+| 1 | both inverters of the old path with 2 um pull-ups and 0.42 um pull-downs, so the switches make before they break | -0.00075 | 0.0019 | -0.0015 |
+| 2 | equal select paths as above, all inverters 1 um over 0.5 um | -0.000052 | 0.00070 | -0.00086 |
+| 3 | try 2 with the first inverter and the gate doubled, 2 um over 1 um | -0.00031 | 0.00040 | -0.00054 |
+
+Try 1 only moved the error, because the first inverter's rise and fall then differ by a factor of about three and both switches share it. In tries 2 and 3 the error is set by the difference between the first inverter's rise and fall delays, halved, and a faster first inverter shrinks it. Try 3 is kept: the worst case falls from 0.0041 to 0.00054 code (11 ps), which the model sensitivity above puts at about 65 dB. The 4 ps target is still missed at ff_hot and ss_cold.
+
 ## Spectrum on the extracted VCO core
 
 `make spectrum` at e4914f4 (extracted VCO core, tt, 2048 cycles, 51.6 CPU minutes) gave 58.7 dB SNDR, H2 at -59.3 dBc and one count slip in the record, against 69.1 dB and H2 at -88.5 dBc from the ideal-parameter model on the same tone (doc/runs/spectrum.txt). The slip is the first seen since the clko fix, and the 160-cycle modulator_dc runs of CI do not reach it. Cause not found yet: the waveforms around the slip (clk, ph0, clko, q) have not been read, and the second harmonic has not been separated from the slip (the record with the slipped cycle removed has not been computed). The model with block parameters is still to be built, so the 3 dB comparison of model and transistors is open.

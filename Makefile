@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer layout layout-png clean
+.PHONY: all setup test pytest signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots layout layout-png clean
 
 all: setup cosim modulator
 
@@ -71,6 +71,25 @@ supply: cosim layout
 	{ $(SIGNOFF) sim $(CONFIG) vco_supply --corner tt,ss_cold,ff_hot --samples 0 -j 1 --out build/vco_supply; \
 	  $(SIGNOFF) sim $(CONFIG) integrator_psrr --corner tt,ss_cold,ff_hot --samples 3 -j 1 --out build/integrator_psrr; } \
 	    | tee doc/runs/supply.txt
+
+# supply power of each block at tt, vin = +0.3 V
+power: cosim layout
+	{ echo "power_blocks, extracted VCO core, corner tt, no mismatch, vin = +0.3 V, commit $$(git describe --always --dirty) (make power)"; \
+	  $(SIGNOFF) sim $(CONFIG) power_blocks --corner tt --samples 0 -j 1 --out build/power; } | tee doc/runs/power.txt
+
+# VCO frequency against control at the three corners, extracted core
+vco-curves: layout
+	commit=$$(git describe --always --dirty); TIMEFORMAT=%U; \
+	    { time $(SIGNOFF) sim $(CONFIG) vco_linearity --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/vco_linearity \
+	      > build/vco_linearity.log 2>&1; } 2> build/vco_linearity.cpu; cat build/vco_linearity.log; \
+	    $(PYTHON) benches/vco_curves.py build/vco_linearity --commit $$commit --cpu-seconds $$(cat build/vco_linearity.cpu) \
+	      > doc/runs/vco_linearity.txt
+
+# PLOTS
+# from the committed records, not part of make test
+plots:
+	$(PYTHON) doc/plots/dc_transfer.py doc/runs/dc_transfer.txt doc/dc_transfer.png
+	$(PYTHON) doc/plots/vco_curves.py doc/runs/vco_linearity.txt doc/vco_curves.png
 
 # toggle errors of doc/runs/dac_toggle.txt (tt, ss_cold, ff_hot) and boundaries of doc/runs/phase_steps.txt (tt)
 TOGGLE_ERRORS ?= 0.00087 0.0041 -0.00047

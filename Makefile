@@ -88,8 +88,8 @@ vco-curves: layout
 # PLOTS
 # from the committed records, not part of make test
 plots:
-	$(PYTHON) doc/plots/dc_transfer.py doc/runs/dc_transfer.txt doc/dc_transfer.png
-	$(PYTHON) doc/plots/vco_curves.py doc/runs/vco_linearity.txt doc/vco_curves.png
+	$(PYTHON) doc/plots/plot_dc_transfer.py doc/runs/dc_transfer.txt doc/dc_transfer.png
+	$(PYTHON) doc/plots/plot_vco_curves.py doc/runs/vco_linearity.txt doc/vco_curves.png
 
 # toggle errors of doc/runs/dac_toggle.txt (tt, ss_cold, ff_hot) and boundaries of doc/runs/phase_steps.txt (tt)
 TOGGLE_ERRORS ?= 0.00087 0.0041 -0.00047

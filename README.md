@@ -33,6 +33,9 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 - Reset release (`make reset-release`, extracted, commit 0d475f4): three of four cases met; ss_cold with the release 100 ns after the ramp missed. Record in `doc/runs/reset_release.txt`.
 - Phase steps, DAC toggle error and model sensitivity (schematic and model): `doc/runs/`. The DAC charge per toggle is the largest known loss of SNDR.
 - Spectrum (`make spectrum`, extracted VCO core, tt, commit e4914f4): 58.7 dB SNDR at -3 dBFS over 2048 cycles, with one count slip in the record, against 69.1 dB from the ideal-parameter model. Record in `doc/runs/spectrum.txt`; the slip is not explained yet.
+- Power by block (`make power`, extracted, tt, vin = +0.3 V, commit 3fdef35): VCO 0.50 mW, OTA 0.45 mW, reference 0.12 mW, sampler 0.08 mW, DAC 0.003 mW, 1.16 mW in all; the logic's power is not simulated. Record in `doc/runs/power.txt`.
+- VCO curves (`make vco-curves`, extracted, commit b214867): frequency against control at tt, ss_cold and ff_hot after trim, 1.70 to 2.61% of span from the best-fit line. Record in `doc/runs/vco_linearity.txt`.
+- Plots (`make plots`): the DC transfer and the VCO curves, drawn from their records into `doc/`. The datasheet is `doc/datasheet.md`.
 - DC transfer (`make dc-transfer`, extracted, tt, commit e4914f4): within 0.83% of full scale from -0.45 V to +0.45 V. Supply sensitivity (`make supply`): the VCO moves 6.7 to 13.0 MHz/V (extracted), and the integrator rejects the supply by 18.6 dB at 1.25 MHz in its worst mismatch sample (schematic). Records in `doc/runs/`.
 
 ## Set-up and use
@@ -55,6 +58,7 @@ The project needs these tools:
 | Verilator | the logic inside ngspice |
 | Icarus Verilog | the logic testbench |
 | Python 3 with numpy, scipy and pytest | the loop model, the readouts and fitting scripts, and the tests |
+| matplotlib 3 | `make plots` only; `scripts/setup.sh` does not install it |
 | KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) | the layout script of the VCO core |
 | Magic, Netgen and KLayout | DRC, LVS and extraction, run by `signoff` |
 | sky130A under `$PDK_ROOT` | device models |
@@ -70,9 +74,9 @@ The project needs these tools:
 | `model/` | the loop model, FFT and SNDR |
 | `signoff/` | `reaq.toml`, `reaq_vco.toml`, the locked limits and `pending` |
 | `tests/` | pytest; `tests/faults/` holds the planted faults |
-| `doc/` | design review table, design notes, recorded runs |
+| `doc/` | datasheet, design review table, design notes, recorded runs, plots and their scripts |
 
-Other make targets record runs that are too long for CI, failures included: `make crossings`, `make overload`, `make reset-release`, `make spectrum`, `make phase-steps`, `make dac-toggle` and `make sensitivity`. Their records are in `doc/runs/` and are summarised under Results, each with the commit and the view it ran on.
+Other make targets record runs that are too long for CI, failures included: `make crossings`, `make overload`, `make reset-release`, `make spectrum`, `make phase-steps`, `make dac-toggle`, `make sensitivity`, `make power` and `make vco-curves`. Their records are in `doc/runs/` and are summarised under Results, each with the commit and the view it ran on.
 
 ## Reference
 

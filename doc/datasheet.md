@@ -1,0 +1,169 @@
+# REAQ datasheet
+
+REAQ is a second-order continuous-time delta-sigma ADC IP for SKY130 (sky130A, 1.8 V devices). It samples at 100 MHz and converts a 1.25 MHz band (OSR 40) into a 2-bit code each clock, for a motor-drive chip that digitises shunt phase currents.
+
+The quantizer is a four-stage differential ring VCO whose eight phases are sampled each clock by StrongARM flip-flops and extended by a 2-bit Gray counter. The phase carried from one sample to the next shapes the quantization error to first order, and an active-RC integrator in front adds the second order. A three-unit current-steering DAC, rotated by data-weighted averaging, feeds the integrator's virtual ground half a clock after the sample. The counter, decoder and DWA are SystemVerilog and run inside ngspice through d_cosim.
+
+```
+            +-- R_in --+-----------------+              trim[2:0]
+ vinp/vinn -+          | C_f + R_z, reset |                 |
+            |    vgp/vgn  +-----------+ voutp/voutn +--------+---+ ph0..7 +-------------+ d0..7 +-------------+
+            +-------------+ reaq_ota  +------------>+  reaq_vco  +------->+ reaq_sampler+------>+ reaq_logic  +--> q[1:0]
+                  ^       | + CMFB    |             | ring, trim +-cclk0->+ 8 SAFF      | clko  | Gray count, |
+                  |       +-----------+             +------------+-cclk4------------------------>+ decode, DWA |
+                  |                                                  clk -->+             +------>+             |
+                  |  ioutp/ioutn  +----------+  sel[2:0], registered on the falling edge       +------+------+
+                  +---------------+ reaq_dac +<--------------------------------------------------------+
+                                  +----------+
+ reaq_vref: vref (0.5 V) -> I_ref = vref / 3 R_in, vocm = 1.0 V, bias currents of the OTA, VCO and DAC
+```
+
+## Pins
+
+The IP's top is the subcircuit `reaq_modulator` (design/reaq_modulator.spice).
+
+| pin | direction | domain | description |
+|---|---|---|---|
+| vdd | supply | | 1.62 to 1.98 V, feeds every block |
+| vss | ground | | the only ground, also the substrate |
+| vinp, vinn | input | analog | differential input, 0.9 V common mode, each into a 25 kohm R_in to a virtual ground at about 0.65 V |
+| vref | input | analog | 0.5 V reference, a MOSFET gate of the reference amplifier |
+| clk | input | digital (vdd) | 100 MHz sampling clock; the ring is sampled on the rising edge, q and the DAC selects are registered on the falling edge |
+| rst_n | input | digital (vdd) | reset, active low, asserted asynchronously; while low the integrator outputs and virtual grounds are shorted and the DAC alternates between codes 1 and 2 |
+| trim0, trim1, trim2 | input | static digital (vdd) | VCO trim code, trim0 is the LSB (about 5% of f0 a step); code 3 (trim0 = trim1 = 1, trim2 = 0) is the default |
+| q0, q1 | output | digital (vdd) | code q = 2 q1 + q0, 0 to 3, valid after the falling clock edge |
+
+The mean code of an ideal converter is 1.5 + 3 vin, where vin is the differential input in volts, so full scale (±0.5 V) spans 1.5 codes either side of mid-scale. Errors are given in %FS as 100 |mean - ideal| / 1.5.
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.80 | 1.98 | V |
+| temperature | -40 | 27 | 105 | C |
+| clock frequency | | 100 | | MHz |
+| reference vref | | 0.5 | | V |
+| input common mode | | 0.9 | | V |
+| input source impedance, each side | | 50 | | ohm |
+| full-scale differential input | -0.5 | | +0.5 | V |
+
+Every bench drives the clock, reference, inputs, reset and trim through 50 ohm with 100 ps clock edges. The source impedance adds to R_in, which gives a gain error of 0.2%. rst_n must be held low until the reference has settled, which takes at most 300 ns after the supply reaches 99% (row vref_startup). The benches ramp the supply in 100 ns and release rst_n 400 ns after the ramp starts. The logic pins of the analog blocks are loaded with 3 fF each, one standard-cell input.
+
+The design is signed off at three corners:
+
+| corner | process | vdd (V) | temperature (C) | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 27 | typical |
+| ss_cold | ss | 1.62 | -40 | high |
+| ff_hot | ff | 1.98 | 105 | low |
+
+## Results
+
+Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed, followed by the two rows that signoff/reaq.toml adds. The view column says what was simulated. "Extracted VCO" means the drawn VCO core extracted with capacitance only, inside the schematic of every other block. The CI run of commit 932ffd4 ended in `SIGNOFF OPEN` for the whole design and `SIGNOFF PASS` for the drawn core alone. Its per-row figures were not kept in the repository, so a row met in that run alone reads "met".
+
+| row | limit | worst figure | where | view | run | status |
+|---|---|---|---|---|---|---|
+| dc_typical | at most 1.0 %FS | 0.625 %FS | tt, vin = +0.3 V | extracted VCO | `make dc-transfer`, commit e4914f4; also met in the CI run of commit 932ffd4 | met |
+| dc_corners | at most 3.0 %FS | met | tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples | extracted VCO | CI run of commit 932ffd4 | met |
+| power | at most 3.0 mW | 1.16 mW | tt, vin = +0.3 V | extracted VCO | CI run of commit 932ffd4; 1.156 mW in `make power`, commit 3fdef35 | met |
+| power_stretch | at most 2.0 mW | 1.16 mW | tt, vin = +0.3 V | extracted VCO | as power | met (stretch) |
+| vco_f0 | 185 to 215 MHz | met | tt, ss_cold, ff_hot | extracted VCO | CI run of commit 932ffd4 | met |
+| vco_f0 (drawn core alone, signoff/reaq_vco.toml) | 185 to 215 MHz | met | tt, ss_cold, ff_hot | extracted VCO | CI run of commit 932ffd4 | met |
+| vco_linearity | at most 1.5 % of span | 2.61 % | ss_cold (1.70 % at ff_hot, 1.97 % at tt) | extracted VCO | `make vco-curves`, commit b214867; 1.70 % at ff_hot in the CI run of commit 932ffd4 | missed, pending |
+| ota_gain | at least 40 dB | met | tt, ss_cold, ff_hot | schematic | CI run of commit 932ffd4 | met |
+| integrator_pm | at least 55 deg | met | tt, ss_cold, ff_hot | schematic | CI run of commit 932ffd4 | met |
+| cmfb_pm | at least 55 deg | met | tt, ss_cold, ff_hot | schematic | CI run of commit 932ffd4 | met |
+| vref_pm | at least 55 deg | met | tt, ss_cold, ff_hot | schematic | CI run of commit 932ffd4 | met |
+| vref_startup | at most 300 ns | met | tt, ss_cold, ff_hot, 100 ns and 10 us ramps | schematic | CI run of commit 932ffd4 | met |
+| model_sndr | at least 60 dB | see below | tt, ss_cold, ff_hot, 5 mismatch samples | model | | pending, not built |
+| model_sndr_stretch | at least 66 dB | see below | tt, ss_cold, ff_hot, 5 mismatch samples | model | | pending, not built (stretch) |
+| model_agreement | at most 1.0 %FS | see below | vin = ±0.3 V | model and extracted VCO | | pending, not built |
+| logic_bench | 0 failures | 0 (13,299 cycles checked) | no corner | RTL | `make logic`, commit 116b07a; not yet in a CI run | met |
+| logic_reset | 0 unknown outputs | 0 (64,000 checks) | no corner | RTL | `make logic`, commit 116b07a; not yet in a CI run | met |
+| flow_violations | 0 | see below | sky130hd flow | routed logic | | pending, not built |
+| flow_setup_slack | at least 0 ns | see below | slow and fast Liberty corners, 5% derate | routed logic | | pending, not built |
+| flow_hold_slack | at least 0 ns | see below | slow and fast Liberty corners, 5% derate | routed logic | | pending, not built |
+| count_slips | 0 | met | tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples | extracted VCO | CI run of commit 932ffd4 | met |
+| release_settling | at most 32 cycles | met | tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples | extracted VCO | CI run of commit 932ffd4 | met |
+
+Note that the vco_linearity figures of commit b214867 were read with `signoff sim` at every corner, while the CI run of commit 932ffd4 names ff_hot alone, at the same 1.70 %. Neither the VCO, its layout script nor its bench changed between the two commits, so the tt and ss_cold figures of the CI run must be read from its report before this row is reworded. The row is missed either way.
+
+At the crossings of the specification's ranges (`make crossings`, extracted VCO, commit 74f67eb, doc/runs/crossings.txt) the DC error stays within 0.10 to 0.625 %FS with no count slip, and the linearity is missed at four of five crossings (1.50 to 3.71 %).
+
+### DC transfer
+
+![DC transfer at tt](dc_transfer.png)
+
+Mean code of 128 cycles, taken after 32 settling cycles, against the differential input, and its signed error in %FS. Transistors with the extracted VCO core and every other block as schematic, tt, no mismatch, untrimmed at the default code (`make dc-transfer`, commit e4914f4, doc/runs/dc_transfer.txt, drawn by `make plots`). The error stays within 0.83 %FS from -0.45 V to +0.45 V.
+
+### VCO frequency against control
+
+![VCO frequency against differential control](vco_curves.png)
+
+Ring frequency on 30 ns plateaus of the differential control, after each corner's own trim search, at tt, ss_cold and ff_hot. Extracted VCO core with the reference and DAC as schematic, no mismatch (`make vco-curves`, commit b214867, doc/runs/vco_linearity.txt, drawn by `make plots`). The band marks the frequencies of codes 0 to 3. The trim search picks code 4 at tt (204.5 MHz), 7 at ss_cold (200.2 MHz) and 0 at ff_hot (201.0 MHz). The gain falls above about +0.1 V of control at every corner, which is what misses the linearity row.
+
+| corner | trim code | f0 (MHz) | fitted gain (MHz/V) | control for ±50 MHz (V) | deviation (% of span) |
+|---|---|---|---|---|---|
+| tt | 4 | 204.5 | 299 | -0.166 to +0.176 | 1.97 |
+| ss_cold | 7 | 200.2 | 276 | -0.180 to +0.193 | 2.61 |
+| ff_hot | 0 | 201.0 | 306 | -0.162 to +0.171 | 1.70 |
+
+### Layout of the VCO core
+
+![VCO core layout](reaq_vco_layout.png)
+
+The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.2 fF of wiring on each ring node. It is the only block drawn so far.
+
+## Power by block
+
+The power_blocks bench runs the whole modulator from a zero state as modulator_dc does, with a 0 V source in series with the supply pin of each block inside a bench copy of `reaq_modulator`. Currents are averaged over the 128 cycles after 32 settling cycles, at tt, vin = +0.3 V, with the extracted VCO core and every other block as schematic (`make power`, commit 3fdef35, doc/runs/power.txt, 6.1 CPU minutes). The readout fails unless the blocks add up to the supply current within 1% and the mean code is that of a converting modulator.
+
+| block | power (uW) | share | estimate in the architecture (uW) |
+|---|---|---|---|
+| reaq_vco | 500.6 | 43% | 350 |
+| reaq_ota, with the integrator's reset driver | 445.8 | 39% | 500 |
+| reaq_vref | 122.3 | 11% | 100 |
+| reaq_sampler | 84.2 | 7% | 200 |
+| reaq_dac | 3.0 | 0.3% | 50 |
+| logic | not measured | | |
+| total from vdd | 1155.8 | | 1200 |
+
+- The reference's figure includes the bias currents that its PMOS outputs (ibota, ibvco, ibdac) deliver to the other blocks.
+- The DAC units sink their current from the virtual grounds, so it is supplied by the input sources through R_in (19.2 uW) and does not appear on vdd. The DAC's own figure is its select drivers and cascode bias.
+- The logic runs as RTL through d_cosim, and its outputs are ideal XSPICE bridges, so its power, including the charge of the select lines, is not simulated at transistor level. It must come from the flow, which has not been run.
+- The clock source delivers 0.19 uW into the sampler's clock input.
+
+## Supply sensitivity
+
+The VCO at zero control and the default trim code (code 3) moves with a ±25 mV supply step, with the reference on the same supply as on the chip (`make supply` on commit e4914f4 with the supply benches not yet committed, extracted VCO core, reference and DAC as schematic, doc/runs/supply.txt).
+
+| corner | f0 at code 3 (MHz) | sensitivity (MHz/V) |
+|---|---|---|
+| tt | 194.3 | 6.7 |
+| ss_cold | 163.3 | 12.7 |
+| ff_hot | 234.1 | 13.0 |
+
+The integrator's rejection of the supply is referred to its input, the differential output from the supply divided by that from the differential input, with three mismatch samples at each corner (the same run, reaq_ota and the integrator as schematic, doc/runs/supply.txt). Worst sample in dB:
+
+| corner | 1 kHz | 100 kHz | 1.25 MHz | supply to output common mode at 1.25 MHz |
+|---|---|---|---|---|
+| tt | 30.9 | 30.8 | 24.3 | -24.2 |
+| ss_cold | 26.3 | 26.2 | 18.6 | -15.6 |
+| ff_hot | 38.3 | 38.3 | 33.1 | -28.6 |
+
+Without mismatch the rejection is above 180 dB, so it is set by mismatch alone. A supply with motor-drive ripple must be filtered ahead of the IP's vdd.
+
+## Not covered
+
+The following has not been simulated or checked:
+
+- Noise. ngspice devices are silent in transient, and the model's noise estimate from .noise is not built yet.
+- SNDR on transistors at ss_cold, at ff_hot and with mismatch. The only transistor spectrum is one 2048-cycle run at tt (doc/runs/spectrum.txt), and its single count slip is not explained yet.
+- Power at ss_cold and ff_hot, at other inputs than +0.3 V, and the logic's power.
+- Layout of every block but the VCO core. The OTA, integrator passives, reference, sampler, DAC, logic and the top level are not drawn, so there is no DRC or LVS of the whole IP and no extraction beyond the core's capacitance (resistance is not extracted).
+- Mismatch beyond three samples for the DC rows and the integrator's supply rejection. vco_linearity and vco_f0 run without mismatch.
+- Supply rejection of the whole modulator. The VCO and the integrator were simulated separately.
+- Input common mode other than 0.9 V, source impedance other than 50 ohm, clock frequencies other than 100 MHz, clock jitter and duty cycle on transistors.
+- Trim codes other than the default in the modulator benches. Only the VCO benches search the trim code.
+- Overload recovery beyond tt and the fast ring extreme, and reset release beyond tt and ss_cold (doc/runs/overload.txt, doc/runs/reset_release.txt). Release 100 ns after the supply ramp at ss_cold misses its check.
+- Electrostatic discharge, pads, substrate coupling from the motor drive and ageing.

@@ -28,9 +28,9 @@ The IP's top is the subcircuit `reaq_modulator` (design/reaq_modulator.spice).
 | vss | ground | | the only ground, also the substrate |
 | vinp, vinn | input | analog | differential input, 0.9 V common mode, each into a 25 kohm R_in to a virtual ground at about 0.65 V |
 | vref | input | analog | 0.5 V reference, a MOSFET gate of the reference amplifier |
-| clk | input | digital (vdd) | 100 MHz sampling clock; the ring is sampled on the rising edge, q and the DAC selects are registered on the falling edge |
-| rst_n | input | digital (vdd) | reset, active low, asserted asynchronously; while low the integrator outputs and virtual grounds are shorted and the DAC alternates between codes 1 and 2 |
-| trim0, trim1, trim2 | input | static digital (vdd) | VCO trim code, trim0 is the LSB (about 5% of f0 a step); code 3 (trim0 = trim1 = 1, trim2 = 0) is the default |
+| clk | input | digital (vdd) | 100 MHz sampling clock. The ring is sampled on the rising edge, and q and the DAC selects are registered on the falling edge |
+| rst_n | input | digital (vdd) | reset, active low, asserted asynchronously. While it is low the integrator outputs and virtual grounds are shorted and the DAC alternates between codes 1 and 2 |
+| trim0, trim1, trim2 | input | static digital (vdd) | VCO trim code with trim0 as the LSB (about 5% of f0 a step). Code 3 (trim0 = trim1 = 1, trim2 = 0) is the default |
 | q0, q1 | output | digital (vdd) | code q = 2 q1 + q0, 0 to 3, valid after the falling clock edge |
 
 The mean code of an ideal converter is 1.5 + 3 vin, where vin is the differential input in volts, so full scale (±0.5 V) spans 1.5 codes either side of mid-scale. Errors are given in %FS as 100 |mean - ideal| / 1.5.

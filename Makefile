@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots layout layout-png clean
+.PHONY: all setup test pytest signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots model-record model-agreement model-plots model-compare layout layout-png clean
 
 all: setup cosim modulator
 
@@ -90,6 +90,28 @@ vco-curves: layout
 plots:
 	$(PYTHON) doc/plots/plot_dc_transfer.py doc/runs/dc_transfer.txt doc/dc_transfer.png
 	$(PYTHON) doc/plots/plot_vco_curves.py doc/runs/vco_linearity.txt doc/vco_curves.png
+
+# MODEL WITH BLOCK PARAMETERS
+# the model bench at the three corners without mismatch; its parameters are kept for the plots
+model-record: cosim layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model | tee doc/runs/model.txt
+	for corner in tt ss_cold ff_hot; do \
+	    cp build/model/spec/model/$$corner/parameters.json doc/runs/model_parameters_$$corner.json || exit 1; \
+	done
+
+model-agreement: cosim layout
+	$(SIGNOFF) sim $(CONFIG) model_agreement --corner tt --samples 0 --at vin=-0.3,0.3 -j 2 --out build/model_agreement \
+	    | tee doc/runs/model_agreement.txt
+
+# the worst corner of doc/runs/model.txt and tt
+MODEL_WORST ?= ss_cold
+model-plots:
+	$(PYTHON) doc/plots/plot_model.py doc/runs/model_parameters_$(MODEL_WORST).json doc/runs/model_parameters_tt.json \
+	    doc doc/runs/model_sweeps.txt
+
+model-compare:
+	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum.txt ../doc/runs/model_parameters_tt.json \
+	    | tee ../doc/runs/model_vs_spectrum.txt
 
 # toggle errors of doc/runs/dac_toggle.txt (tt, ss_cold, ff_hot) and boundaries of doc/runs/phase_steps.txt (tt)
 TOGGLE_ERRORS ?= 0.00087 0.0041 -0.00047

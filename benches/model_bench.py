@@ -30,7 +30,7 @@ EDGE_F0_HZ = (185e6, 215e6)   # the ring at zero control that trimming may leave
 
 # ring deck timing, ns
 START_NS = 230.0
-CODE_NS = 40.0
+CODE_NS = 30.0
 PLATEAU_NS = 40.0
 CURVE_V = (-0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18)
 WALK_SHARE = 1 / 56           # of a ring period, each walking clock
@@ -39,6 +39,42 @@ CLOCK_NS = 10.0
 
 
 # RUNNING DECKS
+FATAL = ("error", "fatal", "cannot open", "failed to load")
+
+
+def local_includes(text, folder):
+    """The deck with $ROOT filled in, its included project files copied into folder the same way.
+
+    ngspice leaves $ROOT alone, so a file included from the project (and the d_cosim library it
+    names) would not be found.
+    """
+    lines = []
+    for line in text.replace("$ROOT", ROOT).splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(ROOT + "/design/"):
+            with open(fields[1]) as handle:
+                included = handle.read().replace("$ROOT", ROOT)
+            copy = os.path.join(os.path.abspath(folder), os.path.basename(fields[1]))
+            with open(copy, "w") as handle:
+                handle.write(included)
+            line = f".include {copy}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, name):
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    with open(log) as handle:
+        text = handle.read()
+    errors = [line for line in text.splitlines() if line.strip().lower().startswith(FATAL) or "failed to load" in line]
+    if status != 0 or errors:
+        raise RuntimeError(f"{name}: ngspice ended with {status}: {errors[:3]}")
+    return text
+
+
 def run_deck(folder, name, params=None, extra=None):
     """Write one deck of benches/model into folder with this run's models and cells, and run it."""
     with open(os.path.join(DECKS, f"{name}.sp")) as handle:
@@ -47,21 +83,12 @@ def run_deck(folder, name, params=None, extra=None):
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
     lines += [f".param {key}={value}" for key, value in (params or {}).items()]
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n" + body.replace("$ROOT", ROOT))
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(local_includes("\n".join(lines) + "\n" + body, folder))
     if extra is not None:
         with open(os.path.join(folder, "sources.inc"), "w") as handle:
             handle.write(extra)
-    log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
-    with open(log) as handle:
-        text = handle.read()
-    errors = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))]
-    if status != 0 or errors:
-        raise RuntimeError(f"{name}: ngspice ended with {status}: {errors[:3]}")
-    return text
+    return run_ngspice(folder, name)
 
 
 def read_columns(path, names):
@@ -158,7 +185,12 @@ def frequency_between(rises, low_s, high_s):
 
 # BLOCKS
 def ring_blocks(folder, vdd, code=None):
-    """Trim code, VCO curve and fine-state boundaries from the extracted ring with the sampler."""
+    """Trim code, VCO curve and fine-state boundaries from the extracted ring with the sampler.
+
+    With a code given, only the curve is run at that code, and the boundaries are left ideal.
+    """
+    if code is not None:
+        return curve_only(folder, vdd, code)
     scan = os.path.join(folder, "scan")
     os.makedirs(scan, exist_ok=True)
     sources, stop = scan_sources(vdd)
@@ -167,13 +199,13 @@ def ring_blocks(folder, vdd, code=None):
     rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
     scanned = []
     for k in range(8):
-        low = (START_NS + CODE_NS * k + 15) * 1e-9 if k else (START_NS - 25) * 1e-9
+        low = (START_NS + CODE_NS * k + 12) * 1e-9 if k else (START_NS - 18) * 1e-9
         scanned.append(frequency_between(rises, low, (START_NS + CODE_NS * (k + 1)) * 1e-9 - 1e-10))
     scanned = np.asarray(scanned)
     if np.any(np.diff(scanned) <= 0):
         raise ValueError(f"ring frequency does not rise with the trim code: {np.round(scanned / 1e6, 2).tolist()}")
     trimmed = int(np.argmin(np.abs(scanned - TRIM_TARGET_HZ)))
-    code = trimmed if code is None else code
+    code = trimmed
 
     curve = os.path.join(folder, "curve")
     os.makedirs(curve, exist_ok=True)
@@ -195,6 +227,26 @@ def ring_blocks(folder, vdd, code=None):
     boundaries = blocks.phase_boundaries(phase, decisions)
     return {"trim_code": trimmed, "code": code, "scan_hz": scanned.tolist(), "curve_v": list(CURVE_V),
             "curve_hz": [float(value) for value in freq], **vco, "boundaries": list(boundaries)}
+
+
+def curve_only(folder, vdd, code):
+    curve = os.path.join(folder, "curve")
+    os.makedirs(curve, exist_ok=True)
+    levels = list(CURVE_V) + [0.0]
+    sources = control_sources(level_steps(levels, START_NS, PLATEAU_NS))
+    for bit in range(3):
+        sources += f"vt{bit} t{bit}s 0 {vdd * ((code >> bit) & 1)}\n"
+    stop = START_NS + PLATEAU_NS * len(CURVE_V)
+    edges = np.arange(20.3, stop, CLOCK_NS)
+    sources += pwl("vclk", "clk_src", clock_points(vdd, edges, CLOCK_NS / 2 - 0.1))
+    run_deck(curve, "ring", {"tstop": f"{stop}n"}, sources)
+    waves = read_columns(os.path.join(curve, "ring.txt"), ["v(ph0)"])
+    rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
+    freq = [frequency_between(rises, (START_NS + PLATEAU_NS * k + 12) * 1e-9,
+                              (START_NS + PLATEAU_NS * (k + 1)) * 1e-9 - 1e-10) for k in range(len(CURVE_V))]
+    vco = blocks.fit_vco(CURVE_V, freq)
+    return {"trim_code": None, "code": code, "curve_v": list(CURVE_V), "curve_hz": [float(value) for value in freq],
+            **vco, "boundaries": [0.0] * 8}
 
 
 def dac_blocks(folder):
@@ -323,15 +375,11 @@ def transistor_mean_code(folder, vin):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(ROOT, "benches", "modulator_dc.sp")) as handle:
         title, body = handle.read().split("\n", 1)
-    path = os.path.join(folder, "modulator_dc.sp")
-    with open(path, "w") as handle:
-        handle.write("\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
-                                f".include {os.environ['SIGNOFF_NETLIST']}", f".param vin={vin}"]))
-        handle.write("\n" + body.replace("$ROOT", ROOT))
-    with open(os.path.join(folder, "modulator_dc.log"), "w") as log:
-        status = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise RuntimeError(f"modulator_dc: ngspice ended with {status}")
+    head = "\n".join([title, f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}", f".param vin={vin}"])
+    with open(os.path.join(folder, "modulator_dc.sp"), "w") as handle:
+        handle.write(local_includes(head + "\n" + body, folder))
+    run_ngspice(folder, "modulator_dc")
     return modulator_readout.measure(*modulator_readout.load(folder))["mean_code"]
 
 

@@ -33,8 +33,14 @@ def sndr_at(parameters, level_dbfs, tone_bin):
     return sndr_db(codes[model_bench.SETTLE:], FS_HZ, model_bench.BAND_HZ, tone_bin)
 
 
-def spectrum(parameters, label, png):
-    tone_bin = model_bench.tone_bin_below(model_bench.TONES_BELOW_HZ[0])
+def worst_case(parameters):
+    """The lowest of the model bench's six cases: trimmed f0 and both edges, both tones."""
+    cases = [(replace(parameters, f_centre=f_centre), model_bench.tone_bin_below(tone))
+             for f_centre in (parameters.f_centre, *model_bench.EDGE_F0_HZ) for tone in model_bench.TONES_BELOW_HZ]
+    return min(cases, key=lambda case: sndr_at(case[0], -3.0, case[1]))
+
+
+def spectrum(parameters, tone_bin, label, png):
     codes = Loop(parameters).run(sine_input(-3.0, tone_bin, model_bench.LENGTH, model_bench.SETTLE))
     codes = codes[model_bench.SETTLE:]
     power = power_spectrum(codes)
@@ -69,8 +75,10 @@ def main(argv):
              f"{os.path.basename(worst_path)} (worst), {model_bench.LENGTH} samples, tone bin "
              f"{model_bench.tone_bin_below(model_bench.TONES_BELOW_HZ[0])}"]
 
-    label = f"{worst.get('corner')} sample {worst.get('seed') or 'nominal'}"
-    sndr = spectrum(worst_parameters, label, os.path.join(folder, "model_spectrum.png"))
+    case, case_bin = worst_case(worst_parameters)
+    label = (f"{worst.get('corner')} {'sample ' + worst['seed'] if worst.get('seed') else 'nominal'}, "
+             f"f0 {case.f_centre / 1e6:.0f} MHz, tone bin {case_bin}")
+    sndr = spectrum(case, case_bin, label, os.path.join(folder, "model_spectrum.png"))
     lines.append(f"spectrum at -3 dBFS, {label}: sndr_db {sndr:.2f}")
 
     tone_bin = model_bench.tone_bin_below(model_bench.TONES_BELOW_HZ[0])

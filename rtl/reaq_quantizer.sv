@@ -21,6 +21,10 @@ module reaq_quantizer (
   logic [4:0] reference;           // P[n-1] + 14
   logic [1:0] pointer;
 
+  logic [1:0] code_of_phase   [32];
+  logic [1:0] pointer_of_code [4];
+  logic [2:0] select_of_code  [4];
+
   logic [4:0] reference_next [8];
   logic [1:0] code_next      [8];
   logic [1:0] pointer_next   [8];
@@ -82,9 +86,23 @@ module reaq_quantizer (
     if (!rst_n) {run, run_sampled} <= 2'b00;
     else        {run, run_sampled} <= {run_sampled, counter_running};
 
+  // CANDIDATES FROM THE EARLY SIGNALS
+  // The counts are sampled on the same rising edge as d, so only the
+  // reference and the pointer, held since the last falling edge, are early.
+  // The code is formed from them for all 32 phases, and the pointer and
+  // selects for all four codes, so the samples and d only pick in the half
+  // period.
+  always_comb
+    for (int p = 0; p < 32; p++)
+      code_of_phase[p] = clamp(5'(p) - reference);
+
+  always_comb
+    for (int c = 0; c < 4; c++) begin
+      pointer_of_code[c] = modulo3({1'b0, pointer} + 3'(c));
+      select_of_code[c]  = units(pointer, 2'(c));
+    end
+
   // CANDIDATES FOR EVERY FINE STATE
-  // d settles about 1 ns after the rising edge, so the code, pointer and
-  // selects are formed here for all eight states and d only picks one below.
   always_comb
     for (int s = 0; s < 8; s++) begin
       logic [1:0] count;
@@ -93,10 +111,10 @@ module reaq_quantizer (
       else if (s >= 6)      count = gray_to_binary(sample_b);
       else                  count = gray_to_binary(sample_b) + 2'd1;
       phase             = {count, 3'(s)};
-      code_next[s]      = clamp(phase - reference);
+      code_next[s]      = code_of_phase[phase];
       reference_next[s] = phase + CODE_OFFSET;
-      pointer_next[s]   = modulo3({1'b0, pointer} + {1'b0, code_next[s]});
-      select_next[s]    = units(pointer, code_next[s]);
+      pointer_next[s]   = pointer_of_code[code_next[s]];
+      select_next[s]    = select_of_code[code_next[s]];
     end
 
   // RESET PATTERN

@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer layout layout-png clean
+.PHONY: all setup test pytest flow signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer layout layout-png clean
 
 all: setup cosim modulator
 
@@ -20,6 +20,12 @@ include rtl/cosim.mk
 # WHOLE MODULATOR AT TT
 modulator: cosim layout
 	$(SIGNOFF) sim $(CONFIG) modulator_dc --corner tt --at vin=-0.3,0.3 --samples 0 | tee build/modulator_tt.log
+
+# ROUTED LOGIC
+# the stock OpenROAD flow on sky130hd, then its violations, slacks and count skew
+flow:
+	mkdir -p build/flow
+	bash flow/run.sh build/flow/run | tee build/flow/run.txt
 
 # TESTS AND SIGN-OFF
 test: setup cosim layout pytest logic-test cosim-smoke signoff

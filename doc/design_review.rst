@@ -64,9 +64,12 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
    * - 7
      - The logic's half-cycle path barely fits at the slow corner.
      - moderate
-     - Code, pointer and selects are computed for all eight fine states, and the late
-       fine state only selects.
-     - not covered yet (flow_setup_slack is not built)
+     - The counts are sampled on the same edge as d, so the code is computed for all 32
+       phases and the pointer and selects for all four codes from the reference and the
+       pointer. The sampled counts and the fine state only select. Formed per fine state
+       from the sampled counts, the path missed the half period by 0.94 ns at the slow
+       corner.
+     - flow_setup_slack (bench ``flow``, slow and fast Liberty corners, 5% derate)
    * - 8
      - The SNDR row names no tone or trim state, so a 620 kHz tone whose second harmonic
        falls in band can break 60 dB while the row passes on another tone.
@@ -85,10 +88,12 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - Skew between the counter path and the sampling clock of more than two ring states
        makes P wrong by 8.
      - serious
-     - The flow must compare the arrival of A and B with the sampling register's clock.
+     - The ring clocks drive the counter registers with no clock tree, and the repair
+       may not buffer the count nets. The bench ``flow`` fails when the arrival of A or B
+       at the sampling register is more than a quarter ring period (0.64 ns) from that
+       register's clock at either corner.
      - row logic_bench for the RTL, with the SAFF decision up to 1.8 steps before or after
-       the phase at which the counter is read; the arrival times are not covered yet (the
-       flow is not built)
+       the phase at which the counter is read; bench ``flow`` for the routed logic
    * - 11
      - A trim of -30% to +35% from the ring's own bias cannot lift the slowest ring to
        185 MHz.

@@ -46,6 +46,16 @@ Two commands do all the work on a fresh clone. Both first run `scripts/setup.sh`
 
 The logic has two more Icarus testbenches, which sign-off runs as the bench `logic` and `make logic` runs alone. `tb/reaq_logic_tb.sv` drives the counter, quantizer and top from a behavioural ring and checks every cycle against a model of the phase, the code and DWA. `tb/reaq_reset_tb.sv` counts output bits that are x or z from the first falling clock edge on, with rst_n held low from power-up for at least two rising clock edges while the ring runs.
 
+`make flow` places and routes the logic with the stock OpenROAD flow on sky130hd (`flow/run.sh` with `flow/config.mk` and `flow/reaq_logic.sdc`) in `build/flow/run`, and sign-off runs the same script as the bench `flow`. The SDC times clk at 100 MHz, with the falling-edge registers on half-period paths, and cclk0 and cclk4 at 400 MHz, half a ring period apart, all with a 5% derate. The flow repairs the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together. `benches/flow_readout.py` then reads the route log and times the routed database with its extracted parasitics in OpenSTA, one corner at a time, and prints these figures:
+
+| figure | meaning |
+|---|---|
+| `violations` | routing violations left after detailed routing plus nets with antenna violations (`route_violations`, `antenna_nets`) |
+| `setup_slack_ns`, `hold_slack_ns` | worst slack of both corners, also printed for each |
+| `coarse_skew_ns` | worst skew of the count A or B at the sampling register against that register's clock, each measured from its own clock port, also printed for each corner |
+
+The bench fails when the coarse skew exceeds 0.64 ns, a quarter of the ring period at 387 MHz, because the decoder then reads a count that can be switching. On the extracted layout of the routed logic (`make flow` at commit 6764406) there are no violations, the setup slack is 0.096 ns (slow), the hold slack is 0.211 ns (fast) and the coarse skew is 0.376 ns (slow) and 0.079 ns (fast). That run took 5.0 minutes of wall time and 8.5 minutes of CPU time with four cores.
+
 The project needs these tools:
 
 | tool | use |
@@ -57,6 +67,7 @@ The project needs these tools:
 | Python 3 with numpy, scipy and pytest | the loop model, the readouts and fitting scripts, and the tests |
 | KLayout's Python module (`$PYTHON_EXE`, default `/opt/eda/bin/python3`) | the layout script of the VCO core |
 | Magic, Netgen and KLayout | DRC, LVS and extraction, run by `signoff` |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the flow of the logic (`make flow`, bench `flow`) |
 | sky130A under `$PDK_ROOT` | device models |
 
 ## Repository
@@ -67,6 +78,7 @@ The project needs these tools:
 | `rtl/`, `tb/` | the quantizer logic, its d_cosim build and its testbenches |
 | `benches/` | ngspice decks and their measurement scripts |
 | `layout/` | the klayout.db script of the VCO core and its picture script |
+| `flow/` | the OpenROAD configuration, SDC and hooks of the logic and the script that runs them |
 | `model/` | the loop model, FFT and SNDR |
 | `signoff/` | `reaq.toml`, `reaq_vco.toml`, the locked limits and `pending` |
 | `tests/` | pytest; `tests/faults/` holds the planted faults |

@@ -33,9 +33,6 @@ START_NS = 230.0
 CODE_NS = 30.0
 PLATEAU_NS = 40.0
 CURVE_V = (-0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18)
-WALK_SHARE = 1 / 56           # of a ring period, each walking clock
-WALK_CLOCKS = 72
-CLOCK_NS = 10.0
 
 
 # RUNNING DECKS
@@ -138,13 +135,6 @@ def level_steps(levels, start_ns, hold_ns, edge_ns=0.1):
     return points
 
 
-def clock_points(vdd, edges_ns, high_ns):
-    points = [(0.0, 0.0)]
-    for edge in edges_ns:
-        points += [(edge, 0.0), (edge + 0.1, vdd), (edge + high_ns, vdd), (edge + high_ns + 0.1, 0.0)]
-    return points
-
-
 def control_sources(differential):
     """Both control pins about 1.0 V, split by the differential levels given as PWL points."""
     plus = [(time, 1.0 + value / 2) for time, value in differential]
@@ -158,22 +148,14 @@ def scan_sources(vdd):
     for bit in range(3):
         levels = [vdd * ((code >> bit) & 1) for code in codes]
         text += pwl(f"vt{bit}", f"t{bit}s", level_steps(levels, START_NS, CODE_NS))
-    edges = np.arange(20.3, START_NS + CODE_NS * 8, CLOCK_NS)
-    text += pwl("vclk", "clk_src", clock_points(vdd, edges, CLOCK_NS / 2 - 0.1))
     return text, START_NS + CODE_NS * 8
 
 
-def curve_walk_sources(vdd, code, ring_period_ns):
-    levels = list(CURVE_V) + [0.0]
-    text = control_sources(level_steps(levels, START_NS, PLATEAU_NS))
+def curve_sources(vdd, code):
+    text = control_sources(level_steps(list(CURVE_V), START_NS, PLATEAU_NS))
     for bit in range(3):
         text += f"vt{bit} t{bit}s 0 {vdd * ((code >> bit) & 1)}\n"
-    walk_start = START_NS + PLATEAU_NS * (len(CURVE_V) + 0.5)
-    walk_period = ring_period_ns * (1 + WALK_SHARE)
-    steady = np.arange(20.3, walk_start - CLOCK_NS / 2, CLOCK_NS)
-    walk = walk_start + walk_period * np.arange(WALK_CLOCKS)
-    text += pwl("vclk", "clk_src", clock_points(vdd, np.concatenate([steady, walk]), walk_period / 2 - 0.1))
-    return text, walk_start, walk_period, walk[-1] + walk_period
+    return text, START_NS + PLATEAU_NS * len(CURVE_V)
 
 
 def frequency_between(rises, low_s, high_s):
@@ -185,68 +167,39 @@ def frequency_between(rises, low_s, high_s):
 
 # BLOCKS
 def ring_blocks(folder, vdd, code=None):
-    """Trim code, VCO curve and fine-state boundaries from the extracted ring with the sampler.
+    """VCO curve of the extracted ring at the code the trim search picks, or at the code given.
 
-    With a code given, only the curve is run at that code, and the boundaries are left ideal.
+    The fine-state boundaries are left ideal. The phase-step record (make phase-steps) puts every
+    width within 0.02 step of ideal, and a walking clock short enough for this bench would resolve
+    only an eighth of a step.
     """
-    if code is not None:
-        return curve_only(folder, vdd, code)
-    scan = os.path.join(folder, "scan")
-    os.makedirs(scan, exist_ok=True)
-    sources, stop = scan_sources(vdd)
-    run_deck(scan, "ring", {"tstop": f"{stop}n"}, sources)
-    waves = read_columns(os.path.join(scan, "ring.txt"), ["v(ph0)"])
-    rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
-    scanned = []
-    for k in range(8):
-        low = (START_NS + CODE_NS * k + 12) * 1e-9 if k else (START_NS - 18) * 1e-9
-        scanned.append(frequency_between(rises, low, (START_NS + CODE_NS * (k + 1)) * 1e-9 - 1e-10))
-    scanned = np.asarray(scanned)
-    if np.any(np.diff(scanned) <= 0):
-        raise ValueError(f"ring frequency does not rise with the trim code: {np.round(scanned / 1e6, 2).tolist()}")
-    trimmed = int(np.argmin(np.abs(scanned - TRIM_TARGET_HZ)))
-    code = trimmed
+    trimmed = None
+    if code is None:
+        scan = os.path.join(folder, "scan")
+        os.makedirs(scan, exist_ok=True)
+        sources, stop = scan_sources(vdd)
+        run_deck(scan, "ring", {"tstop": f"{stop}n"}, sources)
+        waves = read_columns(os.path.join(scan, "ring.txt"), ["v(ph0)"])
+        rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
+        scanned = []
+        for k in range(8):
+            low = (START_NS + CODE_NS * k + 12) * 1e-9 if k else (START_NS - 18) * 1e-9
+            scanned.append(frequency_between(rises, low, (START_NS + CODE_NS * (k + 1)) * 1e-9 - 1e-10))
+        scanned = np.asarray(scanned)
+        if np.any(np.diff(scanned) <= 0):
+            raise ValueError(f"ring frequency does not rise with the trim code: {np.round(scanned / 1e6, 2).tolist()}")
+        trimmed = code = int(np.argmin(np.abs(scanned - TRIM_TARGET_HZ)))
 
     curve = os.path.join(folder, "curve")
     os.makedirs(curve, exist_ok=True)
-    sources, walk_start, walk_period, stop = curve_walk_sources(vdd, code, 1e9 / scanned[code])
-    run_deck(curve, "ring", {"tstop": f"{stop}n"}, sources)
-    names = ["v(clk)", "v(ph0)"] + [f"v(d{k})" for k in range(8)]
-    waves = read_columns(os.path.join(curve, "ring.txt"), names)
-    time = waves["scale"]
-    rises = blocks.crossings(time, waves["v(ph0)"], vdd / 2, +1)
-    freq = [frequency_between(rises, (START_NS + PLATEAU_NS * k + 12) * 1e-9,
-                              (START_NS + PLATEAU_NS * (k + 1)) * 1e-9 - 1e-10) for k in range(len(CURVE_V))]
-    vco = blocks.fit_vco(CURVE_V, freq)
-
-    clock = blocks.crossings(time, waves["v(clk)"], vdd / 2, +1)
-    clock = clock[(clock > walk_start * 1e-9 - 1e-10) & (clock < rises[-1])]
-    phase = blocks.ring_phase_at(rises, clock)
-    read = clock + walk_period * 1e-9 / 2
-    decisions = np.array([np.interp(read, time, waves[f"v(d{k})"]) > vdd / 2 for k in range(8)])
-    boundaries = blocks.phase_boundaries(phase, decisions)
-    return {"trim_code": trimmed, "code": code, "scan_hz": scanned.tolist(), "curve_v": list(CURVE_V),
-            "curve_hz": [float(value) for value in freq], **vco, "boundaries": list(boundaries)}
-
-
-def curve_only(folder, vdd, code):
-    curve = os.path.join(folder, "curve")
-    os.makedirs(curve, exist_ok=True)
-    levels = list(CURVE_V) + [0.0]
-    sources = control_sources(level_steps(levels, START_NS, PLATEAU_NS))
-    for bit in range(3):
-        sources += f"vt{bit} t{bit}s 0 {vdd * ((code >> bit) & 1)}\n"
-    stop = START_NS + PLATEAU_NS * len(CURVE_V)
-    edges = np.arange(20.3, stop, CLOCK_NS)
-    sources += pwl("vclk", "clk_src", clock_points(vdd, edges, CLOCK_NS / 2 - 0.1))
+    sources, stop = curve_sources(vdd, code)
     run_deck(curve, "ring", {"tstop": f"{stop}n"}, sources)
     waves = read_columns(os.path.join(curve, "ring.txt"), ["v(ph0)"])
     rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
     freq = [frequency_between(rises, (START_NS + PLATEAU_NS * k + 12) * 1e-9,
                               (START_NS + PLATEAU_NS * (k + 1)) * 1e-9 - 1e-10) for k in range(len(CURVE_V))]
-    vco = blocks.fit_vco(CURVE_V, freq)
-    return {"trim_code": None, "code": code, "curve_v": list(CURVE_V), "curve_hz": [float(value) for value in freq],
-            **vco, "boundaries": [0.0] * 8}
+    return {"trim_code": trimmed, "code": code, "curve_v": list(CURVE_V),
+            "curve_hz": [float(value) for value in freq], **blocks.fit_vco(CURVE_V, freq)}
 
 
 def dac_blocks(folder):
@@ -322,7 +275,6 @@ def loop_parameters(found, seed=1):
         kvco=ring["kvco"], f_centre=ring["f_centre"], curvature=(ring["k2"], ring["k3"]),
         unit_weights=blocks.unit_weights(found["dac"]["unit_currents_a"], integrator["r_in"]),
         toggle_error=found["dac"]["toggle_error"], dac_delay=delay["loop_delay_s"] / PERIOD,
-        boundaries=tuple(ring["boundaries"]),
         # white noise over the Nyquist band with the in-band power that .noise gives
         input_noise_vrms=in_band * np.sqrt((FS_HZ / 2) / (BAND_HZ - NOISE_FROM_HZ)),
         seed=seed)

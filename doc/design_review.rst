@@ -76,14 +76,20 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - serious
      - The model bench must run tones just below 417 kHz and 625 kHz at the worst f0
        that trimming can leave and report the lowest SNDR.
-     - ideal loop at 413 and 620 kHz in ``tests/test_model.py``; model_sndr not built yet
+     - row model_sndr: the model bench runs tones at bins 67 and 101 of 16,384 (409 and
+       617 kHz) at the trimmed f0 and at 185 and 215 MHz, with parameters from block runs of
+       each corner and mismatch sample. It misses 60 dB at the edges (51.1 dB at ss_cold,
+       215 MHz, doc/runs/model.txt), so the case is open; the VCO's bend is the limit
    * - 9
      - With a single-stage OTA the proportional term is R_z - 1/gm. An R_z under 1 kohm
        is cancelled by 1/gm (about 1.7 kohm here).
      - serious
      - R_z = 0.3 kohm + 1/gm = 1.96 kohm. The model must be fitted to an .ac run of the
        integrator at each corner.
-     - ``integrator_loop``; the fitted model is not built yet
+     - ``integrator_loop``, and the model bench fits R_z - 1/gm, C_f, the leak and the
+       amplifier's lag to an .ac run of the integrator at each corner and sample. The fit
+       gives -91 ohm at tt, -392 ohm at ff_hot and +542 ohm behind 3.7 ns at ss_cold, which
+       the model shows to cost under 1.5 dB (doc/notes.md, Model with block parameters)
    * - 10
      - Skew between the counter path and the sampling clock of more than two ring states
        makes P wrong by 8.
@@ -129,10 +135,11 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        are within 0.02 step of ideal at every corner. The largest loss left is a charge error
        each time a DAC unit switches, from its asymmetric select drivers (0.00087 code a
        toggle at tt, 0.0041 at ss_cold), which the model puts at 61.7 dB at tt and 49 dB at
-       ss_cold. Resizing and a cross-coupled pair did not remove it. Complementary selects
-       from the logic's register are the fix still to be built, so this case is open.
+       ss_cold. seln is now driven through a copy of selp's inverter, fed through a gate of
+       equal delay, which brings the error to 0.00054 code a toggle at worst (ff_hot).
      - ``make phase-steps``, ``make dac-toggle`` and ``make sensitivity`` (records in
-       ``doc/runs/``), and ``make spectrum``
+       ``doc/runs/``), ``make spectrum`` and ``make model-compare``; the toggle error of
+       each corner and sample enters row model_sndr through the model bench
    * - 15
      - At ff_hot, +0.3 V and ss_cold, -0.3 V the untrimmed ring is far from the frequency
        that the input asks for, and after release the code stays clipped while the

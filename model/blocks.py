@@ -1,10 +1,7 @@
-"""Loop parameters taken from block simulations: VCO curve, DAC units, integrator, quantizer, delay, noise."""
+"""Loop parameters taken from block simulations: VCO curve, DAC units, integrator, delay and noise."""
 
 import numpy as np
 from scipy import optimize
-
-STEPS = 8
-
 
 # VCO
 def fit_vco(control_v, freq_hz):
@@ -93,48 +90,6 @@ def input_resistance(freq_hz, from_current, from_voltage, below_hz=1e6):
     if not np.any(low) or not np.all(np.isfinite(ratio[low])):
         raise ValueError("no usable points below the limit")
     return float(np.median(np.abs(ratio[low])))
-
-
-# QUANTIZER
-def phase_boundaries(phase_steps, decisions):
-    """Offset of each fine-state boundary from its ideal place, in steps, with the common shift removed.
-
-    phase_steps holds the ring phase at each sampling instant (steps, modulo 8) and decisions[k]
-    the output of flip-flop k there. Flip-flop k rises where fine state k starts, and each rise
-    is placed midway between the last sample below it and the first above.
-    """
-    phase = np.asarray(phase_steps, dtype=float) % STEPS
-    decisions = np.asarray(decisions, dtype=bool)
-    if decisions.shape != (STEPS, phase.size) or phase.size < 2 * STEPS:
-        raise ValueError("eight decision rows over the sampled phases expected")
-    order = np.argsort(phase)
-    phase, decisions = phase[order], decisions[:, order]
-    rises = []
-    for k, decision in enumerate(decisions):
-        after = np.roll(decision, -1)
-        up = np.nonzero(~decision & after)[0]
-        down = np.nonzero(decision & ~after)[0]
-        if len(up) != 1 or len(down) != 1:
-            raise ValueError(f"flip-flop {k} changes {len(up) + len(down)} times over one ring period")
-        below, above = phase[up[0]], phase[(up[0] + 1) % phase.size]
-        gap = (above - below) % STEPS
-        rises.append((below + gap / 2) % STEPS)
-    rises = np.asarray(rises)
-    error = ((rises - rises[0]) % STEPS - np.arange(STEPS) + STEPS / 2) % STEPS - STEPS / 2
-    error -= error.mean()
-    if np.max(np.abs(error)) > 0.5:
-        raise ValueError(f"boundaries out of place: {np.round(error, 3).tolist()}")
-    return tuple(float(value) for value in error)
-
-
-def ring_phase_at(ring_rises_s, times_s):
-    """Ring phase in steps at each time, from the rising crossings of phase 0 around it."""
-    ring = np.asarray(ring_rises_s, dtype=float)
-    times = np.asarray(times_s, dtype=float)
-    if ring.size < 2 or np.any(times <= ring[0]) or np.any(times >= ring[-1]):
-        raise ValueError("sampling instants outside the ring's recorded cycles")
-    cycle = np.searchsorted(ring, times, side="right") - 1
-    return STEPS * (times - ring[cycle]) / (ring[cycle + 1] - ring[cycle])
 
 
 # LOOP DELAY

@@ -80,37 +80,6 @@ def test_input_resistance_is_the_ratio_of_both_drives():
         blocks.input_resistance(freq, z, z / 25e3, below_hz=1.0)
 
 
-# QUANTIZER
-def test_boundaries_of_known_offsets_and_a_common_shift():
-    offsets = np.array([0.03, -0.02, 0.01, 0.0, -0.04, 0.02, 0.0, 0.0])
-    offsets -= offsets.mean()
-    shift = 2.3
-    phase = np.linspace(0, 8, 801, endpoint=False) + 0.0049
-    edges = (np.arange(8) + offsets + shift) % 8
-    # flip-flop k is high for half a ring period from its boundary
-    decisions = np.array([((phase - edge) % 8) < 4 for edge in edges])
-    found = blocks.phase_boundaries(phase, decisions)
-    assert found == pytest.approx(offsets, abs=0.006)
-
-
-def test_boundaries_refuse_a_swapped_pair_and_missing_rows():
-    phase = np.linspace(0, 8, 200, endpoint=False)
-    edges = np.arange(8.0)
-    edges[[2, 3]] = edges[[3, 2]]
-    decisions = np.array([((phase - edge) % 8) < 4 for edge in edges])
-    with pytest.raises(ValueError):
-        blocks.phase_boundaries(phase, decisions)
-    with pytest.raises(ValueError):
-        blocks.phase_boundaries(phase, decisions[:7])
-
-
-def test_ring_phase_between_edges():
-    ring = np.array([0.0, 5e-9, 10e-9])
-    assert blocks.ring_phase_at(ring, [2.5e-9, 6.25e-9]) == pytest.approx([4.0, 2.0])
-    with pytest.raises(ValueError):
-        blocks.ring_phase_at(ring, [11e-9])
-
-
 # LOOP DELAY
 def test_loop_delay_from_the_edge_before_each_step():
     clock = np.arange(10) * 10e-9

@@ -36,6 +36,13 @@ Failures met while building the first cut, with their cause and fix.
 - A plain asynchronous reset of the Gray counter and its shadow makes P jump by 8 when the release lands in fine states 0 or 1. The counter is released by a flop clocked by cclk4, at the start of state 4.
 - A two-flop reset synchronizer on ph4 delayed the first quantizer clock to the fourth after release. One flop is enough, because it has half a ring cycle to settle.
 - A reset of the DWA pointer would freeze the code-1 and code-2 pattern during reset. The pointer has no reset, and an out-of-range value is brought back by the default branch.
+- Icarus is X-optimistic: the clamp returned 0 for an unknown difference, and `if (run)` took its else branch on x, so the first reset testbench passed with unknown state inside. The reset testbench now counts x and z on every output bit from the first falling clock edge.
+- The counter is cleared only through `running`, on a ph4 edge during reset, so the ring must run while rst_n is low. The testbenches keep it running, as the modulator does.
+- Icarus 13 crashed on a queue inside an automatic task. The self-checking testbench keeps its expected codes in a fixed array.
+- A decision of the flip-flops moved by 2.3 steps against the counter made the correct RTL fail, as the A/B table allows for two states. The testbench moves the decision by up to 1.8 steps, which is enough to show a wrong coarse-count table.
+- The stock flow missed the half-period path by 0.94 ns at ss_100C_1v60 with 5% derate: the counts are registered on the same rising edge as d, so the subtraction, clamp and DWA step all fell in the half period. The code is now formed for all 32 phases from the reference, and the pointer and selects for all four codes from the pointer, so the counts and d only select (3699 um2 of cells against 3304 before).
+- The coarse/fine skew read 1.27 ns at the slow corner against 0.64 ns. The flow had built a two-level tree on each ring clock and buffered the count nets, while clk reached the sampling register at 0.49 ns. cclk0 and cclk4 now get no tree (CTS only on clk), and the count nets are kept as synthesised. The skew is 0.376 ns slow and 0.079 ns fast.
+- The outputs missed their 1.5 ns budget after the falling edge by 0.094 ns through the port buffers, which the flow now leaves out. A sky130hd mux4 took 1.27 ns in the half-period path and is excluded from synthesis. The count_a to count_b path keeps only 0.11 ns of setup slack at 400 MHz at the slow corner.
 
 ## Reference and integrator
 
@@ -142,3 +149,13 @@ Try 1 only moved the error, because the first inverter's rise and fall then diff
 ## Supply sensitivity
 
 `make supply` at e4914f4 with local changes: the VCO at zero control, default trim code, moves 6.7 MHz/V at tt and 12.7 to 13.0 MHz/V at ss_cold and ff_hot with the reference on the same supply (extracted core). The integrator referred to its input rejects the supply by 18.6 dB at 1.25 MHz in the worst of three mismatch samples at ss_cold (24.3 dB at tt); at nominal it is above 180 dB, so the rejection is set by mismatch alone (doc/runs/supply.txt). A noisy motor-drive supply therefore needs filtering ahead of the IP's supply pin.
+
+## Model with block parameters
+
+The model bench (`benches/model_bench.py`) runs the extracted ring, the DAC, the integrator and the sampler-to-DAC path at its corner and sample and fits the loop model to them. At the three corners without mismatch (`make model-record`, doc/runs/model.txt):
+
+- The integrator's proportional term R_z - 1/gm is not the 300 ohm that the placement assumed. The fit to the .ac response gives -91 ohm at tt and -392 ohm at ff_hot with no lag, and at ss_cold +542 ohm behind a 3.7 ns lag (about +200 ohm at 1 to 10 MHz). The OTA's gm at tt is lower than the 0.60 mS that R_z was sized for. The model shows little loss from it: moving R_z - 1/gm from -91 to +500 ohm at tt changes SNDR by less than 1.5 dB in every case.
+- The thermal noise from .noise is 117 to 122 uV rms in 1.25 MHz, referred to the differential input. It is an estimate, and the ring's phase noise is not in it. Against a -3 dBFS sine it alone would allow about 69 dB, and it sets the SNDR at low input levels.
+- The loop delay from the rising clock edge to the half step of the DAC current is 0.63 to 0.65 of a period.
+- At the trimmed f0 the model meets 60 dB at every corner (60.8 to 63.0 dB). At the edges that trimming may leave, 185 and 215 MHz, it falls to 51 to 58 dB. Taking out the VCO's quadratic and cubic terms alone brings tt back from 55 to 63 to 64 dB, so the VCO's bend above +0.1 V and below -0.1 V of control is the limit, the same bend that misses vco_linearity. A ring that is not re-centred on 193.75 MHz must hold a control offset of up to 0.07 V, where the bend gives H2 and H3.
+- The phase-step widths are not measured in the bench. A walking clock across the ring with the sampler attached cost about four times the ring alone, and 72 clocks resolved only 0.125 step, against widths within 0.02 step of ideal in the phase-step record. The resolution alone put boundary errors of up to 0.13 step into the model. The model bench therefore keeps ideal boundaries, and `make phase-steps` stays the record of the widths.

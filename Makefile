@@ -106,7 +106,7 @@ model-record: cosim layout
 	done
 
 model-agreement: cosim layout
-	$(SIGNOFF) sim $(CONFIG) model_agreement --corner tt --samples 0 --at vin=-0.3,0.3 -j 2 --out build/model_agreement \
+	$(SIGNOFF) sim $(CONFIG) model_agreement --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.3,0.3 -j 6 --out build/model_agreement \
 	    | tee doc/runs/model_agreement.txt
 
 # the worst corner of doc/runs/model.txt and tt

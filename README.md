@@ -49,6 +49,15 @@ Two commands do all the work on a fresh clone. Both first run `scripts/setup.sh`
 
 The logic has two more Icarus testbenches, which sign-off runs as the bench `logic` and `make logic` runs alone. `tb/reaq_logic_tb.sv` drives the counter, quantizer and top from a behavioural ring and checks every cycle against a model of the phase, the code and DWA. `tb/reaq_reset_tb.sv` counts output bits that are x or z from the first falling clock edge on, with rst_n held low from power-up for at least two rising clock edges while the ring runs.
 
+The loop model (`model/`) takes its parameters from block runs that the bench `model` (`benches/model_bench.py`) makes at each corner and mismatch sample on the same netlists as every other bench: the extracted ring's trim code and its frequency against control (fitted to gain, quadratic and cubic terms), the three DAC unit currents and their charge error a toggle, the integrator's response from DAC current to output (fitted to R_z - 1/gm, C_f, the leak of finite gain and the amplifier's lag), the delay from the sampling edge to the DAC step, and the input-referred noise of .noise over the band. The model then runs tones at bins 67 and 101 of 16,384 samples (409 and 617 kHz) at the trimmed f0 and with the ring at 185 and 215 MHz, and prints the lowest SNDR. The bench `model_agreement` runs modulator_dc on the transistors and the model with the same block parameters at the default trim code and compares their mean codes. The phase-step widths are taken as ideal in the model and recorded by `make phase-steps` instead.
+
+| record | command | view |
+|---|---|---|
+| model at three corners without mismatch, `doc/runs/model.txt` and the parameters beside it | `make model-record` | model from block runs on the extracted VCO core |
+| model against modulator_dc at tt, `doc/runs/model_agreement.txt` | `make model-agreement` | model and transistors |
+| model against the transistor spectrum, `doc/runs/model_vs_spectrum.txt` | `make model-compare` after `make spectrum` | model and transistors |
+| spectrum, SNDR against level and against clock jitter, `doc/model_*.png` and `doc/runs/model_sweeps.txt` | `make model-plots` | model |
+
 `make flow` places and routes the logic with the stock OpenROAD flow on sky130hd (`flow/run.sh` with `flow/config.mk` and `flow/reaq_logic.sdc`) in `build/flow/run`, and sign-off runs the same script as the bench `flow`. The SDC times clk at 100 MHz, with the falling-edge registers on half-period paths, and cclk0 and cclk4 at 400 MHz, half a ring period apart, all with a 5% derate. The flow repairs the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together. `benches/flow_readout.py` then reads the route log and times the routed database with its extracted parasitics in OpenSTA, one corner at a time, and prints these figures:
 
 | figure | meaning |

@@ -75,14 +75,14 @@ Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed
 | cmfb_pm | at least 55 deg | met | tt, ss_cold, ff_hot | schematic | CI run of commit 932ffd4 | met |
 | vref_pm | at least 55 deg | met | tt, ss_cold, ff_hot | schematic | CI run of commit 932ffd4 | met |
 | vref_startup | at most 300 ns | met | tt, ss_cold, ff_hot, 100 ns and 10 us ramps | schematic | CI run of commit 932ffd4 | met |
-| model_sndr | at least 60 dB | see below | tt, ss_cold, ff_hot, 5 mismatch samples | model | | pending, not built |
-| model_sndr_stretch | at least 66 dB | see below | tt, ss_cold, ff_hot, 5 mismatch samples | model | | pending, not built (stretch) |
-| model_agreement | at most 1.0 %FS | see below | vin = ±0.3 V | model and extracted VCO | | pending, not built |
+| model_sndr | at least 60 dB | 51.0 dB | ss_cold, ring at 215 MHz, bin 101, no mismatch | model from block runs | `make model-record`, commit a3fc8bf | missed, pending |
+| model_sndr_stretch | at least 66 dB | 51.0 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
+| model_agreement | at most 1.0 %FS | 0.52 %FS | tt and ss_cold, one code in 128 | model and transistors with the extracted VCO | `make model-agreement`, commit a3fc8bf (tt, ss_cold and ff_hot) | met |
 | logic_bench | 0 failures | 0 (13,299 cycles checked) | no corner | RTL | `make logic`, commit 116b07a; not yet in a CI run | met |
 | logic_reset | 0 unknown outputs | 0 (64,000 checks) | no corner | RTL | `make logic`, commit 116b07a; not yet in a CI run | met |
-| flow_violations | 0 | see below | sky130hd flow | routed logic | | pending, not built |
-| flow_setup_slack | at least 0 ns | see below | slow and fast Liberty corners, 5% derate | routed logic | | pending, not built |
-| flow_hold_slack | at least 0 ns | see below | slow and fast Liberty corners, 5% derate | routed logic | | pending, not built |
+| flow_violations | 0 | 0 | sky130hd flow | routed logic | `make flow`, commit 6764406 | met |
+| flow_setup_slack | at least 0 ns | 0.096 ns | slow Liberty corner, 5% derate | routed logic | `make flow`, commit 6764406 | met |
+| flow_hold_slack | at least 0 ns | 0.211 ns | fast Liberty corner, 5% derate | routed logic | `make flow`, commit 6764406 | met |
 | count_slips | 0 | met | tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples | extracted VCO | CI run of commit 932ffd4 | met |
 | release_settling | at most 32 cycles | met | tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples | extracted VCO | CI run of commit 932ffd4 | met |
 
@@ -114,6 +114,32 @@ Ring frequency on 30 ns plateaus of the differential control, after each corner'
 
 The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.2 fF of wiring on each ring node. It is the only block drawn so far.
 
+### Model with block parameters
+
+The model takes its parameters from block runs at each corner and sample: the extracted ring's curve at the trimmed code, the DAC unit currents and charge error a toggle, the integrator's .ac response, the delay from the clock edge to the DAC step and the .noise of the integrator, DAC and reference. Figures at the three corners without mismatch (`make model-record`, commit a3fc8bf, doc/runs/model.txt):
+
+| corner | trim code | f0 (MHz) | Kvco (MHz/V) | R_z - 1/gm (ohm) | C_f (pF) | loop delay (periods) | DAC error a toggle (code) | noise in band (uV rms) | SNDR at f0 (dB) | SNDR at 185 and 215 MHz (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 204.5 | 313 | -91 | 9.78 | 0.634 | -0.00034 | 118.7 | 61.6 | 54.7 to 58.1 |
+| ss_cold | 7 | 200.0 | 294 | +542, 3.7 ns lag | 10.88 | 0.652 | +0.00038 | 121.6 | 61.9 | 51.0 to 54.4 |
+| ff_hot | 0 | 201.0 | 317 | -392 | 8.86 | 0.633 | -0.00057 | 117.2 | 62.5 | 57.4 to 60.0 |
+
+The noise is an estimate from .noise, and the ring's phase noise is not in it. With the ring trimmed, the model meets 60 dB at every corner. A ring left at 185 or 215 MHz holds a control offset where the VCO bends, and that bend costs 6 to 11 dB. The spectrum of the worst case:
+
+![Model spectrum at -3 dBFS](model_spectrum.png)
+
+Model, ss_cold without mismatch, ring at 215 MHz, tone at bin 101 of 16,384 (617 kHz), Blackman-Harris window (`make model-plots`, doc/runs/model_sweeps.txt). SNDR 51.0 dB.
+
+![SNDR against input level](model_sndr_level.png)
+
+Model, tt without mismatch, trimmed f0, tone at bin 67 (409 kHz). SNDR peaks at 62.3 dB at -1 dBFS, and the .noise estimate sets the floor at low levels (about 69 dB of dynamic range).
+
+![SNDR against clock jitter](model_sndr_jitter.png)
+
+Model, tt, -3 dBFS, with white jitter on every DAC edge. Up to 20 ps rms the SNDR stays within the model's 1 dB spread, at 50 ps it falls by 2 dB and at 100 ps by 7 dB. The clock must therefore carry less than 20 ps rms of jitter.
+
+The model and the transistors agree on the mean code within 0.52 %FS, one code in 128, at every corner and ±0.3 V (`make model-agreement`, commit a3fc8bf, doc/runs/model_agreement.txt). The comparison of spectra is in doc/runs/model_vs_spectrum.txt.
+
 ## Power by block
 
 The power_blocks bench runs the whole modulator from a zero state as modulator_dc does, with a 0 V source in series with the supply pin of each block inside a bench copy of `reaq_modulator`. Currents are averaged over the 128 cycles after 32 settling cycles, at tt, vin = +0.3 V, with the extracted VCO core and every other block as schematic (`make power`, commit 3fdef35, doc/runs/power.txt, 6.1 CPU minutes). The readout fails unless the blocks add up to the supply current within 1% and the mean code is that of a converting modulator.
@@ -130,7 +156,7 @@ The power_blocks bench runs the whole modulator from a zero state as modulator_d
 
 - The reference's figure includes the bias currents that its PMOS outputs (ibota, ibvco, ibdac) deliver to the other blocks.
 - The DAC units sink their current from the virtual grounds, so it is supplied by the input sources through R_in (19.2 uW) and does not appear on vdd. The DAC's own figure is its select drivers and cascode bias.
-- The logic runs as RTL through d_cosim, and its outputs are ideal XSPICE bridges, so its power, including the charge of the select lines, is not simulated at transistor level. It must come from the flow, which has not been run.
+- The logic runs as RTL through d_cosim, and its outputs are ideal XSPICE bridges, so its power, including the charge of the select lines, is not simulated at transistor level. The flow does not report it yet.
 - The clock source delivers 0.19 uW into the sampler's clock input.
 
 ## Supply sensitivity
@@ -157,7 +183,7 @@ Without mismatch the rejection is above 180 dB, so it is set by mismatch alone. 
 
 The following has not been simulated or checked:
 
-- Noise. ngspice devices are silent in transient, and the model's noise estimate from .noise is not built yet.
+- Noise in transient. ngspice devices are silent there, so the transistor runs have no noise, and the model's noise is an estimate from .noise without the ring's phase noise.
 - SNDR on transistors at ss_cold, at ff_hot and with mismatch. The only transistor spectrum is one 2048-cycle run at tt (doc/runs/spectrum.txt), and its single count slip is not explained yet.
 - Power at ss_cold and ff_hot, at other inputs than +0.3 V, and the logic's power.
 - Layout of every block but the VCO core. The OTA, integrator passives, reference, sampler, DAC, logic and the top level are not drawn, so there is no DRC or LVS of the whole IP and no extraction beyond the core's capacitance (resistance is not extracted).

@@ -115,9 +115,13 @@ model-plots:
 	$(PYTHON) doc/plots/plot_model.py doc/runs/model_parameters_$(MODEL_WORST).json doc/runs/model_parameters_tt.json \
 	    doc doc/runs/model_sweeps.txt
 
+# The spectrum record runs the default trim code, as model_agreement does, and the record of e4914f4
+# ran the DAC before its select paths were made equal, so the model
+# takes that DAC's error a toggle at tt from doc/runs/dac_toggle.txt
+SPECTRUM_TOGGLE_ERROR ?= 0.00087
 model-compare:
-	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum.txt ../doc/runs/model_parameters_tt.json \
-	    | tee ../doc/runs/model_vs_spectrum.txt
+	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum.txt ../doc/runs/model_parameters_tt_code3.json \
+	    $(SPECTRUM_TOGGLE_ERROR) | tee ../doc/runs/model_vs_spectrum.txt
 
 # toggle errors of doc/runs/dac_toggle.txt (tt, ss_cold, ff_hot) and boundaries of doc/runs/phase_steps.txt (tt)
 TOGGLE_ERRORS ?= 0.00087 0.0041 -0.00047

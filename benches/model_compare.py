@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import sys
+from dataclasses import replace
 
 import model_bench
 import spectrum_readout
@@ -32,19 +33,24 @@ def transistor_figures(path):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: model_compare.py SPECTRUM_RECORD PARAMETERS_JSON", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: model_compare.py SPECTRUM_RECORD PARAMETERS_JSON [TOGGLE_ERROR]", file=sys.stderr)
         return 2
     try:
         heading, transistors = transistor_figures(argv[1])
         with open(argv[2]) as handle:
             found = json.load(handle)
-        modelled = spectrum_readout.model_figures(TONE_BIN, parameters=model_bench.loop_parameters(found))
+        parameters = model_bench.loop_parameters(found)
+        # a record of an older DAC is compared with that DAC's charge error a toggle
+        if len(argv) == 4:
+            parameters = replace(parameters, toggle_error=float(argv[3]))
+        modelled = spectrum_readout.model_figures(TONE_BIN, parameters=parameters)
     except (OSError, ValueError, KeyError) as error:
         print(f"model_compare: {error}", file=sys.stderr)
         return 1
     print(f"transistors: {heading}")
-    print(f"model: block parameters of {argv[2]}, same tone, record and window")
+    print(f"model: block parameters of {argv[2]}, DAC error a toggle {parameters.toggle_error:.5f} code, "
+          "same tone, record and window")
     print(f"{'figure':22s} {'transistors':>12s} {'model':>8s} {'difference':>11s}")
     apart = []
     for name in FIGURES:

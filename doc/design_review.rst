@@ -189,3 +189,32 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        a clock, ring_fast, +0.6 V), and the mean of 16 codes is back within 0.1 code of
        ideal 20 to 23 cycles after the input returns (extracted VCO, tt and ring_fast).
      - ``make overload``, recorded in ``doc/runs/overload.txt``
+   * - 21
+     - A ring that trimming leaves at 185 or 215 MHz holds a control offset of up to 0.07 V,
+       where the extracted VCO bends. The model with block parameters gives 51 to 60 dB there
+       against 61.6 to 63.7 dB at the trimmed f0.
+     - serious
+     - Not fixed. Taking the VCO's quadratic and cubic terms out of the model restores 63 to
+       64 dB at tt, so the fix belongs to the VCO's control pair (the open vco_linearity row).
+     - row model_sndr (open, ``signoff/pending``) and ``make model-record``
+   * - 22
+     - The integrator's thermal noise, referred to the input, is 117 to 122 uV rms in
+       1.25 MHz, which alone allows about 69 dB at -3 dBFS and limits the dynamic range.
+     - moderate
+     - Accepted for now. The figure is a .noise estimate that the model adds as white noise,
+       and the ring's phase noise is not in it.
+     - the model bench (noise_band_uvrms) and ``make model-plots`` (SNDR against level)
+   * - 23
+     - A model that agrees with the transistors only on the mean code can hide a missing
+       mechanism in the spectrum.
+     - moderate
+     - The model is compared with the transistor spectrum at tt, SNDR and H2 and H3 side by
+       side, and a difference above 3 dB is listed with its reason.
+     - row model_agreement (mean code, every corner) and ``make model-compare``
+       (``doc/runs/model_vs_spectrum.txt``)
+   * - 24
+     - A clock with jitter moves each DAC edge and adds charge noise in band.
+     - moderate
+     - The model sweeps white jitter on every DAC edge at tt. Under 20 ps rms the SNDR stays
+       within 1 dB, so the datasheet asks for less than 20 ps rms.
+     - ``make model-plots`` (doc/runs/model_sweeps.txt)

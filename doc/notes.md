@@ -159,3 +159,8 @@ The model bench (`benches/model_bench.py`) runs the extracted ring, the DAC, the
 - The loop delay from the rising clock edge to the half step of the DAC current is 0.63 to 0.65 of a period.
 - At the trimmed f0 the model meets 60 dB at every corner (60.8 to 63.0 dB). At the edges that trimming may leave, 185 and 215 MHz, it falls to 51 to 58 dB. Taking out the VCO's quadratic and cubic terms alone brings tt back from 55 to 63 to 64 dB, so the VCO's bend above +0.1 V and below -0.1 V of control is the limit, the same bend that misses vco_linearity. A ring that is not re-centred on 193.75 MHz must hold a control offset of up to 0.07 V, where the bend gives H2 and H3.
 - The phase-step widths are not measured in the bench. A walking clock across the ring with the sampler attached cost about four times the ring alone, and 72 clocks resolved only 0.125 step, against widths within 0.02 step of ideal in the phase-step record. The resolution alone put boundary errors of up to 0.13 step into the model. The model bench therefore keeps ideal boundaries, and `make phase-steps` stays the record of the widths.
+
+The model was set beside the transistor spectrum of e4914f4 (`make model-compare`, doc/runs/model_vs_spectrum.txt), with the block parameters of tt at the default trim code (the code that record ran) and that commit's DAC error of 0.00087 code a toggle. SNDR agrees within 0.1 dB (58.8 against 58.7) and H2 within 1.5 dB. Two figures differ by more than 3 dB:
+
+- Band noise from 0.6 to 1.25 MHz is 4.5 dB higher in the model. The model adds the .noise estimate of 119 uV rms, and the transistor run has no device noise because ngspice devices are silent in transient. Without that noise the two would be expected to agree, which was not run.
+- H3 is 3.5 dB higher in the model (-68.3 against -71.8 dBc). The cubic term is fitted over +-0.18 V of control, while the loop swings the control by about 0.05 V at -3 dBFS, so the fit may overstate the bend near zero. This was not separated further, and the transistor record of 2048 cycles also holds one count slip.

@@ -158,10 +158,10 @@ def curve_sources(vdd, code):
     return text, START_NS + PLATEAU_NS * len(CURVE_V)
 
 
-def frequency_between(rises, low_s, high_s):
+def frequency_between(rises, low_s, high_s, least=3):
     inside = rises[(rises >= low_s) & (rises <= high_s)]
-    if inside.size < 3:
-        raise ValueError(f"fewer than three ring edges between {low_s:.3g} and {high_s:.3g} s")
+    if inside.size < least:
+        raise ValueError(f"fewer than {least} ring edges between {low_s:.3g} and {high_s:.3g} s")
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
@@ -184,7 +184,8 @@ def ring_blocks(folder, vdd, code=None):
         scanned = []
         for k in range(8):
             low = (START_NS + CODE_NS * k + 12) * 1e-9 if k else (START_NS - 18) * 1e-9
-            scanned.append(frequency_between(rises, low, (START_NS + CODE_NS * (k + 1)) * 1e-9 - 1e-10))
+            # 18 ns hold one whole period down to 111 MHz, enough to pick the code nearest the target
+            scanned.append(frequency_between(rises, low, (START_NS + CODE_NS * (k + 1)) * 1e-9 - 1e-10, least=2))
         scanned = np.asarray(scanned)
         if np.any(np.diff(scanned) <= 0):
             raise ValueError(f"ring frequency does not rise with the trim code: {np.round(scanned / 1e6, 2).tolist()}")

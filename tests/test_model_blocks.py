@@ -127,3 +127,17 @@ def test_jitter_changes_the_codes_only_when_set():
     moved = Loop(LoopParameters(dac_delay=0.6, jitter_s=1e-9)).run(level)
     assert np.array_equal(base, same)
     assert not np.array_equal(base, moved)
+
+
+# RING FREQUENCY
+def test_frequency_between_edges_and_too_few():
+    import os
+    import sys
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(__file__)), "benches"))
+    import model_bench
+
+    rises = np.arange(0, 100e-9, 6.5e-9)    # 153.8 MHz
+    assert model_bench.frequency_between(rises, 10e-9, 40e-9) == pytest.approx(1 / 6.5e-9)
+    assert model_bench.frequency_between(rises, 12e-9, 25e-9, least=2) == pytest.approx(1 / 6.5e-9)
+    with pytest.raises(ValueError):
+        model_bench.frequency_between(rises, 12e-9, 25e-9)

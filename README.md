@@ -31,11 +31,14 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 - Crossings (`make crossings`, extracted VCO core, commit 74f67eb): 66 rows met, vco_linearity missed at four crossings (1.50 to 3.71%). Record in `doc/runs/crossings.txt`.
 - Overload (`make overload`, extracted, commit 1cc0184): back within 0.1 code in 20 to 23 cycles, ring at most 309 MHz. Record in `doc/runs/overload.txt`.
 - Reset release (`make reset-release`, extracted, commit 0d475f4): three of four cases met; ss_cold with the release 100 ns after the ramp missed. Record in `doc/runs/reset_release.txt`.
-- Phase steps, DAC toggle error and model sensitivity (schematic and model): `doc/runs/`. The DAC charge per toggle is the largest known loss of SNDR.
+- Phase steps, DAC toggle error and model sensitivity (schematic and model): `doc/runs/`. The DAC charge per toggle, 0.0041 code at ss_cold in `doc/runs/dac_toggle.txt`, was the largest loss of SNDR until the select paths were made equal (0.00054 code at worst, `doc/notes.md`).
 - Spectrum (`make spectrum`, extracted VCO core, tt, commit e4914f4): 58.7 dB SNDR at -3 dBFS over 2048 cycles, with one count slip in the record, against 69.1 dB from the ideal-parameter model. Record in `doc/runs/spectrum.txt`; the slip is not explained yet.
 - Power by block (`make power`, extracted, tt, vin = +0.3 V, commit 3fdef35): VCO 0.50 mW, OTA 0.45 mW, reference 0.12 mW, sampler 0.08 mW, DAC 0.003 mW, 1.16 mW in all; the logic's power is not simulated. Record in `doc/runs/power.txt`.
 - VCO curves (`make vco-curves`, extracted, commit b214867): frequency against control at tt, ss_cold and ff_hot after trim, 1.70 to 2.61% of span from the best-fit line. Record in `doc/runs/vco_linearity.txt`.
 - Plots (`make plots`): the DC transfer and the VCO curves, drawn from their records into `doc/`. The datasheet is `doc/datasheet.md`.
+- Model with block parameters (`make model-record`, extracted VCO core, commit a3fc8bf, corners without mismatch): 61.6 to 63.7 dB SNDR at the trimmed f0, 51.0 to 60.0 dB with the ring at 185 or 215 MHz, where the VCO's bend limits it. Noise estimate from .noise 117 to 122 uV rms in band. Record in `doc/runs/model.txt`.
+- Model against transistors: mean codes within 0.52 %FS at every corner and ±0.3 V (`make model-agreement`, `doc/runs/model_agreement.txt`), and the tt spectrum of e4914f4 within 0.1 dB of SNDR and 1.5 dB of H2, with band noise and H3 more than 3 dB apart for the reasons in `doc/notes.md` (`make model-compare`, `doc/runs/model_vs_spectrum.txt`).
+- Model plots (`make model-plots`): spectrum of the worst case, SNDR against level (62.3 dB peak at tt) and against clock jitter (within 1 dB up to 20 ps rms). Record in `doc/runs/model_sweeps.txt`.
 - DC transfer (`make dc-transfer`, extracted, tt, commit e4914f4): within 0.83% of full scale from -0.45 V to +0.45 V. Supply sensitivity (`make supply`): the VCO moves 6.7 to 13.0 MHz/V (extracted), and the integrator rejects the supply by 18.6 dB at 1.25 MHz in its worst mismatch sample (schematic). Records in `doc/runs/`.
 
 ## Set-up and use
@@ -97,7 +100,7 @@ The project needs these tools:
 | `tests/` | pytest; `tests/faults/` holds the planted faults |
 | `doc/` | datasheet, design review table, design notes, recorded runs, plots and their scripts |
 
-Other make targets record runs that are too long for CI, failures included: `make crossings`, `make overload`, `make reset-release`, `make spectrum`, `make phase-steps`, `make dac-toggle`, `make sensitivity`, `make power` and `make vco-curves`. Their records are in `doc/runs/` and are summarised under Results, each with the commit and the view it ran on.
+Other make targets record runs that are too long for CI, failures included: `make crossings`, `make overload`, `make reset-release`, `make spectrum`, `make phase-steps`, `make dac-toggle`, `make sensitivity`, `make power`, `make vco-curves`, `make model-record`, `make model-agreement`, `make model-compare` and `make model-plots`. Their records are in `doc/runs/` and are summarised under Results, each with the commit and the view it ran on.
 
 ## Reference
 

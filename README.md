@@ -20,7 +20,29 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
 
 ## Results
 
-CI run of a clean clone of commit 932ffd4 (`bash .ci/run`, 8 cores, locked limits beside it): `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC in KLayout and Magic, LVS, pex, vco_f0 on the drawn core alone at every corner, fault_ring_centroid caught), and `signoff run signoff/reaq.toml` ends in `SIGNOFF OPEN` (fault_cmfb_sense caught). Every bench simulates the extracted VCO core (capacitance only); the run's netlists folder lists `reaq_vco.spice` as extracted and the other blocks as `*.schematic.spice`. Every open item is listed in `signoff/pending`: vco_linearity on the extracted core (1.70% at ff_hot, limit 1.5%), the model, logic and flow rows and two faults not built yet. Power at tt is 1.16 mW. The whole CI run took 4245 s of wall time, above the 30-minute aim.
+CI run of a clean clone of commit 8ccd555 (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it): `signoff run signoff/reaq.toml` gave `OPEN` on its spec check, with 17 of 19 rows met and both misses listed in `signoff/pending`, and its planted faults were still running when this was written; `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. The whole run took more than 100 minutes of wall time, far above the 30-minute aim, and it was still running fault_dac_unit's 15 model runs when this table was written: the spec rows alone took 5135 s, most of it in 24 modulator_dc runs and 15 model runs, each about 10 CPU minutes with all eight hardware threads busy.
+
+| row | limit | worst figure | where | view |
+|---|---|---|---|---|
+| dc_typical | at most 1 %FS | 0.104 %FS | tt, -0.3 V | transistors, extracted VCO |
+| dc_corners | at most 3 %FS | 2.50 %FS | ss_cold, +0.3 V, sample 1 | transistors, extracted VCO |
+| power | at most 3 mW | 1.155 mW | tt, +0.3 V | transistors, extracted VCO |
+| vco_f0 | 185 to 215 MHz | 200.2 to 204.5 MHz | tt | extracted VCO |
+| vco_linearity | at most 1.5 % of span | 2.61 % (missed, pending) | ss_cold | extracted VCO |
+| ota_gain | at least 40 dB | 44.7 dB | ff_hot | schematic |
+| integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic |
+| cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic |
+| vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic |
+| vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic |
+| model_sndr | at least 60 dB | 50.99 dB in the twelve runs that gave a value (missed, pending) | tt, sample 1 | model from block runs, extracted VCO |
+| model_agreement | at most 1 %FS | 0.521 %FS | tt, -0.3 V | model and transistors |
+| logic_bench, logic_reset | 0 | 0 and 0 | no corner | RTL |
+| flow_violations | 0 | 0 | sky130hd | routed logic |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.096 ns and 0.211 ns | slow and fast Liberty | routed logic |
+| count_slips | 0 | 0 | every corner, sample and input | transistors, extracted VCO |
+| release_settling | at most 32 cycles | 16 cycles | ss_cold, -0.3 V, sample 3 | transistors, extracted VCO |
+
+In that run ss_cold samples 1, 2 and 4 of model_sndr gave no value, because the trim scan wanted three ring edges in a window that holds two at the slowest codes. Commit 9207cc9 reads one whole period instead, and the row was not rerun in CI after it. The datasheet (`doc/datasheet.md`) gives every row with its run and view.
 
 ![VCO core layout](doc/reaq_vco_layout.png)
 

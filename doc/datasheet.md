@@ -59,7 +59,7 @@ The design is signed off at three corners:
 
 ## Results
 
-Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed, followed by the two rows that signoff/reaq.toml adds. The view column says what was simulated. "Extracted VCO" means the drawn VCO core extracted with capacitance only, inside the schematic of every other block. The CI run of commit 932ffd4 ended in `SIGNOFF OPEN` for the whole design and `SIGNOFF PASS` for the drawn core alone. Its per-row figures were not kept in the repository, so a row met in that run alone reads "met".
+Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed, followed by the two rows that signoff/reaq.toml adds. The view column says what was simulated. "Extracted VCO" means the drawn VCO core extracted with capacitance only, inside the schematic of every other block. The CI run of commit 932ffd4 ended in `SIGNOFF OPEN` for the whole design and `SIGNOFF PASS` for the drawn core alone. Its per-row figures were not kept in the repository, so a row met in that run alone reads "met". The CI run of commit 8ccd555 gives the worst figure of every row, and its table is in the README.
 
 | row | limit | worst figure | where | view | run | status |
 |---|---|---|---|---|---|---|

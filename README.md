@@ -20,7 +20,7 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
 
 ## Results
 
-CI run of a clean clone of commit 8ccd555 (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it): `signoff run signoff/reaq.toml` gave `OPEN` on its spec check, with 17 of 19 rows met and both misses listed in `signoff/pending`, and its planted faults were still running when this was written; `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. The whole run took more than 100 minutes of wall time, far above the 30-minute aim, and it was still running fault_dac_unit's 15 model runs when this table was written: the spec rows alone took 5135 s, most of it in 24 modulator_dc runs and 15 model runs, each about 10 CPU minutes with all eight hardware threads busy.
+CI run of a clean clone of commit 8ccd555 (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it): `signoff run signoff/reaq.toml` gave `OPEN` on its spec check, with 17 of 19 rows met and both misses listed in `signoff/pending`, and ended in `SIGNOFF FAIL` because the patch of fault_dwa_pointer no longer applied to the RTL that the flow had changed (fault_cmfb_sense caught, fault_dac_unit pending). The patch was re-based in the next commit and catches the fault again (1807 failures in the logic bench), which was run alone and not through CI; `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. The whole run took 7835 s of wall time, far above the 30-minute aim: the spec rows alone took 5135 s, most of it in 24 modulator_dc runs and 15 model runs, each about 10 CPU minutes with all eight hardware threads busy.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|

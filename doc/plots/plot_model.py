@@ -60,6 +60,18 @@ def spectrum(parameters, tone_bin, label, png):
     return sndr
 
 
+def sweep_plot(axis_plot, x, y, label, title, png):
+    figure, axis = plt.subplots(figsize=(4.5, 3), dpi=100)
+    getattr(axis, axis_plot)(x, y, "o-", markersize=4)
+    axis.axhline(60, color="C3", linewidth=0.8, linestyle="--")
+    axis.set_xlabel(label)
+    axis.set_ylabel("SNDR (dB)")
+    axis.grid(alpha=0.3)
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
 def main(argv):
     if len(argv) != 5:
         print("usage: plot_model.py WORST_JSON TT_JSON PNG_FOLDER RECORD", file=sys.stderr)
@@ -89,25 +101,10 @@ def main(argv):
     lines.append("jitter_ps_rms sndr_db (tt, -3 dBFS)")
     lines += [f"{value} {sndr:.2f}" for value, sndr in zip(JITTER_PS, jitter)]
 
-    figure, axis = plt.subplots(figsize=(4.5, 3), dpi=100)
-    axis.plot(LEVELS_DBFS, levels, "o-", markersize=4)
-    axis.axhline(60, color="C3", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("input level (dBFS)")
-    axis.set_ylabel("SNDR (dB)")
-    axis.grid(alpha=0.3)
-    axis.set_title("model, tt: SNDR in 1.25 MHz against input level", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "model_sndr_level.png"))
-
-    figure, axis = plt.subplots(figsize=(4.5, 3), dpi=100)
-    axis.semilogx(np.maximum(JITTER_PS, 1), jitter, "o-", markersize=4)
-    axis.axhline(60, color="C3", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("clock jitter (ps rms, 0 drawn at 1)")
-    axis.set_ylabel("SNDR (dB)")
-    axis.grid(alpha=0.3)
-    axis.set_title("model, tt: SNDR at -3 dBFS against clock jitter", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "model_sndr_jitter.png"))
+    sweep_plot(axis_plot="plot", x=LEVELS_DBFS, y=levels, label="input level (dBFS)",
+               title="model, tt: SNDR in 1.25 MHz against input level", png=os.path.join(folder, "model_sndr_level.png"))
+    sweep_plot(axis_plot="semilogx", x=np.maximum(JITTER_PS, 1), y=jitter, label="clock jitter (ps rms, 0 drawn at 1)",
+               title="model, tt: SNDR at -3 dBFS against clock jitter", png=os.path.join(folder, "model_sndr_jitter.png"))
 
     with open(record, "w") as handle:
         handle.write("\n".join(lines) + "\n")

@@ -34,10 +34,10 @@ pytest:
 	$(PYTHON) -m pytest -q -rxX tests
 	$(PYTHON) -m model.place
 
-# The drawn core's own run takes one core beside the seven of the modulator's configuration.
+# The drawn core's own run (about five minutes) takes one job beside the eight of the modulator's configuration.
 signoff: cosim layout
 	$(SIGNOFF) run signoff/reaq_vco.toml -j 1 > build/signoff_vco.log 2>&1 & vco=$$!; \
-	    $(SIGNOFF) run $(CONFIG) -j 7; status=$$?; \
+	    $(SIGNOFF) run $(CONFIG) -j 8; status=$$?; \
 	    wait $$vco; vco_status=$$?; cat build/signoff_vco.log; \
 	    test $$status -eq 0 && test $$vco_status -eq 0
 

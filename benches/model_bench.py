@@ -29,9 +29,18 @@ TONES_BELOW_HZ = (417e3, 625e3)
 EDGE_F0_HZ = (185e6, 215e6)   # the ring at zero control that trimming may leave
 
 # ring deck timing, ns
-START_NS = 230.0
-CODE_NS = 30.0
-PLATEAU_NS = 40.0
+# The ring decks start from the operating point with ph0 held low for it, so the reference is
+# settled at once and the ring oscillates at its final frequency from its third period (doc/notes.md,
+# Ring decks from the operating point).
+START_NS = 12.0              # the ring takes about two periods from its start
+# A window of W ns holds at least two ring edges, one whole period, down to 2000/W MHz.
+CODE_NS = 38.0                # a trim step settles to 0.01 % in about 22 ns
+CODE_SETTLE_NS = 21.0         # leaves 17 ns: a whole period down to 118 MHz
+PLATEAU_NS = 34.0             # a control step of 0.06 V settles to 0.01 % in about 15 ns
+PLATEAU_SETTLE_NS = 13.0      # leaves 21 ns: a whole period down to 95 MHz, three near 145 MHz
+FIRST_SETTLED_NS = 14.0       # the first plateau is read twice from here, to show the start settled
+SETTLED_LIMIT = 0.002         # relative difference of the two readings
+DELAY_FROM_S = 70e-9          # the delay deck releases reset at 40 ns and runs to 160 ns
 CURVE_V = (-0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18)
 
 
@@ -165,6 +174,15 @@ def frequency_between(rises, low_s, high_s, least=3):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
+def check_settled_start(rises):
+    """The first plateau read in two halves: a reference that the operating point left unsettled drifts."""
+    middle = (FIRST_SETTLED_NS + START_NS + PLATEAU_NS) / 2
+    early = frequency_between(rises, FIRST_SETTLED_NS * 1e-9, middle * 1e-9, least=2)
+    late = frequency_between(rises, middle * 1e-9, (START_NS + PLATEAU_NS) * 1e-9 - 1e-10, least=2)
+    if abs(early / late - 1) > SETTLED_LIMIT:
+        raise ValueError(f"ring not settled from its operating point: {early / 1e6:.3f} then {late / 1e6:.3f} MHz")
+
+
 # BLOCKS
 def ring_blocks(folder, vdd, code=None):
     """VCO curve of the extracted ring at the code the trim search picks, or at the code given.
@@ -183,8 +201,8 @@ def ring_blocks(folder, vdd, code=None):
         rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
         scanned = []
         for k in range(8):
-            low = (START_NS + CODE_NS * k + 12) * 1e-9 if k else (START_NS - 18) * 1e-9
-            # 18 ns hold one whole period down to 111 MHz, enough to pick the code nearest the target
+            low = (START_NS + CODE_NS * k + CODE_SETTLE_NS) * 1e-9
+            # one whole period or more is enough to pick the code nearest the target
             scanned.append(frequency_between(rises, low, (START_NS + CODE_NS * (k + 1)) * 1e-9 - 1e-10, least=2))
         scanned = np.asarray(scanned)
         if np.any(np.diff(scanned) <= 0):
@@ -197,8 +215,10 @@ def ring_blocks(folder, vdd, code=None):
     run_deck(curve, "ring", {"tstop": f"{stop}n"}, sources)
     waves = read_columns(os.path.join(curve, "ring.txt"), ["v(ph0)"])
     rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
-    freq = [frequency_between(rises, (START_NS + PLATEAU_NS * k + 12) * 1e-9,
-                              (START_NS + PLATEAU_NS * (k + 1)) * 1e-9 - 1e-10) for k in range(len(CURVE_V))]
+    freq = [frequency_between(rises, (START_NS + PLATEAU_NS * k + PLATEAU_SETTLE_NS) * 1e-9,
+                              (START_NS + PLATEAU_NS * (k + 1)) * 1e-9 - 1e-10, least=2)
+            for k in range(len(CURVE_V))]
+    check_settled_start(rises)
     return {"trim_code": trimmed, "code": code, "curve_v": list(CURVE_V),
             "curve_hz": [float(value) for value in freq], **blocks.fit_vco(CURVE_V, freq)}
 
@@ -246,13 +266,13 @@ def delay_block(folder, vdd):
     run_deck(folder, "delay")
     waves = read_columns(os.path.join(folder, "delay.txt"), ["v(clk)", "idiff"])
     time, current = waves["scale"], waves["idiff"]
-    after = time > 150e-9
+    after = time > DELAY_FROM_S
     middle = (current[after].max() + current[after].min()) / 2
     if current[after].max() - current[after].min() < 1e-6:
         raise ValueError("the DAC current does not step")
     steps = blocks.crossings(time[after], current[after], middle)
     clock = blocks.crossings(time, waves["v(clk)"], vdd / 2, +1)
-    return {"loop_delay_s": blocks.loop_delay(clock[clock > 140e-9], steps)}
+    return {"loop_delay_s": blocks.loop_delay(clock[clock > DELAY_FROM_S - 10e-9], steps)}
 
 
 def block_parameters(folder, code=None):

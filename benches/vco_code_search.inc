@@ -17,11 +17,11 @@ while low lt high
   alterparam bit2 = $&b2
   reset
   save v(ph0) v(half) i(vsup) v(vdd)
-  tran 10p 290n 0 20p uic
+  tran 10p 90n 0 20p
   unlet ta tm tb
-  meas tran ta when v(ph0)=v(half) rise=1 td=230n
-  meas tran tm when v(ph0)=v(half) rise=4 td=230n
-  meas tran tb when v(ph0)=v(half) rise=7 td=230n
+  meas tran ta when v(ph0)=v(half) rise=1 td=25n
+  meas tran tm when v(ph0)=v(half) rise=4 td=25n
+  meas tran tb when v(ph0)=v(half) rise=7 td=25n
   if abs((tb - tm) - (tm - ta)) > 0.01*(tb - ta)/2
     echo "error: ring not settled at code $&code"
     quit 1
@@ -31,8 +31,8 @@ while low lt high
   echo "f_code{$&code}_mhz = $&f"
   if code = default
     unlet iavg vavg
-    meas tran iavg avg i(vsup) from=230n to=290n
-    meas tran vavg avg v(vdd) from=230n to=290n
+    meas tran iavg avg i(vsup) from=25n to=90n
+    meas tran vavg avg v(vdd) from=25n to=90n
     let power[0] = -iavg*vavg*1e3
   end
   * vectors made while the transient plot is current go with it, so the bounds are set by index

@@ -3,9 +3,9 @@ REAQ VCO core alone, trim search, free-running frequency and ceiling
 
 * SUPPLY AND BIAS
 * ibias is 20.6 uA as the reference gives it at tt, from 2.71 V through 100 kohm into the 0.65 V mirror diode
-vsup vdd 0 pwl(0 0 2n {vdd})
+vsup vdd 0 {vdd}
 vhalf half 0 {vdd/2}
-vib ibs 0 pwl(0 0 2n 2.71)
+vib ibs 0 2.71
 rib ibs ibias 100k
 
 * CONTROL AND TRIM
@@ -22,6 +22,9 @@ rt1 t1s t1 50
 rt2 t2s t2 50
 
 xvco vdd 0 vctlp vctln ibias t0 t1 t2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cclk0 cclk4 reaq_vco
+* Each run starts from the operating point with ph0 held low for it, as the decks with the reference
+* do (doc/notes.md, Ring decks from the operating point); the ring is settled after three periods.
+.ic v(ph0)=0
 
 * SAMPLER INPUT COPIES
 xl0 0 ph0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,9 +3,9 @@ REAQ VCO frequency against differential control, after trim
 
 * SUPPLIES AND REFERENCE
 * The reference has its own supply source, so vsup carries the ring's current alone.
-vsup vdd 0 pwl(0 0 2n {vdd})
-vsref vdda 0 pwl(0 0 2n {vdd})
-vrs vref_src 0 pwl(0 0 2n 0.5)
+vsup vdd 0 {vdd}
+vsref vdda 0 {vdd}
+vrs vref_src 0 0.5
 rrs vref_src vref 50
 vhalf half 0 {vdd/2}
 xref vdda 0 vref vocm ibota ibias ibdac reaq_vref
@@ -20,55 +20,55 @@ cocm vocm 0 20f
 * CONTROL STAIRCASE AND TRIM
 * Plateaus of 30 ns from -0.24 V to +0.24 V differential in 0.02 V steps, the first one holding start-up.
 vcp cps 0 pwl(0 {vcm-0.120*sweep}
-+ 349.8n {vcm-0.120*sweep} 350n {vcm-0.110*sweep}
-+ 379.8n {vcm-0.110*sweep} 380n {vcm-0.100*sweep}
-+ 409.8n {vcm-0.100*sweep} 410n {vcm-0.090*sweep}
-+ 439.8n {vcm-0.090*sweep} 440n {vcm-0.080*sweep}
-+ 469.8n {vcm-0.080*sweep} 470n {vcm-0.070*sweep}
-+ 499.8n {vcm-0.070*sweep} 500n {vcm-0.060*sweep}
-+ 529.8n {vcm-0.060*sweep} 530n {vcm-0.050*sweep}
-+ 559.8n {vcm-0.050*sweep} 560n {vcm-0.040*sweep}
-+ 589.8n {vcm-0.040*sweep} 590n {vcm-0.030*sweep}
-+ 619.8n {vcm-0.030*sweep} 620n {vcm-0.020*sweep}
-+ 649.8n {vcm-0.020*sweep} 650n {vcm-0.010*sweep}
-+ 679.8n {vcm-0.010*sweep} 680n {vcm+0.000*sweep}
-+ 709.8n {vcm+0.000*sweep} 710n {vcm+0.010*sweep}
-+ 739.8n {vcm+0.010*sweep} 740n {vcm+0.020*sweep}
-+ 769.8n {vcm+0.020*sweep} 770n {vcm+0.030*sweep}
-+ 799.8n {vcm+0.030*sweep} 800n {vcm+0.040*sweep}
-+ 829.8n {vcm+0.040*sweep} 830n {vcm+0.050*sweep}
-+ 859.8n {vcm+0.050*sweep} 860n {vcm+0.060*sweep}
-+ 889.8n {vcm+0.060*sweep} 890n {vcm+0.070*sweep}
-+ 919.8n {vcm+0.070*sweep} 920n {vcm+0.080*sweep}
-+ 949.8n {vcm+0.080*sweep} 950n {vcm+0.090*sweep}
-+ 979.8n {vcm+0.090*sweep} 980n {vcm+0.100*sweep}
-+ 1009.8n {vcm+0.100*sweep} 1010n {vcm+0.110*sweep}
-+ 1039.8n {vcm+0.110*sweep} 1040n {vcm+0.120*sweep})
++ 49.8n {vcm-0.120*sweep} 50n {vcm-0.110*sweep}
++ 79.8n {vcm-0.110*sweep} 80n {vcm-0.100*sweep}
++ 109.8n {vcm-0.100*sweep} 110n {vcm-0.090*sweep}
++ 139.8n {vcm-0.090*sweep} 140n {vcm-0.080*sweep}
++ 169.8n {vcm-0.080*sweep} 170n {vcm-0.070*sweep}
++ 199.8n {vcm-0.070*sweep} 200n {vcm-0.060*sweep}
++ 229.8n {vcm-0.060*sweep} 230n {vcm-0.050*sweep}
++ 259.8n {vcm-0.050*sweep} 260n {vcm-0.040*sweep}
++ 289.8n {vcm-0.040*sweep} 290n {vcm-0.030*sweep}
++ 319.8n {vcm-0.030*sweep} 320n {vcm-0.020*sweep}
++ 349.8n {vcm-0.020*sweep} 350n {vcm-0.010*sweep}
++ 379.8n {vcm-0.010*sweep} 380n {vcm+0.000*sweep}
++ 409.8n {vcm+0.000*sweep} 410n {vcm+0.010*sweep}
++ 439.8n {vcm+0.010*sweep} 440n {vcm+0.020*sweep}
++ 469.8n {vcm+0.020*sweep} 470n {vcm+0.030*sweep}
++ 499.8n {vcm+0.030*sweep} 500n {vcm+0.040*sweep}
++ 529.8n {vcm+0.040*sweep} 530n {vcm+0.050*sweep}
++ 559.8n {vcm+0.050*sweep} 560n {vcm+0.060*sweep}
++ 589.8n {vcm+0.060*sweep} 590n {vcm+0.070*sweep}
++ 619.8n {vcm+0.070*sweep} 620n {vcm+0.080*sweep}
++ 649.8n {vcm+0.080*sweep} 650n {vcm+0.090*sweep}
++ 679.8n {vcm+0.090*sweep} 680n {vcm+0.100*sweep}
++ 709.8n {vcm+0.100*sweep} 710n {vcm+0.110*sweep}
++ 739.8n {vcm+0.110*sweep} 740n {vcm+0.120*sweep})
 vcn cns 0 pwl(0 {vcm+0.120*sweep}
-+ 349.8n {vcm+0.120*sweep} 350n {vcm+0.110*sweep}
-+ 379.8n {vcm+0.110*sweep} 380n {vcm+0.100*sweep}
-+ 409.8n {vcm+0.100*sweep} 410n {vcm+0.090*sweep}
-+ 439.8n {vcm+0.090*sweep} 440n {vcm+0.080*sweep}
-+ 469.8n {vcm+0.080*sweep} 470n {vcm+0.070*sweep}
-+ 499.8n {vcm+0.070*sweep} 500n {vcm+0.060*sweep}
-+ 529.8n {vcm+0.060*sweep} 530n {vcm+0.050*sweep}
-+ 559.8n {vcm+0.050*sweep} 560n {vcm+0.040*sweep}
-+ 589.8n {vcm+0.040*sweep} 590n {vcm+0.030*sweep}
-+ 619.8n {vcm+0.030*sweep} 620n {vcm+0.020*sweep}
-+ 649.8n {vcm+0.020*sweep} 650n {vcm+0.010*sweep}
-+ 679.8n {vcm+0.010*sweep} 680n {vcm-0.000*sweep}
-+ 709.8n {vcm-0.000*sweep} 710n {vcm-0.010*sweep}
-+ 739.8n {vcm-0.010*sweep} 740n {vcm-0.020*sweep}
-+ 769.8n {vcm-0.020*sweep} 770n {vcm-0.030*sweep}
-+ 799.8n {vcm-0.030*sweep} 800n {vcm-0.040*sweep}
-+ 829.8n {vcm-0.040*sweep} 830n {vcm-0.050*sweep}
-+ 859.8n {vcm-0.050*sweep} 860n {vcm-0.060*sweep}
-+ 889.8n {vcm-0.060*sweep} 890n {vcm-0.070*sweep}
-+ 919.8n {vcm-0.070*sweep} 920n {vcm-0.080*sweep}
-+ 949.8n {vcm-0.080*sweep} 950n {vcm-0.090*sweep}
-+ 979.8n {vcm-0.090*sweep} 980n {vcm-0.100*sweep}
-+ 1009.8n {vcm-0.100*sweep} 1010n {vcm-0.110*sweep}
-+ 1039.8n {vcm-0.110*sweep} 1040n {vcm-0.120*sweep})
++ 49.8n {vcm+0.120*sweep} 50n {vcm+0.110*sweep}
++ 79.8n {vcm+0.110*sweep} 80n {vcm+0.100*sweep}
++ 109.8n {vcm+0.100*sweep} 110n {vcm+0.090*sweep}
++ 139.8n {vcm+0.090*sweep} 140n {vcm+0.080*sweep}
++ 169.8n {vcm+0.080*sweep} 170n {vcm+0.070*sweep}
++ 199.8n {vcm+0.070*sweep} 200n {vcm+0.060*sweep}
++ 229.8n {vcm+0.060*sweep} 230n {vcm+0.050*sweep}
++ 259.8n {vcm+0.050*sweep} 260n {vcm+0.040*sweep}
++ 289.8n {vcm+0.040*sweep} 290n {vcm+0.030*sweep}
++ 319.8n {vcm+0.030*sweep} 320n {vcm+0.020*sweep}
++ 349.8n {vcm+0.020*sweep} 350n {vcm+0.010*sweep}
++ 379.8n {vcm+0.010*sweep} 380n {vcm-0.000*sweep}
++ 409.8n {vcm-0.000*sweep} 410n {vcm-0.010*sweep}
++ 439.8n {vcm-0.010*sweep} 440n {vcm-0.020*sweep}
++ 469.8n {vcm-0.020*sweep} 470n {vcm-0.030*sweep}
++ 499.8n {vcm-0.030*sweep} 500n {vcm-0.040*sweep}
++ 529.8n {vcm-0.040*sweep} 530n {vcm-0.050*sweep}
++ 559.8n {vcm-0.050*sweep} 560n {vcm-0.060*sweep}
++ 589.8n {vcm-0.060*sweep} 590n {vcm-0.070*sweep}
++ 619.8n {vcm-0.070*sweep} 620n {vcm-0.080*sweep}
++ 649.8n {vcm-0.080*sweep} 650n {vcm-0.090*sweep}
++ 679.8n {vcm-0.090*sweep} 680n {vcm-0.100*sweep}
++ 709.8n {vcm-0.100*sweep} 710n {vcm-0.110*sweep}
++ 739.8n {vcm-0.110*sweep} 740n {vcm-0.120*sweep})
 rcp cps vctlp 50
 rcn cns vctln 50
 vt0 t0s 0 {bit0*vdd}
@@ -79,6 +79,10 @@ rt1 t1s t1 50
 rt2 t2s t2 50
 
 xvco vdd 0 vctlp vctln ibias t0 t1 t2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cclk0 cclk4 reaq_vco
+* Each run starts from the operating point with ph0 held low for it: the reference is then settled
+* at once, where from a zero state it takes 300 ns at ss_cold (doc/notes.md, Ring decks from the
+* operating point), and the ring is settled after three periods.
+.ic v(ph0)=0
 
 * SAMPLER INPUT COPIES
 xl0 0 ph0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,13 +112,13 @@ set num_threads=1
 alterparam sweep = 1
 reset
 save v(ph0) v(half)
-tran 10p 1100n 0 20p uic
+tran 10p 800n 0 20p
 echo "vdiff_v freq_mhz" > vco_lin.txt
 let k = 0
 while k < 25
   let vd = -0.24 + 0.02*k
-  let tstart = (320 + 30*k + 7)*1e-9
-  let tend = (320 + 30*(k + 1))*1e-9
+  let tstart = (20 + 30*k + 7)*1e-9
+  let tend = (20 + 30*(k + 1))*1e-9
   unlet ta tb
   meas tran ta when v(ph0)=v(half) rise=1 td=$&tstart
   meas tran tb when v(ph0)=v(half) rise=2 td=$&tstart

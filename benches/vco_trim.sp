@@ -3,9 +3,9 @@ REAQ VCO trim search, free-running frequency and ceiling
 
 * SUPPLIES AND REFERENCE
 * The reference has its own supply source, so vsup carries the ring's current alone.
-vsup vdd 0 pwl(0 0 2n {vdd})
-vsref vdda 0 pwl(0 0 2n {vdd})
-vrs vref_src 0 pwl(0 0 2n 0.5)
+vsup vdd 0 {vdd}
+vsref vdda 0 {vdd}
+vrs vref_src 0 0.5
 rrs vref_src vref 50
 vhalf half 0 {vdd/2}
 xref vdda 0 vref vocm ibota ibias ibdac reaq_vref
@@ -31,6 +31,10 @@ rt1 t1s t1 50
 rt2 t2s t2 50
 
 xvco vdd 0 vctlp vctln ibias t0 t1 t2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cclk0 cclk4 reaq_vco
+* Each run starts from the operating point with ph0 held low for it: the reference is then settled
+* at once, where from a zero state it takes 300 ns at ss_cold (doc/notes.md, Ring decks from the
+* operating point), and the ring is settled after three periods.
+.ic v(ph0)=0
 
 * SAMPLER INPUT COPIES
 xl0 0 ph0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

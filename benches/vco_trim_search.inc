@@ -22,11 +22,11 @@ foreach run 0 1 2
   alterparam rail = $&side
   reset
   save v(ph0) v(half)
-  tran 10p 290n 0 20p uic
+  tran 10p 95n 0 20p
   unlet ta tm tb
-  meas tran ta when v(ph0)=v(half) rise=1 td=230n
-  meas tran tm when v(ph0)=v(half) rise=3 td=230n
-  meas tran tb when v(ph0)=v(half) rise=5 td=230n
+  meas tran ta when v(ph0)=v(half) rise=1 td=25n
+  meas tran tm when v(ph0)=v(half) rise=3 td=25n
+  meas tran tb when v(ph0)=v(half) rise=5 td=25n
   if abs((tb - tm) - (tm - ta)) > 0.01*(tb - ta)/2
     echo "error: ring not settled at the ceiling, run $run"
     quit 1

@@ -14,7 +14,7 @@ cocm vocm 0 20f
 
 * SELECTS
 * Unit 0 toggles with 60 ps edges, off the 10 ns grid, while units 1 and 2 hold their levels.
-vs0 s0src 0 pulse({vdd*s0} {vdd} 101.3n 60p 60p {toggle - 6e-11} {2*toggle})
+vs0 s0src 0 pulse({vdd*s0} {vdd} 21.3n 60p 60p {toggle - 6e-11} {2*toggle})
 rs0 s0src sel0 50
 cs0 sel0 0 3f
 vs1 sel1 0 {vdd*s1}
@@ -53,6 +53,7 @@ foreach pattern 0 1 2 3
 end
 
 * TOGGLING EVERY 10 NS AND EVERY 40 NS
+* averaged over 240 ns, whole periods of both, from 80 ns after the first toggle
 alterparam s0 = 0
 alterparam s1 = 0
 alterparam s2 = 0
@@ -61,9 +62,9 @@ foreach period 10n 40n
   alterparam toggle = $period
   reset
   save i(vop) i(von)
-  tran 10p 580n 0 20p
-  meas tran ip avg i(vop) from=260n to=580n
-  meas tran in avg i(von) from=260n to=580n
+  tran 10p 340n 0 20p
+  meas tran ip avg i(vop) from=100n to=340n
+  meas tran in avg i(von) from=100n to=340n
   let level = ip - in
   echo "$period $&level" >> dac_toggle.txt
   destroy all

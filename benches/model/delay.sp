@@ -2,8 +2,9 @@ REAQ model bench, delay from the sampling clock edge to the DAC current step
 .param tring=5.16129n tedge=60p
 
 * SUPPLY AND REFERENCE
-vsup vdd 0 pwl(0 0 2n {vdd})
-vrs vref_src 0 pwl(0 0 2n 0.5)
+* from the operating point, where the reference is settled; reset holds the logic for four clocks
+vsup vdd 0 {vdd}
+vrs vref_src 0 0.5
 rrs vref_src vref 50
 xref vdd 0 vref vocm ibota ibvco ibdac reaq_vref
 xmob ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -25,9 +26,9 @@ vc0 cclk0 0 pulse(0 {vdd} {2n + 0*tring/8} {tedge} {tedge} {tring/2 - tedge} {tr
 vc4 cclk4 0 pulse(0 {vdd} {2n + 4*tring/8} {tedge} {tedge} {tring/2 - tedge} {tring})
 
 * CLOCK AND RESET
-vclk clk_src 0 pulse(0 {vdd} 20.3n 100p 100p 4.9n 10n)
+vclk clk_src 0 pulse(0 {vdd} 10.3n 100p 100p 4.9n 10n)
 rclk clk_src clk 50
-vrst rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
+vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd})
 
 * SAMPLER, LOGIC AND DAC
 * the logic and its bridges as the modulator holds them
@@ -57,7 +58,7 @@ von ion 0 0.65
 set num_threads=1
 set xtrtol=7
 save v(clk) i(vop) i(von) v(q0) v(q1)
-tran 10p 260n 0 20p
+tran 10p 160n 0 20p
 linearize v(clk) i(vop) i(von)
 let idiff = i(vop) - i(von)
 set wr_singlescale

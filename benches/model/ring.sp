@@ -2,9 +2,12 @@ REAQ model bench, ring under the trim and control of one run
 .csparam tstop_c={tstop}
 
 * SUPPLIES AND REFERENCE
-vsup vdd 0 pwl(0 0 2n {vdd})
-vsref vdda 0 pwl(0 0 2n {vdd})
-vrs vref_src 0 pwl(0 0 2n 0.5)
+* The run starts from the operating point with ph0 held low for it: the reference is then settled
+* at once, where from a zero state it takes 300 ns at ss_cold (doc/notes.md). The bench reads the
+* first plateau twice to show that the start was settled.
+vsup vdd 0 {vdd}
+vsref vdda 0 {vdd}
+vrs vref_src 0 0.5
 rrs vref_src vref 50
 vhalf half 0 {vdd/2}
 xref vdda 0 vref vocm ibota ibias ibdac reaq_vref
@@ -18,6 +21,7 @@ cocm vocm 0 20f
 * CONTROL AND TRIM
 * the bench writes the control and trim sources for this run
 .include sources.inc
+.ic v(ph0)=0
 rcp cps vctlp 50
 rcn cns vctln 50
 rt0 t0s t0 50
@@ -50,7 +54,7 @@ cc4 cclk4 0 5f
 .control
 set num_threads=1
 save v(ph0)
-tran 10p $&tstop_c 0 20p uic
+tran 10p $&tstop_c 0 20p
 set wr_singlescale
 set wr_vecnames
 option numdgt=8

@@ -164,3 +164,11 @@ The model was set beside the transistor spectrum of e4914f4 (`make model-compare
 
 - Band noise from 0.6 to 1.25 MHz is 4.5 dB higher in the model. The model adds the .noise estimate of 119 uV rms, and the transistor run has no device noise because ngspice devices are silent in transient. Without that noise the two would be expected to agree, which was not run.
 - H3 is 3.5 dB higher in the model (-68.3 against -71.8 dBc). The cubic term is fitted over +-0.18 V of control, while the loop swings the control by about 0.05 V at -3 dBFS, so the fit may overstate the bend near zero. This was not separated further, and the transistor record of 2048 cycles also holds one count slip.
+
+## Ring decks from the operating point
+
+CI of a clean clone at 8ccd555 took 7835 s, over the two hours that a CI run may take. The ring decks were the largest part that the design did not need: each started from a zero state with the supplies ramped in 2 ns, and the model bench, vco_trim and vco_linearity waited 230 to 350 ns of every ring transient for the reference. The waveforms of model, ss_cold sample 3 (ph0 and the reference's nodes x, pb, og, nd, pc and ibias, 700 ns at a constant control of -0.18 V) show why: the ring runs 35 % fast while pb rises, and still 0.03 % fast at 260 ns; it settles to 1e-5 only at about 300 ns. The reference's nodes at 690 ns equal the operating point to 0.1 mV.
+
+Fix: the ring decks (benches/model/ring.sp, vco_trim.sp, vco_linearity.sp, vco_core_trim.sp) start from the operating point with dc supplies and `.ic v(ph0)=0`, which the operating point needs to leave the ring's metastable point. The ring is then within 0.45 % in its second period and within 1e-5 from its third, so every read starts at least three periods in. The model bench reads the first plateau in two halves and fails if they differ by more than 0.2 % (it caught tt sample 2 when the first read started in the second period). Whole-modulator runs (modulator_dc, model_agreement's transistors) still start from a zero state, since there the start-up and reset are under test.
+
+Checked against CI of 8ccd555 at one corner each: model tt sample 1 gives the same ring curve within 1e-5, the same DAC toggle error and a loop delay 1 ps apart (SNDR 51.20 against 50.99 dB); vco_trim at ss_cold and ff_hot gives 200.11 and 201.01 MHz against 200.19 and 201.01 (the old one was 0.04 % fast at ss_cold, unsettled), the same codes and ceilings; vco_linearity at ss_cold 2.607 against 2.608 %; the drawn core's vco_trim at tt 204.075 MHz, the same as before. A model run takes 165 s on an unloaded core instead of about 400 s (scan 67 s, curve 44 s, DAC 17 s, delay 22 s, model 12 s); the DAC toggle and delay decks were shortened too (toggling from 21 ns and averaged over 100 to 340 ns; reset released at 40 ns and the delay read after 70 ns).

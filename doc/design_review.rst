@@ -195,7 +195,9 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        against 61.6 to 63.7 dB at the trimmed f0.
      - serious
      - Not fixed. Taking the VCO's quadratic and cubic terms out of the model restores 63 to
-       64 dB at tt, so the fix belongs to the VCO's control pair (the open vco_linearity row).
+       64 dB at tt, so the fix belongs to the VCO (the open vco_linearity row). A first attempt
+       on the control pair's tails met vco_linearity but raised the counter ceiling to 425 MHz,
+       and was not kept (doc/notes.md, Ring VCO).
      - row model_sndr (open, ``signoff/pending``) and ``make model-record``
    * - 22
      - The integrator's thermal noise, referred to the input, is 117 to 122 uV rms in

@@ -29,8 +29,8 @@ TONES_BELOW_HZ = (417e3, 625e3)
 EDGE_F0_HZ = (185e6, 215e6)   # the ring at zero control that trimming may leave
 
 # ring deck timing, ns
-# The ring decks start from the operating point with ph0 held low for it, so the reference is
-# settled at once and the ring oscillates at its final frequency from its third period (doc/notes.md,
+# The ring decks start from the operating point with the ring's nodes held at one instant of its
+# oscillation, so the reference is settled at once and the ring starts in its first period (doc/notes.md,
 # Ring decks from the operating point).
 START_NS = 12.0              # the ring takes about two periods from its start
 # A window of W ns holds at least two ring edges, one whole period, down to 2000/W MHz.

@@ -2,7 +2,7 @@ REAQ model bench, ring under the trim and control of one run
 .csparam tstop_c={tstop}
 
 * SUPPLIES AND REFERENCE
-* The run starts from the operating point with ph0 held low for it: the reference is then settled
+* The run starts from the operating point: the reference is then settled
 * at once, where from a zero state it takes 300 ns at ss_cold (doc/notes.md). The bench reads the
 * first plateau twice to show that the start was settled.
 vsup vdd 0 {vdd}
@@ -21,7 +21,10 @@ cocm vocm 0 20f
 * CONTROL AND TRIM
 * the bench writes the control and trim sources for this run
 .include sources.inc
-.ic v(ph0)=0
+* The operating point holds the ring's nodes at one instant of its oscillation, one edge in its first
+* stage (n0 and n5 to n7 high, n1 to n4 low), so the ring starts in its first period; held by ph0
+* alone, it could sit at its metastable point for up to 24 ns.
+.ic v(xvco.n0)={vdd} v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)=0 v(xvco.n4)=0 v(xvco.n5)={vdd} v(xvco.n6)={vdd} v(xvco.n7)={vdd}
 rcp cps vctlp 50
 rcn cns vctln 50
 rt0 t0s t0 50

@@ -175,3 +175,7 @@ CI of a clean clone at 8ccd555 took 7835 s, over the two hours that a CI run may
 Fix: the ring decks (benches/model/ring.sp, vco_trim.sp, vco_linearity.sp, vco_core_trim.sp) start from the operating point with dc supplies and `.ic v(ph0)=0`, which the operating point needs to leave the ring's metastable point. The ring is then within 0.45 % in its second period and within 1e-5 from its third, so every read starts at least three periods in. The model bench reads the first plateau in two halves and fails if they differ by more than 0.2 % (it caught tt sample 2 when the first read started in the second period). Whole-modulator runs (modulator_dc, model_agreement's transistors) still start from a zero state, since there the start-up and reset are under test.
 
 Checked against CI of 8ccd555 at one corner each: model tt sample 1 gives the same ring curve within 1e-5, the same DAC toggle error and a loop delay 1 ps apart (SNDR 51.20 against 50.99 dB); vco_trim at ss_cold and ff_hot gives 200.11 and 201.01 MHz against 200.19 and 201.01 (the old one was 0.04 % fast at ss_cold, unsettled), the same codes and ceilings; vco_linearity at ss_cold 2.607 against 2.608 %; the drawn core's vco_trim at tt 204.075 MHz, the same as before. A model run takes 165 s on an unloaded core instead of about 400 s (scan 67 s, curve 44 s, DAC 17 s, delay 22 s, model 12 s); the DAC toggle and delay decks were shortened too (toggling from 21 ns and averaged over 100 to 340 ns; reset released at 40 ns and the delay read after 70 ns).
+
+The CI run of 2d0192c then took 18 minutes for the spec rows, but two of the fifteen model runs gave no value: tt sample 3 failed the settled-start check (142.431 then 142.825 MHz) and ff_hot sample 2 found fewer than two ring edges between 14 and 30 ns. Their ph0 waveforms (build/signoff/reaq/spec/model/*/curve/ring.txt of that run) show the cause: the ring did not oscillate at first. At ff_hot sample 2 ph0 stayed at 0 V until its first rise at 23.9 ns, and at tt sample 3 it stayed at 1.8 V until 14.7 ns. Holding ph0 only holds a buffer output; the ring itself started at its metastable point, and only the buffer's gate-drain capacitance kicked it out, slowly or not at all depending on the mismatch sample. The first VCO attempt (Ring VCO above) showed the other failure of the same start: the operating point found a latched ring.
+
+Fix: the four ring decks hold the ring's own nodes for the operating point, at one instant of a running ring with one edge in its first stage (n0 and n5 to n7 high, n1 to n4 low). In a scratch deck of the drawn core (ss_cold, code 7, control at the upper rail) the ring then rose first at 3.2 ns and its period was within 7e-4 of final from the first cycle and within 3e-5 from the tenth.

@@ -220,3 +220,15 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - The model sweeps white jitter on every DAC edge at tt. Under 20 ps rms the SNDR stays
        within 1 dB, so the datasheet asks for less than 20 ps rms.
      - ``make model-plots`` (doc/runs/model_sweeps.txt)
+   * - 25
+     - Without mismatch ff_hot already needs trim code 0 (201.0 MHz) and ss_cold code 7
+       (200.1 MHz), so the three-bit trim has no margin left for mismatch, which moves the
+       ring by up to about 8 %: in the model bench of the CI run of 2d0192c the scan left the
+       ring at 216.5 and 215.7 MHz at code 0 (ff_hot samples 3 and 5) and at 186.3 MHz at
+       code 7 (ss_cold sample 1), against 185 to 215 MHz.
+     - serious
+     - Not fixed. A wider trim step would raise the counter ceiling at code 7, which has about
+       10 % of margin at ff_hot on the drawn core (349.8 MHz against 387). Which devices set
+       the spread (the reference's bias, the ring's mirrors or the pair's tails) has not been
+       separated. Row vco_f0 runs without mismatch, so it does not show this.
+     - the model bench's trim scan (trim_code and f0_mhz of each sample); not covered by a row

@@ -20,21 +20,21 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
 
 ## Results
 
-CI run of a clean clone of commit 8ccd555 (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it): `signoff run signoff/reaq.toml` gave `OPEN` on its spec check, with 17 of 19 rows met and both misses listed in `signoff/pending`, and ended in `SIGNOFF FAIL` because the patch of fault_dwa_pointer no longer applied to the RTL that the flow had changed (fault_cmfb_sense caught, fault_dac_unit pending). The patch was re-based in the next commit and catches the fault again (1807 failures in the logic bench), which was run alone and not through CI; `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. The whole run took 7835 s of wall time, far above the 30-minute aim: the spec rows alone took 5135 s, most of it in 24 modulator_dc runs and 15 model runs, each about 10 CPU minutes with all eight hardware threads busy.
+CI run of a clean clone of commit 2d0192c (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it): exit 0 after 2021 s of wall time, about 65 s for set-up, build and tests, 1093 s for the spec rows and 863 s for the planted faults, above the 30-minute aim. `signoff run signoff/reaq.toml` ends in `SIGNOFF OPEN`: 17 of 19 rows met, vco_linearity and model_sndr missed and listed in `signoff/pending`; fault_cmfb_sense and fault_dwa_pointer are caught, and fault_dac_unit is listed because model_sndr fails without it. `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. Two of the fifteen model runs of that CI gave no value because the ring started late from its operating point; commit 8204aff starts it from its own nodes, and those samples were rerun with `signoff sim` only (tt samples 1 to 3: 51.61 to 55.88 dB; ff_hot samples 1 and 2: 54.98 to 55.93 dB).
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
 | dc_typical | at most 1 %FS | 0.104 %FS | tt, -0.3 V | transistors, extracted VCO |
 | dc_corners | at most 3 %FS | 2.50 %FS | ss_cold, +0.3 V, sample 1 | transistors, extracted VCO |
 | power | at most 3 mW | 1.155 mW | tt, +0.3 V | transistors, extracted VCO |
-| vco_f0 | 185 to 215 MHz | 200.2 to 204.5 MHz | tt | extracted VCO |
+| vco_f0 | 185 to 215 MHz | 200.1 to 204.5 MHz | tt | extracted VCO |
 | vco_linearity | at most 1.5 % of span | 2.61 % (missed, pending) | ss_cold | extracted VCO |
 | ota_gain | at least 40 dB | 44.7 dB | ff_hot | schematic |
 | integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic |
 | cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic |
 | vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic |
 | vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic |
-| model_sndr | at least 60 dB | 50.99 dB in the twelve runs that gave a value (missed, pending) | tt, sample 1 | model from block runs, extracted VCO |
+| model_sndr | at least 60 dB | 47.81 dB (missed, pending) | ss_cold, sample 1, ring at 215 MHz, bin 101 | model from block runs, extracted VCO |
 | model_agreement | at most 1 %FS | 0.521 %FS | tt, -0.3 V | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | no corner | RTL |
 | flow_violations | 0 | 0 | sky130hd | routed logic |
@@ -42,7 +42,7 @@ CI run of a clean clone of commit 8ccd555 (`bash .ci/run` with an empty HOME, 8 
 | count_slips | 0 | 0 | every corner, sample and input | transistors, extracted VCO |
 | release_settling | at most 32 cycles | 16 cycles | ss_cold, -0.3 V, sample 3 | transistors, extracted VCO |
 
-In that run ss_cold samples 1, 2 and 4 of model_sndr gave no value, because the trim scan wanted three ring edges in a window that holds two at the slowest codes. Commit 9207cc9 reads one whole period instead, and the row was not rerun in CI after it. The datasheet (`doc/datasheet.md`) gives every row with its run and view.
+The datasheet (`doc/datasheet.md`) gives every row with its run and view.
 
 ![VCO core layout](doc/reaq_vco_layout.png)
 
@@ -74,7 +74,7 @@ Two commands do all the work on a fresh clone. Both first run `scripts/setup.sh`
 
 The logic has two more Icarus testbenches, which sign-off runs as the bench `logic` and `make logic` runs alone. `tb/reaq_logic_tb.sv` drives the counter, quantizer and top from a behavioural ring and checks every cycle against a model of the phase, the code and DWA. `tb/reaq_reset_tb.sv` counts output bits that are x or z from the first falling clock edge on, with rst_n held low from power-up for at least two rising clock edges while the ring runs.
 
-The loop model (`model/`) takes its parameters from block runs that the bench `model` (`benches/model_bench.py`) makes at each corner and mismatch sample on the same netlists as every other bench: the extracted ring's trim code and its frequency against control (fitted to gain, quadratic and cubic terms), the three DAC unit currents and their charge error a toggle, the integrator's response from DAC current to output (fitted to R_z - 1/gm, C_f, the leak of finite gain and the amplifier's lag), the delay from the sampling edge to the DAC step, and the input-referred noise of .noise over the band. The model then runs tones at bins 67 and 101 of 16,384 samples (409 and 617 kHz) at the trimmed f0 and with the ring at 185 and 215 MHz, and prints the lowest SNDR. The bench `model_agreement` runs modulator_dc on the transistors and the model with the same block parameters at the default trim code and compares their mean codes. The phase-step widths are taken as ideal in the model and recorded by `make phase-steps` instead.
+The loop model (`model/`) takes its parameters from block runs that the bench `model` (`benches/model_bench.py`) makes at each corner and mismatch sample on the same netlists as every other bench: the extracted ring's trim code and its frequency against control (fitted to gain, quadratic and cubic terms), the three DAC unit currents and their charge error a toggle, the integrator's response from DAC current to output (fitted to R_z - 1/gm, C_f, the leak of finite gain and the amplifier's lag), the delay from the sampling edge to the DAC step, and the input-referred noise of .noise over the band. The model then runs tones at bins 67 and 101 of 16,384 samples (409 and 617 kHz) at the trimmed f0 and with the ring at 185 and 215 MHz, and prints the lowest SNDR. The bench `model_agreement` runs modulator_dc on the transistors and the model with the same block parameters at the default trim code and compares their mean codes. The phase-step widths are taken as ideal in the model and recorded by `make phase-steps` instead. One model run takes about 165 s of CPU time on an unloaded core (scan of the eight trim codes 67 s, VCO curve 44 s, DAC 17 s, delay 22 s, the model itself 12 s; timed at cccea94), above the two CPU minutes aimed at. A 50 ps time step instead of 20 ps halves the curve's time, but in a trial deck (tt sample 1) it shifted the plateau frequencies by up to 3.7e-4, more at the fast end, which bends the fitted curve, so it was not taken.
 
 | record | command | view |
 |---|---|---|

@@ -27,7 +27,7 @@ Failures met while building the first cut, with their cause and fix.
 - On the extracted core the linearity misses its row at ff_hot (1.70%) and at four crossings (1.50 to 3.71%, worst at 105 C). The frequency bends down above about +0.1 V of control (317 MHz/V at zero, about 250 MHz/V at +0.17 V at ff_hot). The row is listed in signoff/pending.
 - Cause, from scratch decks on the extracted netlist with the pair's tails and source resistor varied one at a time (tt, ss_cold, ff_hot; these decks are not kept): the control pair with 11 uA tails and 10 kOhm between its sources compresses beyond about +-0.11 V of control, and the ring's frequency is concave in its current, so both bend the gain down above zero control. Doubling both tails gave 1.32 % at tt; the resistor's length barely mattered.
 - Attempt 1 on the drawn core (not kept): the 5.3 uA floor XMF fed the sp tail instead of vpd, the sn tail XMTN was doubled to 22 uA (a third tail row of ten N pairs), and XRD lengthened to 13 kOhm (l = 14.3), so the pair runs out on the XMCP side first and its low side bends against the ring's high side. Drawn and extracted (DRC, LVS and pex passed, 3539.9 um2), `signoff sim` of vco_linearity and vco_trim gave 0.83 % at tt, 1.27 % at ss_cold and 0.71 % at ff_hot, and the VCO benches of benches/crossings.py gave 0.63 to 1.45 % at all five crossings, so the linearity was met everywhere. It was not kept, because at the upper rail the pair passes both tails into vpd: 38.3 uA instead of 27.3 uA plus trim. The counter ceiling (code 7, control at the upper rail) rose to 425.4 MHz at ff_hot, 422.7 MHz at ring_fast and 391.7 MHz at ss_cold_rc_low, against 387 MHz. With the floor into the pair's tail, the ring at the lower rail ran on the trim current alone (45 MHz at ss_cold), and on the core's own bench at ss_cold the operating point held the ring latched at code 7 with the control at the upper rail; in a scratch deck a start value on every ring node (one edge in the first stage) started it in its first period.
-- What the first attempt shows: a linear pair wants tails large against the control swing, and the ceiling wants a small total at the rail, where every tail flows into the ring. A floor straight into vpd lowers the ratio of the rail current to the zero-control current, and a larger sn tail raises it. The next attempt needs a limit on the ring current that does not follow the bias, or a ring whose frequency is less concave in its current (less fixed delay), and neither has been tried.
+- What the first attempt shows: a linear pair wants tails large against the control swing, and the ceiling wants a small total at the rail, where every tail flows into the ring. A floor straight into vpd lowers the ratio of the rail current to the zero-control current, and a larger sn tail raises it. In numbers: the row's +-50 MHz takes about +-27 % of the ring current I0 at zero control, the pair compresses with the share of its sn tail that this swing uses, and at the upper rail the ring takes I0 plus that whole tail. So the ratio of the rail current to I0 is about 1 + 0.27 / share (1.67 with the drawn share of about 0.4, 2.0 in attempt 1), and the ceiling of 387 MHz against 349.8 MHz on the drawn core at ff_hot allows about 1.9 by a first-order estimate, a share of about 0.3, where attempt 1 needed about 0.27 and the scratch decks with the sn tail at 1.5 times gave 1.59 % at ss_cold. A larger pair alone cannot meet both rows. The next attempt needs a limit on the ring current that does not follow the bias, or a ring whose frequency is less concave in its current (by the fixed delay of about 0.37 ns in 5 ns, the ring's own bend is about 0.5 % of span), and neither has been tried.
 
 ## Quantizer logic
 

@@ -223,7 +223,7 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
    * - 25
      - Without mismatch ff_hot already needs trim code 0 (201.0 MHz) and ss_cold code 7
        (200.1 MHz), so the three-bit trim has no margin left for mismatch, which moves the
-       ring by up to about 8 %: in the model bench of the CI run of 2d0192c the scan left the
+       ring by up to about 8 %: in the model bench of the CI runs of 2d0192c and e9df8ba the scan left the
        ring at 216.5 and 215.7 MHz at code 0 (ff_hot samples 3 and 5) and at 186.3 MHz at
        code 7 (ss_cold sample 1), against 185 to 215 MHz.
      - serious

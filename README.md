@@ -20,7 +20,7 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
 
 ## Results
 
-CI run of a clean clone of commit 2d0192c (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it): exit 0 after 2021 s of wall time, about 65 s for set-up, build and tests, 1093 s for the spec rows and 863 s for the planted faults, above the 30-minute aim. `signoff run signoff/reaq.toml` ends in `SIGNOFF OPEN`: 17 of 19 rows met, vco_linearity and model_sndr missed and listed in `signoff/pending`; fault_cmfb_sense and fault_dwa_pointer are caught, and fault_dac_unit is listed because model_sndr fails without it. `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. Two of the fifteen model runs of that CI gave no value because the ring started late from its operating point; commit 8204aff starts it from its own nodes, and those samples were rerun with `signoff sim` only (tt samples 1 to 3: 51.61 to 55.88 dB; ff_hot samples 1 and 2: 54.98 to 55.93 dB).
+CI run of a clean clone of commit e9df8ba (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it, under `/usr/bin/time`): exit 0 after 1795 s of wall time, just under the 30-minute aim: about 63 s for set-up, build and tests, 934 s for the spec rows and 798 s for the planted faults, with the drawn core's run beside them. It took 8588 s of user CPU time and 69 s of system time, about 4.8 cores on average. `signoff run signoff/reaq.toml` ends in `SIGNOFF OPEN`: 17 of 19 rows met, vco_linearity and model_sndr missed and listed in `signoff/pending`; fault_cmfb_sense (ota_gain falls to 0.82 dB) and fault_dwa_pointer (1807 logic-bench failures) are caught, and fault_dac_unit is listed because model_sndr fails without it. `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. The run before it, of 2d0192c, took 2021 s, and two of its fifteen model runs gave no value because the ring started late from its operating point (doc/notes.md, Ring decks from the operating point).
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ CI run of a clean clone of commit 2d0192c (`bash .ci/run` with an empty HOME, 8 
 | cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic |
 | vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic |
 | vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic |
-| model_sndr | at least 60 dB | 47.81 dB (missed, pending) | ss_cold, sample 1, ring at 215 MHz, bin 101 | model from block runs, extracted VCO |
+| model_sndr | at least 60 dB | 47.63 dB (missed, pending) | ss_cold, sample 1, ring at 215 MHz, bin 101 | model from block runs, extracted VCO |
 | model_agreement | at most 1 %FS | 0.521 %FS | tt, -0.3 V | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | no corner | RTL |
 | flow_violations | 0 | 0 | sky130hd | routed logic |

@@ -59,32 +59,32 @@ The design is signed off at three corners:
 
 ## Results
 
-Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed, followed by the two stretch rows that signoff/reaq.toml adds. The view column says what was simulated. "Extracted VCO" means the drawn VCO core extracted with capacitance only, inside the schematic of every other block. The figures are those of the CI run of a clean clone of commit 2d0192c, which ended in `SIGNOFF OPEN` for the whole design and `SIGNOFF PASS` for the drawn core alone, unless the run column says otherwise.
+Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed, followed by the two stretch rows that signoff/reaq.toml adds. The view column says what was simulated. "Extracted VCO" means the drawn VCO core extracted with capacitance only, inside the schematic of every other block. The figures are those of the CI run of a clean clone of commit e9df8ba, which ended in `SIGNOFF OPEN` for the whole design and `SIGNOFF PASS` for the drawn core alone, unless the run column says otherwise.
 
 | row | limit | worst figure | where | view | run | status |
 |---|---|---|---|---|---|---|
-| dc_typical | at most 1.0 %FS | 0.104 %FS | tt, vin = -0.3 V | extracted VCO | CI run of 2d0192c | met |
-| dc_corners | at most 3.0 %FS | 2.50 %FS | ss_cold, vin = +0.3 V, sample 1 (tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples) | extracted VCO | CI run of 2d0192c | met |
-| power | at most 3.0 mW | 1.155 mW | tt, vin = +0.3 V | extracted VCO | CI run of 2d0192c | met |
+| dc_typical | at most 1.0 %FS | 0.104 %FS | tt, vin = -0.3 V | extracted VCO | CI run of e9df8ba | met |
+| dc_corners | at most 3.0 %FS | 2.50 %FS | ss_cold, vin = +0.3 V, sample 1 (tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples) | extracted VCO | CI run of e9df8ba | met |
+| power | at most 3.0 mW | 1.155 mW | tt, vin = +0.3 V | extracted VCO | CI run of e9df8ba | met |
 | power_stretch | at most 2.0 mW | 1.155 mW | tt, vin = +0.3 V | extracted VCO | as power | met (stretch) |
-| vco_f0 | 185 to 215 MHz | 200.1 to 204.5 MHz | tt, ss_cold, ff_hot | extracted VCO | CI run of 2d0192c | met |
-| vco_f0 (drawn core alone, signoff/reaq_vco.toml) | 185 to 215 MHz | met | tt, ss_cold, ff_hot | extracted VCO | CI run of 2d0192c | met |
-| vco_linearity | at most 1.5 % of span | 2.61 % | ss_cold (1.70 % at ff_hot) | extracted VCO | CI run of 2d0192c | missed, pending |
-| ota_gain | at least 40 dB | 44.65 dB | ff_hot | schematic | CI run of 2d0192c | met |
-| integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic | CI run of 2d0192c | met |
-| cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic | CI run of 2d0192c | met |
-| vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic | CI run of 2d0192c | met |
-| vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic | CI run of 2d0192c | met |
-| model_sndr | at least 60 dB | 47.81 dB | ss_cold sample 1, ring at 215 MHz, bin 101 (5 mismatch samples at 3 corners) | model from block runs | CI run of 2d0192c: 13 of 15 runs gave a value; the other two, rerun with `signoff sim` after 8204aff, gave 55.88 and 55.93 dB | missed, pending |
-| model_sndr_stretch | at least 66 dB | 47.81 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
-| model_agreement | at most 1.0 %FS | 0.521 %FS | tt, vin = -0.3 V | model and transistors with the extracted VCO | CI run of 2d0192c | met |
-| logic_bench | 0 failures | 0 | no corner | RTL | CI run of 2d0192c | met |
-| logic_reset | 0 unknown outputs | 0 | no corner | RTL | CI run of 2d0192c | met |
-| flow_violations | 0 | 0 | sky130hd flow | routed logic | CI run of 2d0192c | met |
-| flow_setup_slack | at least 0 ns | 0.096 ns | slow Liberty corner, 5% derate | routed logic | CI run of 2d0192c | met |
-| flow_hold_slack | at least 0 ns | 0.211 ns | fast Liberty corner, 5% derate | routed logic | CI run of 2d0192c | met |
-| count_slips | 0 | 0 | tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples | extracted VCO | CI run of 2d0192c | met |
-| release_settling | at most 32 cycles | 16 cycles | ss_cold, vin = -0.3 V, sample 3 | extracted VCO | CI run of 2d0192c | met |
+| vco_f0 | 185 to 215 MHz | 200.1 to 204.5 MHz | tt, ss_cold, ff_hot | extracted VCO | CI run of e9df8ba | met |
+| vco_f0 (drawn core alone, signoff/reaq_vco.toml) | 185 to 215 MHz | met | tt, ss_cold, ff_hot | extracted VCO | CI run of e9df8ba | met |
+| vco_linearity | at most 1.5 % of span | 2.61 % | ss_cold (1.67 % at ff_hot) | extracted VCO | CI run of e9df8ba | missed, pending |
+| ota_gain | at least 40 dB | 44.65 dB | ff_hot | schematic | CI run of e9df8ba | met |
+| integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic | CI run of e9df8ba | met |
+| cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic | CI run of e9df8ba | met |
+| vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic | CI run of e9df8ba | met |
+| vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic | CI run of e9df8ba | met |
+| model_sndr | at least 60 dB | 47.63 dB | ss_cold sample 1, ring at 215 MHz, bin 101 (5 mismatch samples at 3 corners) | model from block runs | CI run of e9df8ba: 15 runs gave 47.63 to 58.63 dB, and 54.76 to 64.20 dB at the trimmed f0 of each | missed, pending |
+| model_sndr_stretch | at least 66 dB | 47.63 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
+| model_agreement | at most 1.0 %FS | 0.521 %FS | tt, vin = -0.3 V | model and transistors with the extracted VCO | CI run of e9df8ba | met |
+| logic_bench | 0 failures | 0 | no corner | RTL | CI run of e9df8ba | met |
+| logic_reset | 0 unknown outputs | 0 | no corner | RTL | CI run of e9df8ba | met |
+| flow_violations | 0 | 0 | sky130hd flow | routed logic | CI run of e9df8ba | met |
+| flow_setup_slack | at least 0 ns | 0.096 ns | slow Liberty corner, 5% derate | routed logic | CI run of e9df8ba | met |
+| flow_hold_slack | at least 0 ns | 0.211 ns | fast Liberty corner, 5% derate | routed logic | CI run of e9df8ba | met |
+| count_slips | 0 | 0 | tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples | extracted VCO | CI run of e9df8ba | met |
+| release_settling | at most 32 cycles | 16 cycles | ss_cold, vin = -0.3 V, sample 3 | extracted VCO | CI run of e9df8ba | met |
 
 At the crossings of the specification's ranges (`make crossings`, extracted VCO, commit 74f67eb, doc/runs/crossings.txt) the DC error stays within 0.10 to 0.625 %FS with no count slip, and the linearity is missed at four of five crossings (1.50 to 3.71 %).
 
@@ -185,7 +185,7 @@ The following has not been simulated or checked:
 - SNDR on transistors at ss_cold, at ff_hot and with mismatch. The only transistor spectrum is one 2048-cycle run at tt (doc/runs/spectrum.txt), and its single count slip is not explained yet.
 - Power at ss_cold and ff_hot, at other inputs than +0.3 V, and the logic's power.
 - Layout of every block but the VCO core. The OTA, integrator passives, reference, sampler, DAC, logic and the top level are not drawn, so there is no DRC or LVS of the whole IP and no extraction beyond the core's capacitance (resistance is not extracted).
-- Mismatch beyond three samples for the DC rows and the integrator's supply rejection. vco_linearity and vco_f0 run without mismatch; with mismatch the model bench's trim scan left the ring at 216.5 MHz (ff_hot sample 3) and 186.3 MHz (ss_cold sample 1) in the CI run of 2d0192c, so the trim range does not cover every corner with mismatch (doc/design_review.rst, case 25).
+- Mismatch beyond three samples for the DC rows and the integrator's supply rejection. vco_linearity and vco_f0 run without mismatch; with mismatch the model bench's trim scan left the ring at 216.5 MHz (ff_hot sample 3) and 186.3 MHz (ss_cold sample 1) in the CI runs of 2d0192c and e9df8ba, so the trim range does not cover every corner with mismatch (doc/design_review.rst, case 25).
 - Supply rejection of the whole modulator. The VCO and the integrator were simulated separately.
 - Input common mode other than 0.9 V, source impedance other than 50 ohm, clock frequencies other than 100 MHz, clock jitter and duty cycle on transistors.
 - Trim codes other than the default in the modulator benches. Only the VCO benches search the trim code.

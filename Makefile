@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest flow signoff modulator spectrum phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots model-record model-agreement model-plots model-compare layout layout-png clean
+.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots model-record model-agreement model-plots model-compare layout layout-png clean
 
 all: setup cosim modulator
 
@@ -61,6 +61,10 @@ crossings: cosim layout
 # A -3 dBFS tone over 2048 cycles takes about two CPU hours.
 spectrum: cosim layout
 	sh benches/spectrum_record.sh build/spectrum | tee doc/runs/spectrum.txt
+
+# the same record with trim code 5, which leaves the ring near 215 MHz at tt, the upper edge of model_sndr
+spectrum-code5: cosim layout
+	sh benches/spectrum_record.sh build/spectrum_code5 $(CONFIG) "trim_bit1=0 trim_bit2=1" | tee doc/runs/spectrum_code5.txt
 
 phase-steps: layout
 	sh benches/phase_steps_record.sh build/phase_steps | tee doc/runs/phase_steps.txt

@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots model-record model-agreement model-plots model-compare layout layout-png clean
+.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots model-record model-agreement model-plots model-compare model-compare-code5 layout layout-png clean
 
 all: setup cosim modulator
 
@@ -126,6 +126,13 @@ SPECTRUM_TOGGLE_ERROR ?= 0.00087
 model-compare:
 	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum.txt ../doc/runs/model_parameters_tt_code3.json \
 	    $(SPECTRUM_TOGGLE_ERROR) | tee ../doc/runs/model_vs_spectrum.txt
+
+# the record at trim code 5 against the model of tt with its ring moved to that code's f0, as
+# model_sndr moves it to its 215 MHz edge; 214.70 MHz is f_code5 of vco_trim at tt in the CI run of e9df8ba
+CODE5_F0_MHZ ?= 214.70
+model-compare-code5:
+	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum_code5.txt ../doc/runs/model_parameters_tt.json - \
+	    $(CODE5_F0_MHZ) | tee ../doc/runs/model_vs_spectrum_code5.txt
 
 # toggle errors of doc/runs/dac_toggle.txt (tt, ss_cold, ff_hot) and boundaries of doc/runs/phase_steps.txt (tt)
 TOGGLE_ERRORS ?= 0.00087 0.0041 -0.00047

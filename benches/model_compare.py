@@ -32,24 +32,41 @@ def transistor_figures(path):
     return lines[0], found
 
 
+def compared_parameters(found, toggle_error=None, f_centre_hz=None):
+    """Loop parameters of the block runs, with the DAC error of an older record or the ring moved.
+
+    Moving the ring's centre keeps its gain and bend, as model_sndr does for the 185 and 215 MHz edges.
+    """
+    parameters = model_bench.loop_parameters(found)
+    if toggle_error is not None:
+        parameters = replace(parameters, toggle_error=toggle_error)
+    if f_centre_hz is not None:
+        if not 150e6 <= f_centre_hz <= 250e6:
+            raise ValueError(f"ring centre {f_centre_hz / 1e6:g} MHz is outside 150 to 250 MHz")
+        parameters = replace(parameters, f_centre=f_centre_hz)
+    return parameters
+
+
 def main(argv):
-    if len(argv) not in (3, 4):
-        print("usage: model_compare.py SPECTRUM_RECORD PARAMETERS_JSON [TOGGLE_ERROR]", file=sys.stderr)
+    # SPECTRUM_RECORD PARAMETERS_JSON [TOGGLE_ERROR [F_CENTRE_MHZ]]; "-" keeps the block runs' toggle error
+    if len(argv) not in (3, 4, 5):
+        print("usage: model_compare.py SPECTRUM_RECORD PARAMETERS_JSON [TOGGLE_ERROR|- [F_CENTRE_MHZ]]", file=sys.stderr)
         return 2
     try:
         heading, transistors = transistor_figures(argv[1])
         with open(argv[2]) as handle:
             found = json.load(handle)
-        parameters = model_bench.loop_parameters(found)
         # a record of an older DAC is compared with that DAC's charge error a toggle
-        if len(argv) == 4:
-            parameters = replace(parameters, toggle_error=float(argv[3]))
+        toggle = float(argv[3]) if len(argv) >= 4 and argv[3] != "-" else None
+        centre = float(argv[4]) * 1e6 if len(argv) == 5 else None
+        parameters = compared_parameters(found, toggle, centre)
         modelled = spectrum_readout.model_figures(TONE_BIN, parameters=parameters)
     except (OSError, ValueError, KeyError) as error:
         print(f"model_compare: {error}", file=sys.stderr)
         return 1
     print(f"transistors: {heading}")
-    print(f"model: block parameters of {argv[2]}, DAC error a toggle {parameters.toggle_error:.5f} code, "
+    moved = "" if centre is None else f", ring centre moved to {centre / 1e6:.2f} MHz"
+    print(f"model: block parameters of {argv[2]}, DAC error a toggle {parameters.toggle_error:.5f} code{moved}, "
           "same tone, record and window")
     print(f"{'figure':22s} {'transistors':>12s} {'model':>8s} {'difference':>11s}")
     apart = []

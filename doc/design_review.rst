@@ -197,8 +197,11 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - Not fixed. Taking the VCO's quadratic and cubic terms out of the model restores 63 to
        64 dB at tt, so the fix belongs to the VCO (the open vco_linearity row). A first attempt
        on the control pair's tails met vco_linearity but raised the counter ceiling to 425 MHz,
-       and was not kept (doc/notes.md, Ring VCO).
-     - row model_sndr (open, ``signoff/pending``) and ``make model-record``
+       and was not kept (doc/notes.md, Ring VCO). The transistors lose as much at the edge:
+       at tt with trim code 5 (214.7 MHz) their spectrum gives 59.55 dB against 59.90 dB from
+       the model with its ring moved there (2048 cycles, 341.8 kHz).
+     - row model_sndr (open, ``signoff/pending``), ``make model-record`` and
+       ``make spectrum-code5`` with ``make model-compare-code5``
    * - 22
      - The integrator's thermal noise, referred to the input, is 117 to 122 uV rms in
        1.25 MHz, which alone allows about 69 dB at -3 dBFS and limits the dynamic range.

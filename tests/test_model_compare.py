@@ -21,3 +21,32 @@ def test_transistor_figures_of_a_record():
 def test_a_cut_record_fails():
     with pytest.raises(ValueError):
         model_compare.transistor_figures(os.path.join(CASES, "spectrum_record_short.txt"))
+
+
+PARAMETERS = os.path.join(os.path.dirname(os.path.dirname(__file__)), "doc", "runs", "model_parameters_tt.json")
+
+
+def found_parameters():
+    import json
+    with open(PARAMETERS) as handle:
+        return json.load(handle)
+
+
+def test_the_ring_centre_moves_and_nothing_else():
+    found = found_parameters()
+    base = model_compare.compared_parameters(found)
+    moved = model_compare.compared_parameters(found, f_centre_hz=214.7e6)
+    assert base.f_centre == pytest.approx(found["ring"]["f_centre"])
+    assert moved.f_centre == pytest.approx(214.7e6)
+    assert moved.kvco == base.kvco and moved.curvature == base.curvature
+    assert moved.toggle_error == base.toggle_error
+
+
+def test_the_toggle_error_is_replaced():
+    moved = model_compare.compared_parameters(found_parameters(), toggle_error=0.00087)
+    assert moved.toggle_error == pytest.approx(0.00087)
+
+
+def test_a_centre_in_hz_given_as_mhz_fails():
+    with pytest.raises(ValueError):
+        model_compare.compared_parameters(found_parameters(), f_centre_hz=214.7)

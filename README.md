@@ -60,6 +60,7 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 - Plots (`make plots`): the DC transfer and the VCO curves, drawn from their records into `doc/`. The datasheet is `doc/datasheet.md`.
 - Model with block parameters (`make model-record`, extracted VCO core, commit a3fc8bf, corners without mismatch): 61.6 to 63.7 dB SNDR at the trimmed f0, 51.0 to 60.0 dB with the ring at 185 or 215 MHz, where the VCO's bend limits it. Noise estimate from .noise 117 to 122 uV rms in band. Record in `doc/runs/model.txt`.
 - Model against transistors: mean codes within 0.52 %FS at every corner and ±0.3 V (`make model-agreement`, `doc/runs/model_agreement.txt`), and the tt spectrum of e4914f4 within 0.1 dB of SNDR and 1.5 dB of H2, with band noise and H3 more than 3 dB apart for the reasons in `doc/notes.md` (`make model-compare`, `doc/runs/model_vs_spectrum.txt`).
+- Spectrum at the 215 MHz edge (`make spectrum-code5` and `make model-compare-code5`, extracted VCO core, tt, trim code 5, commit 5cbd781): 59.55 dB SNDR on the transistors against 59.90 dB from the model with its ring moved to 214.7 MHz, H2 within 0.45 dB and H3 within 2.74 dB; the band noise from 0.6 to 1.25 MHz is 5.6 dB higher on the transistors, for a cause not found (`doc/notes.md`, Spectrum at the 215 MHz edge). Records in `doc/runs/spectrum_code5.txt` and `doc/runs/model_vs_spectrum_code5.txt`.
 - Model plots (`make model-plots`): spectrum of the worst case, SNDR against level (62.3 dB peak at tt) and against clock jitter (within 1 dB up to 20 ps rms). Record in `doc/runs/model_sweeps.txt`.
 - DC transfer (`make dc-transfer`, extracted, tt, commit e4914f4): within 0.83% of full scale from -0.45 V to +0.45 V. Supply sensitivity (`make supply`): the VCO moves 6.7 to 13.0 MHz/V (extracted), and the integrator rejects the supply by 18.6 dB at 1.25 MHz in its worst mismatch sample (schematic). Records in `doc/runs/`.
 

@@ -136,7 +136,7 @@ Model, tt without mismatch, trimmed f0, tone at bin 67 (409 kHz). SNDR peaks at 
 
 Model, tt, -3 dBFS, with white jitter on every DAC edge. Up to 20 ps rms the SNDR stays within the model's 1 dB spread, at 50 ps it falls by 2 dB and at 100 ps by 7 dB. The clock must therefore carry less than 20 ps rms of jitter.
 
-The model and the transistors agree on the mean code within 0.52 %FS, one code in 128, at every corner and ±0.3 V (`make model-agreement`, commit a3fc8bf, doc/runs/model_agreement.txt). The comparison of spectra is in doc/runs/model_vs_spectrum.txt.
+The model and the transistors agree on the mean code within 0.52 %FS, one code in 128, at every corner and ±0.3 V (`make model-agreement`, commit a3fc8bf, doc/runs/model_agreement.txt). The comparison of spectra is in doc/runs/model_vs_spectrum.txt. At the 215 MHz edge (tt, trim code 5, extracted VCO core, `make spectrum-code5` at commit 5cbd781) the transistors give 59.55 dB SNDR at -3 dBFS over 2048 cycles and the model with its ring moved there 59.90 dB (doc/runs/model_vs_spectrum_code5.txt), so the loss at the edges that sets model_sndr is seen on the transistors too; their band noise from 0.6 to 1.25 MHz is 5.6 dB above the model's, for a cause not found.
 
 ## Power by block
 

@@ -179,3 +179,9 @@ Checked against CI of 8ccd555 at one corner each: model tt sample 1 gives the sa
 The CI run of 2d0192c then took 18 minutes for the spec rows, but two of the fifteen model runs gave no value: tt sample 3 failed the settled-start check (142.431 then 142.825 MHz) and ff_hot sample 2 found fewer than two ring edges between 14 and 30 ns. Their ph0 waveforms (build/signoff/reaq/spec/model/*/curve/ring.txt of that run) show the cause: the ring did not oscillate at first. At ff_hot sample 2 ph0 stayed at 0 V until its first rise at 23.9 ns, and at tt sample 3 it stayed at 1.8 V until 14.7 ns. Holding ph0 only holds a buffer output; the ring itself started at its metastable point, and only the buffer's gate-drain capacitance kicked it out, slowly or not at all depending on the mismatch sample. The first VCO attempt (Ring VCO above) showed the other failure of the same start: the operating point found a latched ring.
 
 Fix: the four ring decks hold the ring's own nodes for the operating point, at one instant of a running ring with one edge in its first stage (n0 and n5 to n7 high, n1 to n4 low). In a scratch deck of the drawn core (ss_cold, code 7, control at the upper rail) the ring then rose first at 3.2 ns and its period was within 7e-4 of final from the first cycle and within 3e-5 from the tenth.
+
+## Spectrum at the 215 MHz edge
+
+The model_sndr row moves the trimmed ring's curve to 185 and 215 MHz, and those cases set its figure. To see whether the transistors lose as much there, the spectrum record was run at tt with trim code 5, which leaves the ring at 214.7 MHz (`make spectrum-code5` at 5cbd781, doc/runs/spectrum_code5.txt, extracted VCO core, 59.3 CPU minutes), and set beside the model of tt with its ring moved to 214.70 MHz (`make model-compare-code5`, doc/runs/model_vs_spectrum_code5.txt). SNDR agrees within 0.34 dB (59.55 on the transistors against 59.90), H2 within 0.45 dB and H3 within 2.74 dB, so the loss at the edge is the circuit's and not the model's. With the ring at 194 MHz (code 3, the record of e4914f4 with its older DAC) the transistors gave 58.66 dB; the DAC's charge error a toggle was 0.00087 code then against 0.00034 now.
+
+The band noise from 0.6 to 1.25 MHz is 5.6 dB higher on the transistors (-65.57 against -71.17 dBFS), and 5 to 10 MHz 3.1 dB higher. The transistor spectrum rises from about 1.07 MHz (bins 22 and 24 to 27 at -66 to -71 dBc, against -75 to -90 dBc in the model) and meets the model again by 1.37 MHz; below 1 MHz it lies under the model, whose .noise estimate the transistors lack. The record holds one slip (a phase read one step off at record indices 1276 and 1277, codes 0 and 2 where 1 and 1 were due); with those two codes set right the band noise moves by 0.7 dB only, so the slip is not the cause. What was looked at: the spectrum of the transistor codes bin by bin against the model with and without noise, and the slip. Cause not found; the model's ideal phase-step boundaries and the code-4 curve that it moves to 214.7 MHz (Kvco and bend of code 5 were not measured) are the first suspects, and neither was tried.

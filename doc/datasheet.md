@@ -59,7 +59,7 @@ The design is signed off at three corners:
 
 ## Results
 
-Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed, followed by the two stretch rows that signoff/reaq.toml adds. The view column says what was simulated. "Extracted VCO" means the drawn VCO core extracted with capacitance only, inside the schematic of every other block. The figures are those of the CI run of a clean clone of commit e9df8ba, which ended in `SIGNOFF OPEN` for the whole design and `SIGNOFF PASS` for the drawn core alone, unless the run column says otherwise.
+Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed, followed by the two stretch rows that signoff/reaq.toml adds. The view column says what was simulated. "Extracted VCO" means the drawn VCO core extracted with capacitance only, inside the schematic of every other block. The figures are those of the CI run of a clean clone of commit e9df8ba, which the CI run of f491c90 repeated figure for figure, and which ended in `SIGNOFF OPEN` for the whole design and `SIGNOFF PASS` for the drawn core alone, unless the run column says otherwise.
 
 | row | limit | worst figure | where | view | run | status |
 |---|---|---|---|---|---|---|

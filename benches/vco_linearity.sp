@@ -80,11 +80,8 @@ rt2 t2s t2 50
 
 xvco vdd 0 vctlp vctln ibias t0 t1 t2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cclk0 cclk4 reaq_vco
 * Each run starts from the operating point: the reference is then settled at once, where from a
-* zero state it takes 300 ns at ss_cold (doc/notes.md, Ring decks from the operating point). The
-* operating point holds the ring's nodes at one instant of its oscillation, one edge in its first
-* stage (n0 and n5 to n7 high, n1 to n4 low), so the ring starts in its first period; held by ph0
-* alone, it could sit at its metastable point for up to 24 ns.
-.ic v(xvco.n0)={vdd} v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)=0 v(xvco.n4)=0 v(xvco.n5)={vdd} v(xvco.n6)={vdd} v(xvco.n7)={vdd}
+* zero state it takes 300 ns at ss_cold (doc/notes.md, Ring decks from the operating point).
+.include $ROOT/benches/ring_start.inc
 
 * SAMPLER INPUT COPIES
 xl0 0 ph0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

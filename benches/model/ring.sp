@@ -21,10 +21,7 @@ cocm vocm 0 20f
 * CONTROL AND TRIM
 * the bench writes the control and trim sources for this run
 .include sources.inc
-* The operating point holds the ring's nodes at one instant of its oscillation, one edge in its first
-* stage (n0 and n5 to n7 high, n1 to n4 low), so the ring starts in its first period; held by ph0
-* alone, it could sit at its metastable point for up to 24 ns.
-.ic v(xvco.n0)={vdd} v(xvco.n1)=0 v(xvco.n2)=0 v(xvco.n3)=0 v(xvco.n4)=0 v(xvco.n5)={vdd} v(xvco.n6)={vdd} v(xvco.n7)={vdd}
+.include $ROOT/benches/ring_start.inc
 rcp cps vctlp 50
 rcn cns vctln 50
 rt0 t0s t0 50

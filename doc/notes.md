@@ -24,7 +24,7 @@ Failures met while building the first cut, with their cause and fix.
 - Tails of 10 uA would have held the fast extreme at 372 MHz, but the control pair compressed and the linearity at ss_cold rose to 2.5%. A ceiling that does not follow the bias is still needed for margin.
 - The drawn ring's wiring puts about 15.2 fF on each ring node, against the 10 fF estimated on the schematic. On the extracted core the untrimmed f0 at tt fell from 197.9 to 176.9 MHz, and the top code at ss_cold reached only 185.9 MHz. XMS and XMK were widened by 13% (12.4 and 8.08 um), which gives 193.9 MHz untrimmed at tt and 200.2 MHz at code 7 at ss_cold (extracted, with the equal-length bias copies).
 - On the schematic before that resize, the crossings run found the ring stopped at trim code 4 at ss, 1.62 V, -40 C with the passives low. On the extracted, resized core a run of code 4 at that crossing (scratch deck, tran from a zero state) oscillates at 219.4 MHz.
-- On the extracted core the linearity misses its row at ff_hot (1.70%) and at four crossings (1.50 to 3.71%, worst at 105 C). The frequency bends down above about +0.1 V of control (317 MHz/V at zero, about 250 MHz/V at +0.17 V at ff_hot). The row is listed in signoff/pending.
+- On the extracted core the linearity misses its row at every corner (1.97 % at tt, 2.61 % at ss_cold, 1.70 % at ff_hot) and at four crossings (1.50 to 3.71%, worst at 105 C). The frequency bends down above about +0.1 V of control (317 MHz/V at zero, about 250 MHz/V at +0.17 V at ff_hot). The row is listed in signoff/pending.
 - Cause, from scratch decks on the extracted netlist with the pair's tails and source resistor varied one at a time (tt, ss_cold, ff_hot; these decks are not kept): the control pair with 11 uA tails and 10 kOhm between its sources compresses beyond about +-0.11 V of control, and the ring's frequency is concave in its current, so both bend the gain down above zero control. Doubling both tails gave 1.32 % at tt; the resistor's length barely mattered.
 - Attempt 1 on the drawn core (not kept): the 5.3 uA floor XMF fed the sp tail instead of vpd, the sn tail XMTN was doubled to 22 uA (a third tail row of ten N pairs), and XRD lengthened to 13 kOhm (l = 14.3), so the pair runs out on the XMCP side first and its low side bends against the ring's high side. Drawn and extracted (DRC, LVS and pex passed, 3539.9 um2), `signoff sim` of vco_linearity and vco_trim gave 0.83 % at tt, 1.27 % at ss_cold and 0.71 % at ff_hot, and the VCO benches of benches/crossings.py gave 0.63 to 1.45 % at all five crossings, so the linearity was met everywhere. It was not kept, because at the upper rail the pair passes both tails into vpd: 38.3 uA instead of 27.3 uA plus trim. The counter ceiling (code 7, control at the upper rail) rose to 425.4 MHz at ff_hot, 422.7 MHz at ring_fast and 391.7 MHz at ss_cold_rc_low, against 387 MHz. With the floor into the pair's tail, the ring at the lower rail ran on the trim current alone (45 MHz at ss_cold), and on the core's own bench at ss_cold the operating point held the ring latched at code 7 with the control at the upper rail; in a scratch deck a start value on every ring node (one edge in the first stage) started it in its first period.
 - What the first attempt shows: a linear pair wants tails large against the control swing, and the ceiling wants a small total at the rail, where every tail flows into the ring. A floor straight into vpd lowers the ratio of the rail current to the zero-control current, and a larger sn tail raises it. In numbers: the row's +-50 MHz takes about +-27 % of the ring current I0 at zero control, the pair compresses with the share of its sn tail that this swing uses, and at the upper rail the ring takes I0 plus that whole tail. So the ratio of the rail current to I0 is about 1 + 0.27 / share (1.67 with the drawn share of about 0.4, 2.0 in attempt 1), and the ceiling of 387 MHz against 349.8 MHz on the drawn core at ff_hot allows about 1.9 by a first-order estimate, a share of about 0.3, where attempt 1 needed about 0.27 and the scratch decks with the sn tail at 1.5 times gave 1.59 % at ss_cold. A larger pair alone cannot meet both rows. The next attempt needs a limit on the ring current that does not follow the bias, or a ring whose frequency is less concave in its current (by the fixed delay of about 0.37 ns in 5 ns, the ring's own bend is about 0.5 % of span), and neither has been tried.
@@ -178,7 +178,7 @@ Checked against CI of 8ccd555 at one corner each: model tt sample 1 gives the sa
 
 The CI run of 2d0192c then took 18 minutes for the spec rows, but two of the fifteen model runs gave no value: tt sample 3 failed the settled-start check (142.431 then 142.825 MHz) and ff_hot sample 2 found fewer than two ring edges between 14 and 30 ns. Their ph0 waveforms (build/signoff/reaq/spec/model/*/curve/ring.txt of that run) show the cause: the ring did not oscillate at first. At ff_hot sample 2 ph0 stayed at 0 V until its first rise at 23.9 ns, and at tt sample 3 it stayed at 1.8 V until 14.7 ns. Holding ph0 only holds a buffer output; the ring itself started at its metastable point, and only the buffer's gate-drain capacitance kicked it out, slowly or not at all depending on the mismatch sample. The first VCO attempt (Ring VCO above) showed the other failure of the same start: the operating point found a latched ring.
 
-Fix: the four ring decks hold the ring's own nodes for the operating point, at one instant of a running ring with one edge in its first stage (n0 and n5 to n7 high, n1 to n4 low). In a scratch deck of the drawn core (ss_cold, code 7, control at the upper rail) the ring then rose first at 3.2 ns and its period was within 7e-4 of final from the first cycle and within 3e-5 from the tenth.
+Fix: the four ring decks include benches/ring_start.inc, which holds the ring's own nodes for the operating point at one instant of a running ring with one edge in its first stage (n0 and n5 to n7 high, n1 to n4 low). In a scratch deck of the drawn core (ss_cold, code 7, control at the upper rail) the ring then rose first at 3.2 ns and its period was within 7e-4 of final from the first cycle and within 3e-5 from the tenth.
 
 ## Spectrum at the 215 MHz edge
 

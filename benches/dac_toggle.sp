@@ -16,13 +16,17 @@ cocm vocm 0 20f
 * SELECT
 * Unit 0 switches every toggle period with 60 ps edges, as the logic's outputs do; the edges are kept off
 * the period grid because a pulse edge on a multiple of 10 ns stopped ngspice with a timestep error.
+* selb is the exact complement, as from the logic's second register.
 vs0 s0src 0 pulse({vdd*low} {vdd*high} 201.3n 60p 60p {toggle - 6e-11} {2*toggle})
 rs0 s0src sel0 50
 cs0 sel0 0 3f
+vs0b s0bsrc 0 pulse({vdd*(1 - low)} {vdd*(1 - high)} 201.3n 60p 60p {toggle - 6e-11} {2*toggle})
+rs0b s0bsrc selb0 50
+cs0b selb0 0 3f
 
 * OUTPUTS
 * the virtual grounds sit at 0.65 V, and the sources read the current of each side
-xdac vdd 0 ibdac sel0 0 0 iop ion reaq_dac
+xdac vdd 0 ibdac sel0 0 0 selb0 vdd vdd iop ion reaq_dac
 vop iop 0 0.65
 von ion 0 0.65
 
@@ -75,8 +79,10 @@ end
 let error = -(level[0] - level[1]) / (rate[0] - rate[1]) / (unit*10n)
 let pulse = 2*error*10n*1e12
 let unit_ua = unit*1e6/2
+let error_abs = abs(error)
 echo "unit_ua = $&unit_ua"
 echo "toggle_error_codes = $&error"
+echo "toggle_error_abs_codes = $&error_abs"
 echo "pulse_error_ps = $&pulse"
 .endc
 .end

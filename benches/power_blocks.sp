@@ -34,7 +34,7 @@ Xref vdd_vref vss vref vocm ibota ibvco ibdac reaq_vref
 Xint vdd_ota vss vinp vinn vgp vgn voutp voutn vocm ibota rst_n reaq_integrator
 Xvco vdd_vco vss voutp voutn ibvco trim0 trim1 trim2 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cclk0 cclk4 reaq_vco
 Xsmp vdd_sampler vss clk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 d0 d1 d2 d3 d4 d5 d6 d7 clko reaq_sampler
-Xdac vdd_dac vss ibdac sel0 sel1 sel2 vgp vgn reaq_dac
+Xdac vdd_dac vss ibdac sel0 sel1 sel2 selb0 selb1 selb2 vgp vgn reaq_dac
 
 * LOGIC PIN LOADS
 Cl_clko clko vss 3f
@@ -52,8 +52,8 @@ Cl_d7 d7 vss 3f
 
 * LOGIC THROUGH D_COSIM
 Ain [clko rst_n cclk0 cclk4 d7 d6 d5 d4 d3 d2 d1 d0] [dclk drst dc0 dc4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] reaq_adc
-Alogic [dclk drst dc0 dc4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [dsel2 dsel1 dsel0 dq1 dq0] reaq_logic_model
-Aout [dsel2 dsel1 dsel0 dq1 dq0] [sel2 sel1 sel0 q1 q0] reaq_dac_bridge
+Alogic [dclk drst dc0 dc4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [dselb2 dselb1 dselb0 dsel2 dsel1 dsel0 dq1 dq0] reaq_logic_model
+Aout [dselb2 dselb1 dselb0 dsel2 dsel1 dsel0 dq1 dq0] [selb2 selb1 selb0 sel2 sel1 sel0 q1 q0] reaq_dac_bridge
 .model reaq_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model reaq_dac_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=50p t_fall=50p)
 .model reaq_logic_model d_cosim(simulation="$ROOT/build/cosim/reaq_cosim.so")

@@ -11,7 +11,7 @@ Xdut vdd 0 vref vocm ibota ibvco ibdac reaq_vref
 
 * RECEIVING INPUTS
 * the DAC with its units idle into 0.65 V, OTA and VCO bias diodes, and the CMFB gate on vocm
-Xdac vdd 0 ibdac 0 0 0 dout dout reaq_dac
+Xdac vdd 0 ibdac 0 0 0 vdd vdd vdd dout dout reaq_dac
 Vdout dout 0 0.65
 XMOB ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMVB ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,4 +1,4 @@
-.subckt reaq_dac_unit vdd vss vb vbc sel ioutp ioutn
+.subckt reaq_dac_unit vdd vss vb vbc sel selb ioutp ioutn
 * SINK AND CASCODE
 XMs src vb vss vss sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 48 um2 for 0.6% sigma, Vov about 0.25 V
 XMc cas vbc src vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so the stack fits under 0.65 V
@@ -8,28 +8,24 @@ XMp ioutp selp cas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMn ioutn seln cas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DRIVERS
-* selp and seln come from identical inverters, one fed through a first inverter and the other
-* through an always-on gate of about the same delay, so both switches see mirror-image edges and
-* the unit's charge does not depend on how often it toggles.
-XMi1p selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the final inverter, so its rise and fall differ by less
-XMi1n selb sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMtp seld vss sel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the first inverter
-XMtn seld vdd sel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi2p selp selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi2n selp selb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMi3p seln seld vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the selp inverter
-XMi3n seln seld vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* sel and selb come from two registers of the logic. Every select change then
+* has one rising and one falling input, and each switch gate is driven by one
+* of two equal inverters, so both switches see mirror-image edges at every corner.
+* The two inputs must arrive together: 30 ps of skew between them moves the
+* charge by up to 0.0016 code a toggle.
+XMip selp selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMin selp selb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMjp seln sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMjn seln sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * WIRE LOADS
 Csrc src vss 2f
 Ccas cas vss 2f
-Cselb selb vss 2f
-Cseld seld vss 2f
 Cselp selp vss 2f
 Cseln seln vss 2f
 .ends
 
-.subckt reaq_dac vdd vss ibias sel0 sel1 sel2 ioutp ioutn
+.subckt reaq_dac vdd vss ibias sel0 sel1 sel2 selb0 selb1 selb2 ioutp ioutn
 * REFERENCE BRANCH
 * ibias lands on the cascode gate, and R_c lifts it above the sink gate by 0.3 V, so the sinks keep 0.3 V of drain
 XRc ibias vb vss sky130_fd_pr__res_high_po_0p35 l=44 $ 45 kohm
@@ -40,7 +36,7 @@ Cvbc ibias vss 2f
 Csrcr srcr vss 2f
 
 * UNITS
-Xu0 vdd vss vb ibias sel0 ioutp ioutn reaq_dac_unit
-Xu1 vdd vss vb ibias sel1 ioutp ioutn reaq_dac_unit
-Xu2 vdd vss vb ibias sel2 ioutp ioutn reaq_dac_unit
+Xu0 vdd vss vb ibias sel0 selb0 ioutp ioutn reaq_dac_unit
+Xu1 vdd vss vb ibias sel1 selb1 ioutp ioutn reaq_dac_unit
+Xu2 vdd vss vb ibias sel2 selb2 ioutp ioutn reaq_dac_unit
 .ends

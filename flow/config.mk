@@ -26,7 +26,7 @@ export PLACE_DENSITY    = 0.45
 # no tree delay ahead of it.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
 
-# The falling-edge registers drive sel and q without port buffers, because
+# The falling-edge registers drive sel, selb and q without port buffers, because
 # their clock-to-output time is budgeted in the SDC.
 export DONT_BUFFER_PORTS = 1
 

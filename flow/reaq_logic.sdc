@@ -28,7 +28,7 @@ set_input_transition 0.15 [get_ports {d[*] clk cclk0 cclk4 rst_n}]
 set_false_path -from [get_ports rst_n]
 
 # OUTPUTS
-# sel and q leave the falling-edge registers and must settle within 1.5 ns of
+# sel, selb and q leave the falling-edge registers and must settle within 1.5 ns of
 # that edge, which bounds the loop delay beyond half a period.
 set_output_delay -max 3.5 -clock clk [all_outputs]
 set_output_delay -min 0.0 -clock clk [all_outputs]

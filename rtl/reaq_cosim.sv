@@ -5,7 +5,7 @@
 
 module reaq_cosim (
   input  wire [11:0] din,   // {clk, rst_n, cclk0, cclk4, d[7:0]}
-  output wire [4:0]  dout   // {sel[2:0], q[1:0]}
+  output wire [7:0]  dout   // {selb[2:0], sel[2:0], q[1:0]}
 );
 
   reaq_logic logic_top (
@@ -15,6 +15,7 @@ module reaq_cosim (
     .cclk4 (din[8]),
     .d     (din[7:0]),
     .sel   (dout[4:2]),
+    .selb  (dout[7:5]),
     .q     (dout[1:0])
   );
 

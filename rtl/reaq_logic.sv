@@ -10,6 +10,7 @@ module reaq_logic (
   input  wire       cclk0,
   input  wire       cclk4,
   output wire [2:0] sel,
+  output wire [2:0] selb,   // complement of sel, from a register of its own
   output wire [1:0] q
 );
 
@@ -38,6 +39,7 @@ module reaq_logic (
     .count_b         (count_b),
     .d               (d),
     .sel             (sel),
+    .selb            (selb),
     .q               (q)
   );
 

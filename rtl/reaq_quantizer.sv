@@ -11,6 +11,7 @@ module reaq_quantizer (
   input  wire  [1:0] count_b,
   input  wire  [7:0] d,
   output logic [2:0] sel,
+  output logic [2:0] selb,
   output logic [1:0] q
 );
 
@@ -132,16 +133,22 @@ module reaq_quantizer (
   assign state = fine_state(d);
 
   // FALLING-EDGE REGISTERS
+  // selb is a register of its own rather than an inverter after sel. Each
+  // select change then moves one rising and one falling register output, so
+  // the DAC unit's charge does not depend on the register's rise and fall
+  // delays.
   always_ff @(negedge clk) begin
     reference <= reference_next[state];
     if (run) begin
       q       <= code_next[state];
       pointer <= pointer_next[state];
       sel     <= select_next[state];
+      selb    <= ~select_next[state];
     end else begin
       q       <= idle_code;
       pointer <= idle_pointer;
       sel     <= idle_select;
+      selb    <= ~idle_select;
     end
   end
 

@@ -43,12 +43,15 @@ cd7 d7_a 0 2f
 * LOGIC
 ain [clk_a rst_a cclk0_a cclk4_a d7_a d6_a d5_a d4_a d3_a d2_a d1_a d0_a]
 + [clk rst_n cclk0 cclk4 d7 d6 d5 d4 d3 d2 d1 d0] to_digital
-alogic [clk rst_n cclk0 cclk4 d7 d6 d5 d4 d3 d2 d1 d0] [sel2 sel1 sel0 q1 q0] reaq
-aout [sel2 sel1 sel0 q1 q0] [sel2_a sel1_a sel0_a q1_a q0_a] to_analog
+alogic [clk rst_n cclk0 cclk4 d7 d6 d5 d4 d3 d2 d1 d0] [selb2 selb1 selb0 sel2 sel1 sel0 q1 q0] reaq
+aout [selb2 selb1 selb0 sel2 sel1 sel0 q1 q0] [selb2_a selb1_a selb0_a sel2_a sel1_a sel0_a q1_a q0_a] to_analog
 
 csel2 sel2_a 0 10f
 csel1 sel1_a 0 10f
 csel0 sel0_a 0 10f
+cselb2 selb2_a 0 10f
+cselb1 selb1_a 0 10f
+cselb0 selb0_a 0 10f
 cq1   q1_a   0 10f
 cq0   q0_a   0 10f
 
@@ -95,7 +98,7 @@ while c lt 12
   alterparam trel = $&tr
   reset
   tran 10p 300n 0 10p
-  linearize v(q1_a) v(q0_a) v(sel2_a) v(sel1_a) v(sel0_a)
+  linearize v(q1_a) v(q0_a) v(sel2_a) v(sel1_a) v(sel0_a) v(selb2_a) v(selb1_a) v(selb0_a)
 
   * first clock that follows the quantizer
   let tring = t0 - 0.25/(8*fr)
@@ -115,6 +118,7 @@ while c lt 12
     let sv = -1
     let qv = 2*(v(q1_a)[i] gt 0.9) + (v(q0_a)[i] gt 0.9)
     let sv = 4*(v(sel2_a)[i] gt 0.9) + 2*(v(sel1_a)[i] gt 0.9) + (v(sel0_a)[i] gt 0.9)
+    let sbv = 4*(v(selb2_a)[i] gt 0.9) + 2*(v(selb1_a)[i] gt 0.9) + (v(selb0_a)[i] gt 0.9)
     if k lt kfirst
       * reset pattern, code 1 on unit 0 then code 2 on units 1 and 2
       let qe = 1 + (k - 2*floor(k/2))
@@ -147,6 +151,10 @@ while c lt 12
     else
       if sv ne se
         let wrong = wrong + 1
+      else
+        if sbv ne 7 - se
+          let wrong = wrong + 1
+        end
       end
     end
     let k = k + 1

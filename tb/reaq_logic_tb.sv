@@ -28,6 +28,7 @@ module reaq_logic_tb;
   logic [7:0] phases;
   logic [7:0] d;
   wire  [2:0] sel;
+  wire  [2:0] selb;
   wire  [1:0] q;
 
   reaq_logic dut (
@@ -37,6 +38,7 @@ module reaq_logic_tb;
     .cclk0 (phases[0]),
     .cclk4 (phases[4]),
     .sel   (sel),
+    .selb  (selb),
     .q     (q)
   );
 
@@ -238,11 +240,11 @@ module reaq_logic_tb;
 
   task automatic output_check();
     checked++;
-    if (q !== 2'(expected_code) || sel !== expected_select)
-      fail($sformatf("rst_n %b d %b s %0d C %0d P %0d previous P %0d D %0d running %0b advance %0.4f skew %0.1f: expected q %0d sel %b, got q %b sel %b",
+    if (q !== 2'(expected_code) || sel !== expected_select || selb !== ~expected_select)
+      fail($sformatf("rst_n %b d %b s %0d C %0d P %0d previous P %0d D %0d running %0b advance %0.4f skew %0.1f: expected q %0d sel %b, got q %b sel %b selb %b",
                      rst_n, word, fine, ring_cycles, present_phase, previous_phase,
                      expected_advance, expect_running, advance, skew, expected_code,
-                     expected_select, q, sel));
+                     expected_select, q, sel, selb));
   endtask
 
   // ONE CLOCK CYCLE

@@ -15,6 +15,7 @@ module reaq_quantizer_tb;
   logic [1:0] count_b = 2'b00;
   logic [7:0] d = 8'h00;
   wire  [2:0] sel;
+  wire  [2:0] selb;
   wire  [1:0] q;
 
   reaq_quantizer dut (
@@ -25,6 +26,7 @@ module reaq_quantizer_tb;
     .count_b         (count_b),
     .d               (d),
     .sel             (sel),
+    .selb            (selb),
     .q               (q)
   );
 
@@ -87,7 +89,7 @@ module reaq_quantizer_tb;
     else begin
       failed++;
       if (failed <= 20)
-        $display("FAIL %0t ns %s q=%b sel=%b", $time, what, q, sel);
+        $display("FAIL %0t ns %s q=%b sel=%b selb=%b", $time, what, q, sel, selb);
     end
   endtask
 
@@ -169,7 +171,7 @@ module reaq_quantizer_tb;
       expected_select = (pointer == 1) ? 3'b110 : (pointer == 2) ? 3'b100 : 3'b001;
       pointer = (pointer == 1 || pointer == 2) ? 0 : 1;
     end
-    record(q === 2'(code) && sel === expected_select,
+    record(q === 2'(code) && sel === expected_select && selb === ~expected_select,
            $sformatf("expected q=%0d sel=%b", code, expected_select));
 
     previous = decoded;

@@ -13,7 +13,7 @@ module reaq_reset_tb;
   localparam int DUTS         = 8 * RINGS;
   localparam int ROUNDS       = 4;
   localparam int CYCLES       = 400;
-  localparam int OUTPUT_BITS  = 5;
+  localparam int OUTPUT_BITS  = 8;
   localparam int SHOWN        = 50;
 
   // Ring edges fall half a picosecond and reset events a quarter of one off
@@ -26,6 +26,7 @@ module reaq_reset_tb;
   logic [8*RINGS-1:0]    d = 'x;      // SAFF latches power up unknown
   logic [DUTS-1:0]       rst_n = '0;
   wire  [3*DUTS-1:0]     sel;
+  wire  [3*DUTS-1:0]     selb;
   wire  [2*DUTS-1:0]     q;
 
   int     unknown = 0;
@@ -83,6 +84,7 @@ module reaq_reset_tb;
         .cclk0 (phases[8*ring]),
         .cclk4 (phases[8*ring + 4]),
         .sel   (sel[3*INDEX +: 3]),
+        .selb  (selb[3*INDEX +: 3]),
         .q     (q[2*INDEX +: 2])
       );
 
@@ -116,10 +118,11 @@ module reaq_reset_tb;
   // CHECKS
   // Outputs are read 1 ns before each rising edge, and every change of them
   // in between is read as well.
-  always @(sel or q)
-    if (checking && $isunknown({sel, q})) begin
+  always @(sel or selb or q)
+    if (checking && $isunknown({sel, selb, q})) begin
       changes++;
-      if (changes <= SHOWN) $display("FAIL %0.3f ns outputs change to sel %b q %b", $realtime, sel, q);
+      if (changes <= SHOWN)
+        $display("FAIL %0.3f ns outputs change to sel %b selb %b q %b", $realtime, sel, selb, q);
     end
 
   initial begin
@@ -130,13 +133,16 @@ module reaq_reset_tb;
       for (int index = 0; index < DUTS; index++)
         for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++) begin
           logic value;
-          value = (bit_index < 3) ? sel[3*index + bit_index] : q[2*index + bit_index - 3];
+          if (bit_index < 3)      value = sel[3*index + bit_index];
+          else if (bit_index < 6) value = selb[3*index + bit_index - 3];
+          else                    value = q[2*index + bit_index - 6];
           checks++;
           if (value !== 1'b0 && value !== 1'b1) begin
             unknown++;
             if (unknown <= SHOWN)
-              $display("FAIL %0.3f ns ring %0d slot %0d rst_n %b: sel %b q %b", $realtime,
-                       index / 8, index % 8, rst_n[index], sel[3*index +: 3], q[2*index +: 2]);
+              $display("FAIL %0.3f ns ring %0d slot %0d rst_n %b: sel %b selb %b q %b", $realtime,
+                       index / 8, index % 8, rst_n[index], sel[3*index +: 3], selb[3*index +: 3],
+                       q[2*index +: 2]);
           end
         end
       @(negedge clk);

@@ -14,15 +14,21 @@ cocm vocm 0 20f
 
 * SELECTS
 * Unit 0 toggles with 60 ps edges, off the 10 ns grid, while units 1 and 2 hold their levels.
+* Each selb is the complement of its sel, as from the logic's second register.
 vs0 s0src 0 pulse({vdd*s0} {vdd} 21.3n 60p 60p {toggle - 6e-11} {2*toggle})
 rs0 s0src sel0 50
 cs0 sel0 0 3f
+vs0b s0bsrc 0 pulse({vdd*(1 - s0)} 0 21.3n 60p 60p {toggle - 6e-11} {2*toggle})
+rs0b s0bsrc selb0 50
+cs0b selb0 0 3f
 vs1 sel1 0 {vdd*s1}
+vs1b selb1 0 {vdd*(1 - s1)}
 vs2 sel2 0 {vdd*s2}
+vs2b selb2 0 {vdd*(1 - s2)}
 
 * OUTPUTS
 * the virtual grounds sit at 0.65 V
-xdac vdd 0 ibdac sel0 sel1 sel2 iop ion reaq_dac
+xdac vdd 0 ibdac sel0 sel1 sel2 selb0 selb1 selb2 iop ion reaq_dac
 vop iop 0 0.65
 von ion 0 0.65
 

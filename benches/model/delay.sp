@@ -43,14 +43,14 @@ cl_d5 d5 0 3f
 cl_d6 d6 0 3f
 cl_d7 d7 0 3f
 ain [clko rst_n cclk0 cclk4 d7 d6 d5 d4 d3 d2 d1 d0] [dclk drst dc0 dc4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] reaq_adc
-alogic [dclk drst dc0 dc4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [dsel2 dsel1 dsel0 dq1 dq0] reaq_logic_model
-aout [dsel2 dsel1 dsel0 dq1 dq0] [sel2 sel1 sel0 q1 q0] reaq_dac_bridge
+alogic [dclk drst dc0 dc4 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] [dselb2 dselb1 dselb0 dsel2 dsel1 dsel0 dq1 dq0] reaq_logic_model
+aout [dselb2 dselb1 dselb0 dsel2 dsel1 dsel0 dq1 dq0] [selb2 selb1 selb0 sel2 sel1 sel0 q1 q0] reaq_dac_bridge
 .model reaq_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=20p fall_delay=20p)
 .model reaq_dac_bridge dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=50p t_fall=50p)
 .model reaq_logic_model d_cosim(simulation="$ROOT/build/cosim/reaq_cosim.so")
 cq0 q0 0 5f
 cq1 q1 0 5f
-xdac vdd 0 ibdac sel0 sel1 sel2 iop ion reaq_dac
+xdac vdd 0 ibdac sel0 sel1 sel2 selb0 selb1 selb2 iop ion reaq_dac
 vop iop 0 0.65
 von ion 0 0.65
 

@@ -24,7 +24,7 @@ csv servo 0 1
 * INTEGRATOR AND DAC
 * one unit on, its code held, and a test current into the virtual grounds
 xint vdd 0 vinp vinn vgp vgn voutp voutn vocm ibota vdd reaq_integrator
-xdac vdd 0 ibdac vdd 0 0 vgp vgn reaq_dac
+xdac vdd 0 ibdac vdd 0 0 0 vdd vdd vgp vgn reaq_dac
 iinj vgn vgp dc 0 ac {iac}
 
 .control

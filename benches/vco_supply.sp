@@ -12,7 +12,7 @@ xref vdda 0 vref vocm ibota ibias ibdac reaq_vref
 
 * REFERENCE LOADS
 * the DAC with its units idle into 0.65 V, the OTA bias diode and the CMFB gate on vocm
-xdac vdda 0 ibdac 0 0 0 dout dout reaq_dac
+xdac vdda 0 ibdac 0 0 0 vdda vdda vdda dout dout reaq_dac
 vdout dout 0 0.65
 xmob ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cocm vocm 0 20f

@@ -235,3 +235,16 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        the spread (the reference's bias, the ring's mirrors or the pair's tails) has not been
        separated. Row vco_f0 runs without mismatch, so it does not show this.
      - the model bench's trim scan (trim_code and f0_mhz of each sample); not covered by a row
+   * - 26
+     - With equal select paths inside each unit, the DAC charge a toggle was still -0.00031
+       (tt), 0.00040 (ss_cold) and -0.00054 code (ff_hot), set by the first inverter's rise
+       and fall delays, and the register that drives sel adds its own. The model puts this
+       at 2 to 3 dB of SNDR.
+     - serious
+     - The logic registers selb, the complement of each select, on the same falling edge,
+       and each unit drives its two switches through two equal inverters from sel and selb.
+       The error is 0.000027 to 0.000032 code at the three corners. sel and selb must reach
+       the unit within about 3 ps of each other (31.7 ps of skew gives up to 0.0016 code),
+       which the flow does not check yet.
+     - row dac_toggle_error (dac_toggle.toggle_error_abs_codes at most 0.00015 code, tt,
+       ss_cold and ff_hot, schematic); the skew between sel and selb is not covered yet

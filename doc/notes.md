@@ -145,6 +145,28 @@ The select path was rebuilt inside the unit, with no change to the logic's ports
 
 Try 1 only moved the error, because the first inverter's rise and fall then differ by a factor of about three and both switches share it. In tries 2 and 3 the error is set by the difference between the first inverter's rise and fall delays, halved, and a faster first inverter shrinks it. Try 3 is kept: the worst case falls from 0.0041 to 0.00054 code (11 ps), which the model sensitivity above puts at about 65 dB. The 4 ps target is still missed at ff_hot and ss_cold.
 
+### Complementary selects
+
+Equal select paths inside the unit still leave the difference of the first stage's rise and fall delays, and the register that drives sel adds its own clock-to-output rise and fall difference, which no single-ended select can cancel. The logic now registers the complement of each select (selb) on the same falling edge in a flip-flop of its own. Each unit drives selp from selb and seln from sel through two equal inverters (1 um over 0.5 um, the size of the old final inverters). A select change then moves one register output up and the other down. The rising sel and the falling selb of one change are the falling sel and the rising selb of the next, so the switch that turns on and the switch that turns off see the same edges in both directions, and the registers' rise and fall delays cancel. The first inverter and the gate are gone, so each unit has four driver devices instead of eight. The sink, cascode and steering pair are unchanged, so the unit current and its mismatch and noise are unchanged.
+
+The DAC gains the ports selb0 to selb2 and the logic the output selb[2:0]. d_cosim carries {selb, sel, q} in its 8-bit output vector, and every deck that parks the DAC ties selb high.
+
+| try | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 4 | complementary selects from the logic, two equal inverters 1 um over 0.5 um | 0.000032 | 0.000027 | 0.000031 |
+
+The figures come from `signoff sim signoff/reaq.toml dac_toggle --corner tt,ss_cold,ff_hot -j 2 --samples 0` on the schematic, with sel and selb from two ideal sources of equal 60 ps edges, as the d_cosim bridges give them. Try 4 is kept, and the row dac_toggle_error now holds the magnitude of the error to 0.00015 code (3 ps of pulse) at the three corners.
+
+The two selects must arrive together. A skew between them turns the crossing into a gap on one edge and an overlap on the other, which is not symmetric. Scratch decks (the same sources, a 300 to 700 ns window and two runs in place of four, so they read about 0.00003 code above the bench; not kept) gave these errors with selb 31.7 ps late:
+
+| inverters (P over N) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 um over 0.5 um | -0.00017 | 0.00105 | -0.0016 |
+| 1.5 um over 0.5 um | -0.00082 | 0.00079 | not run |
+| 2 um over 0.42 um, switches make before they break | -0.00157 | not run | not run |
+
+Stronger pull-ups do not reduce the sensitivity, so the 1 um over 0.5 um inverters were kept. About 0.00003 to 0.00005 code a toggle per ps of skew follows, so sel and selb must leave their registers within about 3 ps of each other. This is a rule for the placement and routing of the six select registers and their wires, which the flow does not check yet. The skew between the registers' rise and fall delays is not part of it, as explained above.
+
 ## Spectrum on the extracted VCO core
 
 `make spectrum` at e4914f4 (extracted VCO core, tt, 2048 cycles, 51.6 CPU minutes) gave 58.7 dB SNDR, H2 at -59.3 dBc and one count slip in the record, against 69.1 dB and H2 at -88.5 dBc from the ideal-parameter model on the same tone (doc/runs/spectrum.txt). The slip is the first seen since the clko fix, and the 160-cycle modulator_dc runs of CI do not reach it. Cause not found yet: the waveforms around the slip (clk, ph0, clko, q) have not been read, and the second harmonic has not been separated from the slip (the record with the slipped cycle removed has not been computed). The model with block parameters is still to be built, so the 3 dB comparison of model and transistors is open.

@@ -11,12 +11,12 @@ XMn ioutn seln cas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * sel and selb come from two registers of the logic. Every select change then
 * has one rising and one falling input, and each switch gate is driven by one
 * of two equal inverters, so both switches see mirror-image edges at every corner.
-* The two inputs must arrive together: 30 ps of skew between them moves the
-* charge by up to 0.0016 code a toggle.
-XMip selp selb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMin selp selb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMjp seln sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMjn seln sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* sel and selb must arrive within about 3 ps of each other, because at ss_cold
+* each ps of skew moves the charge by about 0.00004 code a toggle.
+XMip selp selb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMin selp selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMjp seln sel vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMjn seln sel vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 Csrc src vss 2f

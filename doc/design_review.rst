@@ -243,8 +243,8 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - serious
      - The logic registers selb, the complement of each select, on the same falling edge,
        and each unit drives its two switches through two equal inverters from sel and selb.
-       The error is 0.000027 to 0.000032 code at the three corners. sel and selb must reach
-       the unit within about 3 ps of each other (31.7 ps of skew gives up to 0.0016 code),
+       The error is 0.000029 to 0.000032 code at the three corners. sel and selb must reach
+       the unit within about 3 ps of each other (5 ps of skew adds 0.00022 code at ss_cold),
        which the flow does not check yet.
      - row dac_toggle_error (dac_toggle.toggle_error_abs_codes at most 0.00015 code, tt,
        ss_cold and ff_hot, schematic); the skew between sel and selb is not covered yet

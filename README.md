@@ -12,7 +12,7 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
                   ^       | + CMFB    |             | ring, trim +-cclk0->+ 8 SAFF      | clko  | Gray count, |
                   |       +-----------+             +------------+-cclk4------------------------>+ decode, DWA |
                   |                                                  clk -->+             +------>+             |
-                  |  ioutp/ioutn  +----------+  sel[2:0], registered on the falling edge       +------+------+
+                  |  ioutp/ioutn  +----------+  sel[2:0] and selb[2:0] on the falling edge     +------+------+
                   +---------------+ reaq_dac +<--------------------------------------------------------+
                                   +----------+
  reaq_vref: vref (0.5 V) -> I_ref = vref / 3 R_in, vocm = 1.0 V, bias currents of the OTA, VCO and DAC
@@ -53,7 +53,7 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 - Crossings (`make crossings`, extracted VCO core, commit 74f67eb): 66 rows met, vco_linearity missed at four crossings (1.50 to 3.71%). Record in `doc/runs/crossings.txt`.
 - Overload (`make overload`, extracted, commit 1cc0184): back within 0.1 code in 20 to 23 cycles, ring at most 309 MHz. Record in `doc/runs/overload.txt`.
 - Reset release (`make reset-release`, extracted, commit 0d475f4): three of four cases met; ss_cold with the release 100 ns after the ramp missed. Record in `doc/runs/reset_release.txt`.
-- Phase steps, DAC toggle error and model sensitivity (schematic and model): `doc/runs/`. The DAC charge per toggle, 0.0041 code at ss_cold in `doc/runs/dac_toggle.txt`, was the largest loss of SNDR until the select paths were made equal (0.00054 code at worst, `doc/notes.md`).
+- Phase steps, DAC toggle error and model sensitivity (schematic and model): `doc/runs/`. The DAC charge per toggle, at first 0.0041 code at ss_cold, was the largest loss of SNDR. Equal select paths inside the unit cut it to 0.00054 code at worst, and complementary selects from two registers of the logic to 0.000032 code (`doc/runs/dac_toggle.txt`, row dac_toggle_error, `doc/notes.md`).
 - Spectrum (`make spectrum`, extracted VCO core, tt, commit e4914f4): 58.7 dB SNDR at -3 dBFS over 2048 cycles, with one count slip in the record, against 69.1 dB from the ideal-parameter model. Record in `doc/runs/spectrum.txt`; the slip is not explained yet.
 - Power by block (`make power`, extracted, tt, vin = +0.3 V, commit 3fdef35): VCO 0.50 mW, OTA 0.45 mW, reference 0.12 mW, sampler 0.08 mW, DAC 0.003 mW, 1.16 mW in all; the logic's power is not simulated. Record in `doc/runs/power.txt`.
 - VCO curves (`make vco-curves`, extracted, commit b214867): frequency against control at tt, ss_cold and ff_hot after trim, 1.70 to 2.61% of span from the best-fit line. Record in `doc/runs/vco_linearity.txt`.

@@ -12,7 +12,7 @@ The quantizer is a four-stage differential ring VCO whose eight phases are sampl
                   ^       | + CMFB    |             | ring, trim +-cclk0->+ 8 SAFF      | clko  | Gray count, |
                   |       +-----------+             +------------+-cclk4------------------------>+ decode, DWA |
                   |                                                  clk -->+             +------>+             |
-                  |  ioutp/ioutn  +----------+  sel[2:0], registered on the falling edge       +------+------+
+                  |  ioutp/ioutn  +----------+  sel[2:0] and selb[2:0] on the falling edge     +------+------+
                   +---------------+ reaq_dac +<--------------------------------------------------------+
                                   +----------+
  reaq_vref: vref (0.5 V) -> I_ref = vref / 3 R_in, vocm = 1.0 V, bias currents of the OTA, VCO and DAC

@@ -112,7 +112,7 @@ The bench resolves 0.025 step, so every width is within its resolution of 0.02 s
 
 ### DAC charge per toggle
 
-The dac_toggle bench switches one unit every 10 ns and every 40 ns into 0.65 V and compares the mean differential currents. A unit that switches more often delivers more charge, so the error is a charge per toggle rather than a mismatch, and DWA does not shape it. Figures from the schematic, `make dac-toggle` (`doc/runs/dac_toggle.txt`):
+The dac_toggle bench switches one unit every 10 ns and every 40 ns into 0.65 V and compares the mean differential currents. A unit that switches more often delivers more charge, so the error is a charge per toggle rather than a mismatch, and DWA does not shape it. Figures from the schematic, `make dac-toggle` at commit 334fd1e (`doc/runs/dac_toggle.txt` now holds the figures of the complementary selects below):
 
 | corner | unit current (uA) | error a toggle (code) | longer pulse of the selected side (ps) |
 |---|---|---|---|
@@ -147,25 +147,33 @@ Try 1 only moved the error, because the first inverter's rise and fall then diff
 
 ### Complementary selects
 
-Equal select paths inside the unit still leave the difference of the first stage's rise and fall delays, and the register that drives sel adds its own clock-to-output rise and fall difference, which no single-ended select can cancel. The logic now registers the complement of each select (selb) on the same falling edge in a flip-flop of its own. Each unit drives selp from selb and seln from sel through two equal inverters (1 um over 0.5 um, the size of the old final inverters). A select change then moves one register output up and the other down. The rising sel and the falling selb of one change are the falling sel and the rising selb of the next, so the switch that turns on and the switch that turns off see the same edges in both directions, and the registers' rise and fall delays cancel. The first inverter and the gate are gone, so each unit has four driver devices instead of eight. The sink, cascode and steering pair are unchanged, so the unit current and its mismatch and noise are unchanged.
+Equal select paths inside the unit still leave the difference of the first stage's rise and fall delays, and the register that drives sel adds its own clock-to-output rise and fall difference, which no single-ended select can cancel. The logic now registers the complement of each select (selb) on the same falling edge in a flip-flop of its own. Each unit drives selp from selb and seln from sel through two equal inverters. A select change then moves one register output up and the other down. The rising sel and the falling selb of one change are the falling sel and the rising selb of the next, so the switch that turns on and the switch that turns off see the same edges in both directions, and the registers' rise and fall delays cancel. The first inverter and the gate are gone, so each unit has four driver devices instead of eight. The sink, cascode and steering pair are unchanged, so the unit current and its mismatch and noise are unchanged.
 
 The DAC gains the ports selb0 to selb2 and the logic the output selb[2:0]. d_cosim carries {selb, sel, q} in its 8-bit output vector, and every deck that parks the DAC ties selb high.
 
 | try | change | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | 4 | complementary selects from the logic, two equal inverters 1 um over 0.5 um | 0.000032 | 0.000027 | 0.000031 |
+| 5 | try 4 with both inverters doubled, 2 um over 1 um | 0.000032 | 0.000032 | 0.000029 |
 
-The figures come from `signoff sim signoff/reaq.toml dac_toggle --corner tt,ss_cold,ff_hot -j 2 --samples 0` on the schematic, with sel and selb from two ideal sources of equal 60 ps edges, as the d_cosim bridges give them. Try 4 is kept, and the row dac_toggle_error now holds the magnitude of the error to 0.00015 code (3 ps of pulse) at the three corners.
+The figures come from `signoff sim signoff/reaq.toml dac_toggle --corner tt,ss_cold,ff_hot -j 2 --samples 0` on the schematic, with sel and selb from two ideal sources of equal 60 ps edges, as the d_cosim bridges give them. The row dac_toggle_error now holds the magnitude of the error to 0.00015 code (3 ps of pulse) at the three corners.
 
-The two selects must arrive together. A skew between them turns the crossing into a gap on one edge and an overlap on the other, which is not symmetric. Scratch decks (the same sources, a 300 to 700 ns window and two runs in place of four, so they read about 0.00003 code above the bench; not kept) gave these errors with selb 31.7 ps late:
+Mismatch moves the error, because the two inverters and the two switches then cross at different times. With `--samples 2` at tt the error lay between -0.00047 and -0.00038 code for try 3, between -0.000135 and 0.000103 for try 4 and between 0.000011 and 0.000048 for try 5, with the same seeds. Try 5 is kept. Two samples only show the trend, and the row runs without mismatch.
 
-| inverters (P over N) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 1 um over 0.5 um | -0.00017 | 0.00105 | -0.0016 |
-| 1.5 um over 0.5 um | -0.00082 | 0.00079 | not run |
-| 2 um over 0.42 um, switches make before they break | -0.00157 | not run | not run |
+The two selects must arrive together. A skew between them turns the crossing into a gap on one edge and an overlap on the other, which is not symmetric. Scratch decks (the same sources, a 300 to 700 ns window and two runs in place of four, so they read about 0.00003 code above the bench; not kept) gave these errors, with a positive skew for selb late:
 
-Stronger pull-ups do not reduce the sensitivity, so the 1 um over 0.5 um inverters were kept. About 0.00003 to 0.00005 code a toggle per ps of skew follows, so sel and selb must leave their registers within about 3 ps of each other. This is a rule for the placement and routing of the six select registers and their wires, which the flow does not check yet. The skew between the registers' rise and fall delays is not part of it, as explained above.
+| inverters (P over N) | skew | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 um over 0.5 um | 0 | 0.000064 | 0.000056 | 0.000063 |
+| 1 um over 0.5 um | 5 ps | 0.00016 | 0.00027 | 0.000077 |
+| 1 um over 0.5 um | -5 ps | not run | -0.00015 | not run |
+| 1 um over 0.5 um | 31.7 ps | -0.00017 | 0.00105 | -0.0016 |
+| 1.5 um over 0.5 um | 31.7 ps | -0.00082 | 0.00079 | not run |
+| 2 um over 0.42 um, switches make before they break | 31.7 ps | -0.00157 | not run | not run |
+| 2 um over 1 um | 0 | not run | 0.000062 | not run |
+| 2 um over 1 um | 5 ps | not run | 0.00028 | not run |
+
+The sensitivity is worst at ss_cold, about 0.00004 code a toggle per ps of skew, and the inverters' size does not change it. sel and selb must therefore reach the units within about 3 ps of each other. This is a rule for the placement and routing of the six select registers and their wires, which the flow does not check yet. A difference between the registers' rise and fall delays is not part of it: with sel and selb both rising 20 ps later than they fall, the scratch deck gave 0.000066 code at ff_hot, as without it.
 
 ## Spectrum on the extracted VCO core
 

@@ -156,9 +156,19 @@ The DAC gains the ports selb0 to selb2 and the logic the output selb[2:0]. d_cos
 | 4 | complementary selects from the logic, two equal inverters 1 um over 0.5 um | 0.000032 | 0.000027 | 0.000031 |
 | 5 | try 4 with both inverters doubled, 2 um over 1 um | 0.000032 | 0.000032 | 0.000029 |
 
-The figures come from `signoff sim signoff/reaq.toml dac_toggle --corner tt,ss_cold,ff_hot -j 2 --samples 0` on the schematic, with sel and selb from two ideal sources of equal 60 ps edges, as the d_cosim bridges give them. The row dac_toggle_error now holds the magnitude of the error to 0.00015 code (3 ps of pulse) at the three corners.
+The whole modulator still converts with try 5: `signoff sim signoff/reaq.toml modulator_dc --corner tt --samples 0 --at vin=0.3` (extracted VCO core, the DAC from its schematic) gave a mean code of 2.3906, 0.625 %FS, no slips and 1.154 mW, the same code and error as the dc_transfer record of e4914f4. The loop model of the bench `model` at tt gave 63.2 and 62.1 dB at the trimmed f0 with try 4, against 62.1 and 61.6 dB in doc/runs/model.txt, and its own DAC deck read the toggle error as 0.000000 code.
 
-Mismatch moves the error, because the two inverters and the two switches then cross at different times. With `--samples 2` at tt the error lay between -0.00047 and -0.00038 code for try 3, between -0.000135 and 0.000103 for try 4 and between 0.000011 and 0.000048 for try 5, with the same seeds. Try 5 is kept. Two samples only show the trend, and the row runs without mismatch.
+The dac_toggle figures come from `signoff sim signoff/reaq.toml dac_toggle --corner tt,ss_cold,ff_hot -j 2 --samples 0` on the schematic, with sel and selb from two ideal sources of equal 60 ps edges, as the d_cosim bridges give them. The row dac_toggle_error now holds the magnitude of the error to 0.00015 code (3 ps of pulse) at the three corners.
+
+Mismatch moves the error, because the two inverters and the two switches then cross at different times. With `--samples 2` (the same two seeds for every try) the error lay here:
+
+| try | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 3 | -0.00047 to -0.00038 | 0.00032 to 0.00080 | not run |
+| 4 | -0.000135 to 0.000103 | not run | not run |
+| 5 | 0.000011 to 0.000048 | -0.00018 to 0.00053 | -0.000021 to 0.000069 |
+
+Try 5 is kept. Its worst sample at ss_cold is below that of try 3 but still above 0.00015 code, because ss_cold is also where the error follows a skew most (below). Two samples only show the trend, and the row runs without mismatch, so this is not covered yet.
 
 The two selects must arrive together. A skew between them turns the crossing into a gap on one edge and an overlap on the other, which is not symmetric. Scratch decks (the same sources, a 300 to 700 ns window and two runs in place of four, so they read about 0.00003 code above the bench; not kept) gave these errors, with a positive skew for selb late:
 

@@ -156,9 +156,9 @@ The DAC gains the ports selb0 to selb2 and the logic the output selb[2:0]. d_cos
 | 4 | complementary selects from the logic, two equal inverters 1 um over 0.5 um | 0.000032 | 0.000027 | 0.000031 |
 | 5 | try 4 with both inverters doubled, 2 um over 1 um | 0.000032 | 0.000032 | 0.000029 |
 
-The whole modulator still converts with try 5: `signoff sim signoff/reaq.toml modulator_dc --corner tt --samples 0 --at vin=0.3` (extracted VCO core, the DAC from its schematic) gave a mean code of 2.3906, 0.625 %FS, no slips and 1.154 mW, the same code and error as the dc_transfer record of e4914f4. The loop model of the bench `model` at tt gave 63.2 and 62.1 dB at the trimmed f0 with try 4, against 62.1 and 61.6 dB in doc/runs/model.txt, and its own DAC deck read the toggle error as 0.000000 code.
+The figures come from `signoff sim signoff/reaq.toml dac_toggle --corner tt,ss_cold,ff_hot -j 2 --samples 0` on the schematic, with sel and selb from two ideal sources of equal 60 ps edges, as the d_cosim bridges give them. The row dac_toggle_error now holds the magnitude of the error to 0.00015 code (3 ps of pulse) at the three corners.
 
-The dac_toggle figures come from `signoff sim signoff/reaq.toml dac_toggle --corner tt,ss_cold,ff_hot -j 2 --samples 0` on the schematic, with sel and selb from two ideal sources of equal 60 ps edges, as the d_cosim bridges give them. The row dac_toggle_error now holds the magnitude of the error to 0.00015 code (3 ps of pulse) at the three corners.
+The whole modulator still converts with try 5: `signoff sim signoff/reaq.toml modulator_dc --corner tt --samples 0 --at vin=0.3` (extracted VCO core, the DAC from its schematic) gave a mean code of 2.3906, 0.625 %FS, no slips and 1.154 mW, the same code and error as the dc_transfer record of e4914f4. The loop model of the bench `model` at tt gave 63.2 and 62.1 dB at the trimmed f0 with try 4, against 62.1 and 61.6 dB in doc/runs/model.txt, and its own DAC deck read the toggle error as 0.000000 code.
 
 Mismatch moves the error, because the two inverters and the two switches then cross at different times. With `--samples 2` (the same two seeds for every try) the error lay here:
 

@@ -183,7 +183,7 @@ The two selects must arrive together. A skew between them turns the crossing int
 | 2 um over 1 um | 0 | not run | 0.000062 | not run |
 | 2 um over 1 um | 5 ps | not run | 0.00028 | not run |
 
-The sensitivity is worst at ss_cold, about 0.00004 code a toggle per ps of skew, and the inverters' size does not change it. sel and selb must therefore reach the units within about 3 ps of each other. This is a rule for the placement and routing of the six select registers and their wires, which the flow does not check yet. A difference between the registers' rise and fall delays is not part of it: with sel and selb both rising 20 ps later than they fall, the scratch deck gave 0.000066 code at ff_hot, as without it.
+The sensitivity is worst at ss_cold, about 0.00004 code a toggle per ps of skew, and the inverters' size does not change it. sel and selb must therefore reach the units within about 3 ps of each other. This is a rule for the placement and routing of the six select registers and their wires, which the flow does not check yet. We ran the stock flow on the new logic once (flow/run.sh with one core in place of four, in a scratch copy): no violations, 0.0805 ns of setup slack (slow) and 0.2113 ns of hold slack (fast), coarse skew 0.357 ns. OpenSTA on that routed database, with the SDC's 10 fF on every output, put selb within 2.6 ps of sel at the slow Liberty corner (selb2 against sel2, the mean of the rising and falling pairs) and within 1.2 ps at the fast one. The wires from the logic to the DAC units are not in that figure. A difference between the registers' rise and fall delays is not part of it: with sel and selb both rising 20 ps later than they fall, the scratch deck gave 0.000066 code at ff_hot, as without it.
 
 ## Spectrum on the extracted VCO core
 

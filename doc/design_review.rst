@@ -247,4 +247,5 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        the unit within about 3 ps of each other (5 ps of skew adds 0.00022 code at ss_cold),
        which the flow does not check yet.
      - row dac_toggle_error (dac_toggle.toggle_error_abs_codes at most 0.00015 code, tt,
-       ss_cold and ff_hot, schematic); the skew between sel and selb is not covered yet
+       ss_cold and ff_hot, schematic). Not covered yet: the skew between sel and selb, and
+       mismatch, under which one of two samples at ss_cold gave 0.00053 code

@@ -112,7 +112,7 @@ The bench resolves 0.025 step, so every width is within its resolution of 0.02 s
 
 ### DAC charge per toggle
 
-The dac_toggle bench switches one unit every 10 ns and every 40 ns into 0.65 V and compares the mean differential currents. A unit that switches more often delivers more charge, so the error is a charge per toggle rather than a mismatch, and DWA does not shape it. Figures from the schematic, `make dac-toggle` (`doc/runs/dac_toggle.txt`):
+The dac_toggle bench switches one unit every 10 ns and every 40 ns into 0.65 V and compares the mean differential currents. A unit that switches more often delivers more charge, so the error is a charge per toggle rather than a mismatch, and DWA does not shape it. Figures from the schematic, `make dac-toggle` at commit 334fd1e (`doc/runs/dac_toggle.txt` now holds the figures of the complementary selects below):
 
 | corner | unit current (uA) | error a toggle (code) | longer pulse of the selected side (ps) |
 |---|---|---|---|
@@ -144,6 +144,46 @@ The select path was rebuilt inside the unit, with no change to the logic's ports
 | 3 | try 2 with the first inverter and the gate doubled, 2 um over 1 um | -0.00031 | 0.00040 | -0.00054 |
 
 Try 1 only moved the error, because the first inverter's rise and fall then differ by a factor of about three and both switches share it. In tries 2 and 3 the error is set by the difference between the first inverter's rise and fall delays, halved, and a faster first inverter shrinks it. Try 3 is kept: the worst case falls from 0.0041 to 0.00054 code (11 ps), which the model sensitivity above puts at about 65 dB. The 4 ps target is still missed at ff_hot and ss_cold.
+
+### Complementary selects
+
+Equal select paths inside the unit still leave the difference of the first stage's rise and fall delays, and the register that drives sel adds its own clock-to-output rise and fall difference, which no single-ended select can cancel. The logic now registers the complement of each select (selb) on the same falling edge in a flip-flop of its own. Each unit drives selp from selb and seln from sel through two equal inverters. A select change then moves one register output up and the other down. The rising sel and the falling selb of one change are the falling sel and the rising selb of the next, so the switch that turns on and the switch that turns off see the same edges in both directions, and the registers' rise and fall delays cancel. The first inverter and the gate are gone, so each unit has four driver devices instead of eight. The sink, cascode and steering pair are unchanged, so the unit current and its mismatch and noise are unchanged.
+
+The DAC gains the ports selb0 to selb2 and the logic the output selb[2:0]. d_cosim carries {selb, sel, q} in its 8-bit output vector, and every deck that parks the DAC ties selb high.
+
+| try | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 4 | complementary selects from the logic, two equal inverters 1 um over 0.5 um | 0.000032 | 0.000027 | 0.000031 |
+| 5 | try 4 with both inverters doubled, 2 um over 1 um | 0.000032 | 0.000032 | 0.000029 |
+
+The figures come from `signoff sim signoff/reaq.toml dac_toggle --corner tt,ss_cold,ff_hot -j 2 --samples 0` on the schematic, with sel and selb from two ideal sources of equal 60 ps edges, as the d_cosim bridges give them. The row dac_toggle_error now holds the magnitude of the error to 0.00015 code (3 ps of pulse) at the three corners.
+
+The whole modulator still converts with try 5: `signoff sim signoff/reaq.toml modulator_dc --corner tt --samples 0 --at vin=0.3` (extracted VCO core, the DAC from its schematic) gave a mean code of 2.3906, 0.625 %FS, no slips and 1.154 mW, the same code and error as the dc_transfer record of e4914f4. The loop model of the bench `model` at tt gave 63.2 and 62.1 dB at the trimmed f0 with try 4, against 62.1 and 61.6 dB in doc/runs/model.txt, and its own DAC deck read the toggle error as 0.000000 code.
+
+Mismatch moves the error, because the two inverters and the two switches then cross at different times. With `--samples 2` (the same two seeds for every try) the error lay here:
+
+| try | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 3 | -0.00047 to -0.00038 | 0.00032 to 0.00080 | not run |
+| 4 | -0.000135 to 0.000103 | not run | not run |
+| 5 | 0.000011 to 0.000048 | -0.00018 to 0.00053 | -0.000021 to 0.000069 |
+
+Try 5 is kept. Its worst sample at ss_cold is below that of try 3 but still above 0.00015 code, because ss_cold is also where the error follows a skew most (below). Two samples only show the trend, and the row runs without mismatch, so this is not covered yet.
+
+The two selects must arrive together. A skew between them turns the crossing into a gap on one edge and an overlap on the other, which is not symmetric. Scratch decks (the same sources, a 300 to 700 ns window and two runs in place of four, so they read about 0.00003 code above the bench; not kept) gave these errors, with a positive skew for selb late:
+
+| inverters (P over N) | skew | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 1 um over 0.5 um | 0 | 0.000064 | 0.000056 | 0.000063 |
+| 1 um over 0.5 um | 5 ps | 0.00016 | 0.00027 | 0.000077 |
+| 1 um over 0.5 um | -5 ps | not run | -0.00015 | not run |
+| 1 um over 0.5 um | 31.7 ps | -0.00017 | 0.00105 | -0.0016 |
+| 1.5 um over 0.5 um | 31.7 ps | -0.00082 | 0.00079 | not run |
+| 2 um over 0.42 um, switches make before they break | 31.7 ps | -0.00157 | not run | not run |
+| 2 um over 1 um | 0 | not run | 0.000062 | not run |
+| 2 um over 1 um | 5 ps | not run | 0.00028 | not run |
+
+The sensitivity is worst at ss_cold, about 0.00004 code a toggle per ps of skew, and the inverters' size does not change it. sel and selb must therefore reach the units within about 3 ps of each other. This is a rule for the placement and routing of the six select registers and their wires, which the flow does not check yet. We ran the stock flow on the new logic once (flow/run.sh with one core in place of four, in a scratch copy): no violations, 0.0805 ns of setup slack (slow) and 0.2113 ns of hold slack (fast), coarse skew 0.357 ns. OpenSTA on that routed database, with the SDC's 10 fF on every output, put selb within 2.6 ps of sel at the slow Liberty corner (selb2 against sel2, the mean of the rising and falling pairs) and within 1.2 ps at the fast one. The wires from the logic to the DAC units are not in that figure. A difference between the registers' rise and fall delays is not part of it: with sel and selb both rising 20 ps later than they fall, the scratch deck gave 0.000066 code at ff_hot, as without it.
 
 ## Spectrum on the extracted VCO core
 

@@ -6,7 +6,7 @@ let f0u = freq[default]
 
 * CEILING
 * Runs 0 and 1 hold the default code with the control at either rail, run 2 code 7, the fastest, at the upper rail.
-let ceiling = vector(3)
+let ceiling = -1 * unitvec(3)
 foreach run 0 1 2
   let pick = default
   if $run = 2

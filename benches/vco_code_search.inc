@@ -3,8 +3,8 @@
 * target, and the nearer one is kept
 let target = 200
 let default = 3
-let freq = vector(8) - 1
-let power = vector(1) - 1
+let freq = -1 * unitvec(8)
+let power = -1 * unitvec(1)
 let low = 0
 let high = 8
 let code = default
@@ -28,12 +28,20 @@ while low lt high
   end
   let f = 6/(tb - ta)/1e6
   let freq[code] = f
+  if freq[code] le 0
+    echo "error: no frequency at code $&code"
+    quit 1
+  end
   echo "f_code{$&code}_mhz = $&f"
   if code = default
     unlet iavg vavg
     meas tran iavg avg i(vsup) from=25n to=90n
     meas tran vavg avg v(vdd) from=25n to=90n
     let power[0] = -iavg*vavg*1e3
+    if power le 0
+      echo "error: no supply power at code $&code"
+      quit 1
+    end
   end
   * vectors made while the transient plot is current go with it, so the bounds are set by index
   if f lt target

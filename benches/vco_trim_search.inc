@@ -39,6 +39,14 @@ if ceiling[1] > fmaxdef
   let fmaxdef = ceiling[1]
 end
 let fmax = ceiling[2]
+if vecmin(ceiling) le 0
+  echo "error: no ceiling in run 0, 1 or 2"
+  quit 1
+end
+if f0 le 0 | f0u le 0
+  echo "error: no free-running frequency"
+  quit 1
+end
 
 echo "f0_mhz = $&f0"
 echo "trim_code = $&best"

@@ -41,7 +41,8 @@ def ring_phase(ring_edges, times):
 
 
 def codes_at(waves, vdd, times):
-    weight = 2 * np.interp(times, waves["time"], waves["v(q1)"]) + np.interp(times, waves["time"], waves["v(q0)"])
+    time = waves["time"]
+    weight = 2 * wrdata.sample(time, waves["v(q1)"], times) + wrdata.sample(time, waves["v(q0)"], times)
     return np.rint(weight / vdd).astype(int)
 
 
@@ -79,6 +80,10 @@ def measure(waves, params):
 
     # MEAN CODE
     start = clock[np.searchsorted(clock, tsettle - period / 100)]
+    end = start + CYCLES * period
+    if end > time[-1]:
+        raise ValueError(f"the run stops at {1e9 * time[-1]:.2f} ns, "
+                         f"before the {CYCLES}-cycle window ends at {1e9 * end:.2f} ns")
     window = start + period * np.arange(CYCLES) + READ_DELAY
     codes = codes_at(waves, vdd, window)
     if np.any((codes < 0) | (codes > 3)):
@@ -87,7 +92,7 @@ def measure(waves, params):
     figures = {"mean_code": mean_code, "error_pct_fs": 100 * abs(mean_code - (1.5 + 3 * vin)) / 1.5}
 
     # SUPPLY POWER
-    inside = (time >= start) & (time <= start + CYCLES * period)
+    inside = (time >= start) & (time <= end)
     figures["power_mw"] = -np.mean(waves["vdd#branch"][inside]) * vdd * 1e3
 
     # INTEGRATOR AFTER RESET
@@ -95,9 +100,9 @@ def measure(waves, params):
     window_mean = np.mean(vdiff[inside])
     after = clock[clock > trelease]
     settle = after[SETTLE_FIRST - 1:SETTLE_LAST]
-    figures["vout_release_mv"] = 1e3 * abs(np.interp(trelease - 1e-9, time, vdiff))
-    figures["vout_settle_mv"] = 1e3 * np.max(np.abs(np.interp(settle, time, vdiff) - window_mean))
-    figures["vout_window_mv"] = 1e3 * np.max(np.abs(np.interp(window - READ_DELAY, time, vdiff) - window_mean))
+    figures["vout_release_mv"] = 1e3 * abs(wrdata.sample(time, vdiff, trelease - 1e-9))
+    figures["vout_settle_mv"] = 1e3 * np.max(np.abs(wrdata.sample(time, vdiff, settle) - window_mean))
+    figures["vout_window_mv"] = 1e3 * np.max(np.abs(wrdata.sample(time, vdiff, window - READ_DELAY) - window_mean))
 
     # SLIPS AND CLIPPING
     # The advance from edge k-1 to edge k is registered on the falling edge after k and read 2.5 ns later.

@@ -36,6 +36,16 @@ def load(folder, data_name, columns, params_name, required):
     return waves, params
 
 
+def sample(time, wave, at):
+    """wave at the times in at, which must all lie inside the record."""
+    at = np.asarray(at, dtype=float)
+    outside = at[(at < time[0]) | (at > time[-1])]
+    if outside.size:
+        raise ValueError(f"read at {1e9 * outside[-1]:.2f} ns, outside the record "
+                         f"({1e9 * time[0]:.2f} to {1e9 * time[-1]:.2f} ns)")
+    return np.interp(at, time, wave)
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -235,3 +235,14 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        the spread (the reference's bias, the ring's mirrors or the pair's tails) has not been
        separated. Row vco_f0 runs without mismatch, so it does not show this.
      - the model bench's trim scan (trim_code and f0_mhz of each sample); not covered by a row
+   * - 26
+     - A modulator_dc run that stops early, at 1.5 us instead of 2.02 us, still gives figures:
+       np.interp holds the last sample for every read past the end of the data, so the
+       128-cycle window from 725 ns reads the last code about 50 times. A synthetic record
+       whose window mean is 1.60 codes gave 1.37 when cut at 1.5 us.
+     - serious
+     - The readout fails unless the run covers the whole window, and every read of a code or
+       of the integrator goes through one sampler of the shared loader (``wrdata.sample``),
+       which fails on a time outside the record. The readout then exits 1 and prints no figure.
+     - ``tests/test_modulator_readout.py::test_run_stopped_early_gives_no_figure`` and every
+       modulator_dc run

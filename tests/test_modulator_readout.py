@@ -151,6 +151,18 @@ def test_logic_that_did_not_run_gives_no_figure(tmp_path):
     assert "reset" in result.stderr
 
 
+def test_run_stopped_early_gives_no_figure(tmp_path):
+    # the 128-cycle window from 725 ns needs the run to 2005 ns
+    data, _, _ = waves()
+    write(tmp_path, data[data[:, 0] <= 1.5e-6])
+    with pytest.raises(ValueError, match="stops at 1500.00 ns"):
+        measure(tmp_path)
+    result = run(tmp_path)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "window ends at 2005" in result.stderr
+
+
 def test_missing_file_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0

@@ -13,6 +13,8 @@ PARAMS = ("vin", "vdd", "trelease", "tsettle", "period")
 CYCLES = 128
 CODE_OFFSET = 14       # advance in phase steps that gives code 0
 STEPS = 8              # phase steps a ring cycle
+PHASES = 32            # phase states of the logic, 2-bit count by 8 steps
+NEAR_EDGE = 0.05       # step; a phase this close to a step edge may be read on either side
 READ_DELAY = 2.5e-9    # q changes just after the falling edge
 RESET_CHECK = 8        # codes before release that must show the reset pattern
 FOLLOW_AFTER = 3       # clocks after release before the codes follow the ring
@@ -67,6 +69,44 @@ def advances(waves, vdd, edges, period):
     return ring_phase(ring, edges) - ring_phase(ring, edges - period)
 
 
+def logic_code(difference):
+    """The code that the logic forms from a phase difference in whole steps, clamped as it clamps."""
+    excess = (np.asarray(difference) - CODE_OFFSET) % PHASES
+    return np.where(excess < 4, excess, np.where(excess < 18, 3, 0))
+
+
+def judge_codes(phase, read):
+    """Slipped and unjudged codes, where read[k] is formed from the true phases phase[k] and phase[k + 1].
+
+    A code slips when it is more than one away from the code of the floored phases. A phase within
+    NEAR_EDGE of a step edge can be read on either side, so the codes that it forms are not judged.
+    """
+    phase = np.asarray(phase, dtype=float)
+    read = np.asarray(read)
+    if phase.ndim != 1 or len(phase) != len(read) + 1:
+        raise ValueError(f"{len(read)} codes need {len(read) + 1} phases, not {len(phase)}")
+    due = logic_code(np.diff(np.floor(phase)).astype(int))
+    near = np.abs(phase - np.rint(phase)) <= NEAR_EDGE
+    unjudged = near[:-1] | near[1:]
+    return ~unjudged & (np.abs(read - due) > 1), unjudged
+
+
+def follow_ring(waves, vdd, clock, trelease, period):
+    """Clock edges after release at which the codes follow the ring, the advance over each, and its verdicts.
+
+    The advance from edge k-1 to edge k is registered on the falling edge after k and read 2.5 ns later.
+    """
+    time = waves["time"]
+    ring = rising_edges(time, waves["v(xdut.ph0)"], vdd / 2)
+    edges = clock[clock > trelease][FOLLOW_AFTER - 1:]
+    edges = edges[edges < time[-1] - period]
+    followed = edges[1:]
+    advance = ring_phase(ring, followed) - ring_phase(ring, followed - period)
+    read = codes_at(waves, vdd, followed + period / 2 + READ_DELAY)
+    slipped, unjudged = judge_codes(ring_phase(ring, edges), read)
+    return followed, advance, slipped, unjudged
+
+
 def measure(waves, params):
     time = waves["time"]
     vdd, vin, period = params["vdd"], params["vin"], params["period"]
@@ -105,13 +145,9 @@ def measure(waves, params):
     figures["vout_window_mv"] = 1e3 * np.max(np.abs(wrdata.sample(time, vdiff, window - READ_DELAY) - window_mean))
 
     # SLIPS AND CLIPPING
-    # The advance from edge k-1 to edge k is registered on the falling edge after k and read 2.5 ns later.
-    followed = after[FOLLOW_AFTER:]
-    followed = followed[followed < time[-1] - period]
-    advance = advances(waves, vdd, followed, period)
-    expected = np.clip(advance - CODE_OFFSET, 0, 3)
-    read = codes_at(waves, vdd, followed + period / 2 + READ_DELAY)
-    figures["slips"] = int(np.sum(np.abs(read - expected) > 1))
+    _, advance, slipped, unjudged = follow_ring(waves, vdd, clock, trelease, period)
+    figures["slips"] = int(slipped.sum())
+    figures["near_edge_codes"] = int(unjudged.sum())
     clipped = np.nonzero((advance < CODE_OFFSET) | (advance > CODE_OFFSET + 4))[0]
     figures["last_clipped_cycle"] = int(clipped[-1] + 1 + FOLLOW_AFTER) if len(clipped) else 0
     figures["max_advance"] = float(advance.max())

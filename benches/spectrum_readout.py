@@ -10,7 +10,7 @@ sys.path.insert(0, HERE)
 from model import loop  # noqa: E402
 from model.spectrum import band_power_dbfs, harmonic_dbc, sndr_db  # noqa: E402
 import wrdata  # noqa: E402
-from modulator_readout import CODE_OFFSET, FOLLOW_AFTER, READ_DELAY, RESET_CHECK, codes_at, ring_phase, rising_edges  # noqa: E402
+from modulator_readout import CODE_OFFSET, READ_DELAY, RESET_CHECK, codes_at, follow_ring, rising_edges  # noqa: E402
 
 DATA_NAME = "spectrum.txt"
 PARAMS_NAME = "spectrum_params.txt"
@@ -70,15 +70,10 @@ def measure(waves, params):
     figures = spectral_figures(codes, tone_bin)
 
     # SLIPS AND CLIPPING
-    ring = rising_edges(time, waves["v(xdut.ph0)"], vdd / 2)
-    after = clock[clock > trelease]
-    followed = after[FOLLOW_AFTER:]
-    followed = followed[followed < time[-1] - period]
-    advance = ring_phase(ring, followed) - ring_phase(ring, followed - period)
-    expected = np.clip(advance - CODE_OFFSET, 0, 3)
-    read = codes_at(waves, vdd, followed + period / 2 + READ_DELAY)
+    followed, advance, slipped, unjudged = follow_ring(waves, vdd, clock, trelease, period)
     in_record = followed >= clock[start]
-    figures["slips"] = int(np.sum(np.abs(read - expected) > 1))
+    figures["slips"] = int(slipped.sum())
+    figures["near_edge_codes"] = int(unjudged.sum())
     figures["clipped_in_record"] = int(np.sum(((advance < CODE_OFFSET) | (advance >= CODE_OFFSET + 4)) & in_record))
     figures["min_advance"] = float(advance[in_record].min())
     figures["max_advance"] = float(advance[in_record].max())

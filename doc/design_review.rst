@@ -246,3 +246,27 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        which fails on a time outside the record. The readout then exits 1 and prints no figure.
      - ``tests/test_modulator_readout.py::test_run_stopped_early_gives_no_figure`` and every
        modulator_dc run
+   * - 27
+     - The slip count compared each code with the real-valued ring advance, one code either
+       way. The logic's step boundaries lie up to about 0.7 step from the steps that the
+       readout takes from ph0, so a phase read one step off can count. The one slip of the
+       code-5 spectrum record is such a read.
+     - moderate
+     - The due code is formed from the floored true phases at the two sampling edges, minus
+       14 and clamped as the logic clamps, and a slip is a code two or more away from it.
+       A code is not judged when either phase lies within 0.05 step of a step edge. The
+       modulator and spectrum readouts share one implementation (``follow_ring``).
+     - ``tests/test_modulator_readout.py::test_slip_verdicts``,
+       ``test_near_edge_band_is_a_twentieth_of_a_step``,
+       ``test_code_clamped_as_the_logic_clamps``,
+       ``test_read_right_at_a_step_edge_is_no_slip`` and
+       ``test_whole_ring_cycle_slip_counts`` (cases in ``tests/cases/slips/``), row count_slips
+   * - 28
+     - The trim search started its frequencies at vector(8) - 1 (-1 to 6) and the ceiling
+       runs at vector(3) (0 to 2), so a ring that did not oscillate could leave a ceiling of
+       2 MHz and the deck would still print it and pass.
+     - moderate
+     - Every element starts at -1, and the decks quit with an error line when a frequency,
+       ceiling or supply power is not positive. The trim code itself may be 0.
+     - ``vco_trim`` of both configurations, and a scratch copy of the tt deck with the
+       ceiling's measurements moved past the end of the run, which quit with "no ceiling"

@@ -1,5 +1,6 @@
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,7 @@ import modulator_readout as readout
 SCRIPT = readout.__file__
 STOP = 2040e-9
 GRID = 50e-12
+CASES = Path(__file__).resolve().parent / "cases" / "slips"
 
 
 def constant(frequency):
@@ -120,6 +122,128 @@ def test_codes_one_clock_late_are_slips(tmp_path):
     _, _, codes = waves(stepping_ring)
     assert slips(tmp_path, stepping_ring, codes[:1] + codes[:-1]) >= 1
     assert slips(tmp_path, stepping_ring, codes) == 0
+
+
+# SLIPS AGAINST THE FLOORED PHASES
+def slip_case(name):
+    """Phases at consecutive sampling edges, the code read over each clock, and its verdict."""
+    lines = (CASES / name).read_text().split("\n")
+    assert lines[0].split() == ["phase", "code", "verdict"]
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    phase = np.array([float(row[0]) for row in rows])
+    code = np.array([int(row[1]) for row in rows[1:]])
+    verdict = [row[2] for row in rows[1:]]
+    return phase, code, verdict
+
+
+def verdicts(phase, code):
+    slipped, unjudged = readout.judge_codes(phase, code)
+    return ["slip" if s else "skip" if u else "ok" for s, u in zip(slipped, unjudged)]
+
+
+@pytest.mark.parametrize("name", ["step_edge.txt", "quantizer_error.txt", "whole_cycle.txt", "near_edge.txt"])
+def test_slip_verdicts(name):
+    phase, code, verdict = slip_case(name)
+    assert verdicts(phase, code) == verdict
+
+
+def test_near_edge_band_is_a_twentieth_of_a_step(monkeypatch):
+    # at 0.1 step the 0.07 reads of near_edge.txt would be skipped, at 0.025 the 0.03 reads judged
+    phase, code, _ = slip_case("near_edge.txt")
+    monkeypatch.setattr(readout, "NEAR_EDGE", 0.1)
+    assert verdicts(phase, code).count("slip") == 0
+    monkeypatch.setattr(readout, "NEAR_EDGE", 0.025)
+    assert verdicts(phase, code).count("slip") == 8
+
+
+@pytest.mark.parametrize("difference, code", [(0, 0), (13, 0), (14, 0), (15, 1), (16, 2), (17, 3), (18, 3),
+                                              (31, 3), (32, 0), (46, 0), (47, 1), (-1, 3)])
+def test_code_clamped_as_the_logic_clamps(difference, code):
+    # the logic differences the phase modulo 32 and reads 18 to 31 above the offset as below it
+    assert readout.logic_code(difference) == code
+
+
+def test_phases_and_codes_must_pair():
+    with pytest.raises(ValueError, match="phases"):
+        readout.judge_codes([100.5, 115.5], [1, 1])
+
+
+def sloped(ring_cycles, codes):
+    """Waveforms with sloped clock and ph0 edges, so the readout places every crossing exactly."""
+    data, edges, _ = waves(ring_cycles, codes=codes)
+    time = data[:, 0]
+    share = (time - FIRST_EDGE) % PERIOD
+    data[:, 1] = np.where(time < FIRST_EDGE, 0.0, VDD * np.clip(np.minimum(share, 5.5e-9 - share) / 0.5e-9, 0, 1))
+    cycle = ring_cycles(time) % 1
+    data[:, 2] = VDD * np.clip(np.minimum(cycle, 0.65 - cycle) / 0.15, 0, 1)
+    return data, edges
+
+
+def logic_codes(edges, reads):
+    """Codes that the logic forms from its phase reads at each clock edge, after the reset pattern."""
+    return [1 + k % 2 if edge < RELEASE else int(readout.logic_code(reads[k] - reads[k - 1]))
+            for k, edge in enumerate(edges)]
+
+
+def edge_phases(ring_cycles):
+    """True phase in steps at every clock edge as the readout finds it, and the sampling edges."""
+    data, edges = sloped(ring_cycles, [1] * 200)
+    time, clk, ph0 = data[:, 0], data[:, 1], data[:, 2]
+    clock = readout.rising_edges(time, clk, VDD / 2)
+    ring = readout.rising_edges(time, ph0, VDD / 2)
+    assert len(clock) == len(edges)
+    inside = (clock > ring[0]) & (clock < ring[-1])
+    phase = np.full(len(edges), np.nan)
+    phase[inside] = readout.ring_phase(ring, clock[inside])
+    return phase, edges
+
+
+def record_slips(folder, ring_cycles, reads):
+    _, edges = edge_phases(ring_cycles)
+    data, _ = sloped(ring_cycles, logic_codes(edges, reads))
+    write(folder, data)
+    return measure(folder)
+
+
+def test_read_right_at_a_step_edge_is_no_slip(tmp_path, monkeypatch):
+    # 15.98 steps a clock with the phase 0.001 step past a step edge at 1005.25 ns: the logic reads that
+    # edge one step low and the next, 0.019 step under an edge, one step high, so one code is 3 where 1 is due
+    frequency = 15.98 / 8 / PERIOD
+    target = 1005.25e-9
+    offset = (np.ceil(8 * (frequency * target - 0.075)) + 0.001) / 8 + 0.075 - frequency * target
+    ring = lambda time: frequency * time + offset
+    phase, edges = edge_phases(ring)
+    at = int(np.argmin(np.abs(edges + 0.25e-9 - target)))
+    assert phase[at] - np.floor(phase[at]) == pytest.approx(0.001, abs=1e-6)
+    reads = np.floor(np.nan_to_num(phase)).astype(int)
+    reads[at] -= 1
+    reads[at + 1] += 1
+    figures = record_slips(tmp_path, ring, reads)
+    assert figures["slips"] == 0
+    assert figures["near_edge_codes"] >= 3
+
+    # without the band the code of 3 counts
+    monkeypatch.setattr(readout, "NEAR_EDGE", 0.0)
+    assert measure(tmp_path)["slips"] == 1
+
+
+@pytest.mark.parametrize("jumps, slips", [((8, 0), 1), ((0, -8), 1), ((8, -8), 2)])
+def test_whole_ring_cycle_slip_counts(tmp_path, jumps, slips):
+    # 15.5 steps a clock a quarter step off the edges: the count jumps by a ring cycle at one edge where
+    # 15 steps are due (code 3 for 1) and back at another where 16 are due (code 0 for 2)
+    frequency = 15.5 / 8 / PERIOD
+    ring = lambda time: frequency * time + 0.25 / 8
+    phase, edges = edge_phases(ring)
+    reads = np.floor(np.nan_to_num(phase)).astype(int)
+    due = np.diff(reads)
+    up = np.nonzero((edges[1:] > 800e-9) & (due == 15))[0][0] + 1
+    down = np.nonzero((edges[1:] > 1300e-9) & (due == 16))[0][0] + 1
+    assert np.min(np.abs(phase[up:] - np.rint(phase[up:]))) > 0.2
+    reads[up:] += jumps[0]
+    reads[down:] += jumps[1]
+    figures = record_slips(tmp_path, ring, reads)
+    assert figures["slips"] == slips
+    assert figures["near_edge_codes"] == 0
 
 
 def test_last_clipped_cycle(tmp_path):

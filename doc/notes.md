@@ -185,3 +185,10 @@ Fix: the four ring decks include benches/ring_start.inc, which holds the ring's 
 The model_sndr row moves the trimmed ring's curve to 185 and 215 MHz, and those cases set its figure. To see whether the transistors lose as much there, the spectrum record was run at tt with trim code 5, which leaves the ring at 214.7 MHz (`make spectrum-code5` at 5cbd781, doc/runs/spectrum_code5.txt, extracted VCO core, 59.3 CPU minutes), and set beside the model of tt with its ring moved to 214.70 MHz (`make model-compare-code5`, doc/runs/model_vs_spectrum_code5.txt). SNDR agrees within 0.34 dB (59.55 on the transistors against 59.90), H2 within 0.45 dB and H3 within 2.74 dB, so the loss at the edge is the circuit's and not the model's. With the ring at 194 MHz (code 3, the record of e4914f4 with its older DAC) the transistors gave 58.66 dB; the DAC's charge error a toggle was 0.00087 code then against 0.00034 now.
 
 The band noise from 0.6 to 1.25 MHz is 5.6 dB higher on the transistors (-65.57 against -71.17 dBFS), and 5 to 10 MHz 3.1 dB higher. The transistor spectrum rises from about 1.07 MHz (bins 22 and 24 to 27 at -66 to -71 dBc, against -75 to -90 dBc in the model) and meets the model again by 1.37 MHz; below 1 MHz it lies under the model, whose .noise estimate the transistors lack. The record holds one slip (a phase read one step off at record indices 1276 and 1277, codes 0 and 2 where 1 and 1 were due); with those two codes set right the band noise moves by 0.7 dB only, so the slip is not the cause. What was looked at: the spectrum of the transistor codes bin by bin against the model with and without noise, and the slip. Cause not found; the model's ideal phase-step boundaries and the code-4 curve that it moves to 214.7 MHz (Kvco and bend of code 5 were not measured) are the first suspects, and neither was tried.
+
+## Count slips in the spectrum records
+
+The slip count used to compare each code with the ring's real-valued advance and allowed one code either way. The logic's step boundaries do not sit on the readout's steps, which it takes from the ph0 crossings. In the modulator_dc run of fecce3c (tt, -0.3 V) the codes match the floored phases only if the boundaries are placed about 0.5 step later, and even then 22 of 158 codes are one off, with the boundary of one fine state about 0.2 step later than the others. One code either side of the real advance therefore leaves no margin, and a phase read one step off near such a boundary can count. The readout now forms the due code from the floored true phases at the two sampling edges, minus 14 and clamped as the logic clamps, counts a slip only when the read code is two or more away, and does not judge a code when either phase lies within 0.05 step of a step edge (`near_edge_codes`, 36 of 158 codes in that run).
+
+- Code-5 record (doc/runs/spectrum_code5.txt, 5cbd781). We ran it again at fecce3c, whose modulator decks are those of 5cbd781, and got the same figures to the last digit (59.5526 dB SNDR). The codes 0 and 2 at record indices 1276 and 1277 share one sampling edge, at 13.485 us, where the readout places the ring 0.68 step past a step edge. The logic read that edge one step low, and the real advances of 14.95 and 14.98 steps put the second code 1.02 above its real-valued due code, so the old count gave one slip. Against the floored phases both codes are one off, as are 1174 of the 2078 codes after release, and none is two or more off. The new count gives 0 slips, with 414 codes not judged. It is not a count slip.
+- Record of e4914f4 (doc/runs/spectrum.txt). The record holds the figures alone (slips 1, advances 14.25 to 16.73 steps, no clipped code), not the codes or the waveform, and that commit's DAC differs from the present one, so its run cannot be repeated at fecce3c. Which code counted, and whether it was a one-step read of the kind above or a whole ring cycle, would need the waveform of that run, which no committed record holds. It was not run again here.

@@ -6,7 +6,7 @@ let f0u = freq[default]
 
 * CEILING
 * Runs 0 and 1 hold the default code with the control at either rail, run 2 code 7, the fastest, at the upper rail.
-let ceiling = vector(3)
+let ceiling = -1 * unitvec(3)
 foreach run 0 1 2
   let pick = default
   if $run = 2
@@ -39,6 +39,14 @@ if ceiling[1] > fmaxdef
   let fmaxdef = ceiling[1]
 end
 let fmax = ceiling[2]
+if vecmin(ceiling) le 0
+  echo "error: no ceiling in run 0, 1 or 2"
+  quit 1
+end
+if f0 le 0 | f0u le 0
+  echo "error: no free-running frequency"
+  quit 1
+end
 
 echo "f0_mhz = $&f0"
 echo "trim_code = $&best"

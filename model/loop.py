@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field, replace
 
 import numpy as np
+from scipy.linalg import expm
 
 # LOOP CONSTANTS
 FS_HZ = 100e6
@@ -29,7 +30,9 @@ class LoopParameters:
     curvature: tuple = (0.0, 0.0)    # (k2 Hz/V^2, k3 Hz/V^3)
     unit_weights: tuple = (1.0, 1.0, 1.0)
     g_leak: float = 0.0              # S, differential; finite OTA gain leaks C_f
-    ota_tau: float = 0.0             # s, lag of the amplifier on the control voltage
+    ota_tau: float = 0.0             # s, amplifier's lag 1 + ota_tau s + ota_tau2 s^2 on the control
+    ota_tau2: float = 0.0            # s^2
+    vco_lag: float = 0.0             # s, first-order lag of the ring on its control
     vref: float = 0.5
     r_ref_ratio: float = 3.0         # R_ref = 3 R_in
     input_noise_vrms: float = 0.0    # differential input-referred noise over the whole Nyquist band
@@ -90,8 +93,7 @@ def dwa_select(code, pointer):
 
 @dataclass
 class LoopState:
-    integrator_v: float = 0.0    # differential voltage on C_f
-    control_v: float = 0.0       # differential control after the amplifier's lag
+    path: list = None            # states of the control path, C_f voltage first; None is all zero
     phase: float = 0.0           # ring phase in steps, continuous
     last_count: int = 0          # floor of the phase at the previous clock
     pointer: int = 0
@@ -100,11 +102,83 @@ class LoopState:
     history: list = field(default_factory=list)
 
 
+class ControlPath:
+    """Integrator, amplifier lag and ring lag as one linear system, driven by the net input current.
+
+    The states are the voltage on C_f, then one or two of the amplifier's lag and one of the ring's.
+    The current is held over each interval, so the interval's transition is exact. The second-order
+    lag is kept in time-scaled form, since its plain derivative state is 1e9 times larger than the others.
+    """
+
+    def __init__(self, p: LoopParameters):
+        if not p.c_f > 0 or p.g_leak < 0 or p.ota_tau < 0 or p.ota_tau2 < 0 or p.vco_lag < 0:
+            raise ValueError("C_f must be positive and the leak and lags at zero or above")
+        sections = 1 + (2 if p.ota_tau2 > 0 else 1 if p.ota_tau > 0 else 0) + (1 if p.vco_lag > 0 else 0)
+        a = np.zeros((sections, sections))
+        b = np.zeros(sections)
+        a[0, 0] = -p.g_leak / p.c_f
+        b[0] = 1.0 / p.c_f
+        # the amplifier's input is the C_f voltage plus the current through R_z
+        out, out_current = np.eye(sections)[0], p.r_z
+        k = 1
+        if p.ota_tau2 > 0:
+            rate = 1.0 / np.sqrt(p.ota_tau2)
+            a[k, k + 1] = rate
+            a[k + 1] += rate * out
+            b[k + 1] += rate * out_current
+            a[k + 1, k] -= rate
+            a[k + 1, k + 1] -= p.ota_tau * rate ** 2
+            out, out_current = np.eye(sections)[k], 0.0
+            k += 2
+        elif p.ota_tau > 0:
+            a[k] += out / p.ota_tau
+            b[k] += out_current / p.ota_tau
+            a[k, k] -= 1.0 / p.ota_tau
+            out, out_current = np.eye(sections)[k], 0.0
+            k += 1
+        if p.vco_lag > 0:
+            a[k] += out / p.vco_lag
+            b[k] += out_current / p.vco_lag
+            a[k, k] -= 1.0 / p.vco_lag
+            out, out_current = np.eye(sections)[k], 0.0
+        self.size = sections
+        self.augmented = np.zeros((sections + 1, sections + 1))
+        self.augmented[:sections, :sections] = a
+        self.augmented[:sections, sections] = b
+        self.output, self.output_current = out, out_current
+        self.cache = {}
+
+    def interval(self, duration):
+        """Transition over duration, and the control at the Gauss-Legendre nodes."""
+        found = self.cache.get(duration)
+        if found is None:
+            n = self.size
+            whole = expm(self.augmented * duration)
+            parts = [expm(self.augmented * duration * x) for x in _GL_X]
+            rows = np.array([self.output @ part[:n, :n] for part in parts])
+            gains = np.array([self.output @ part[:n, n] + self.output_current for part in parts])
+            found = (whole[:n, :n].copy(), whole[:n, n].copy(), rows, gains)
+            if len(self.cache) < 64:
+                self.cache[duration] = found
+        return found
+
+    def control(self, states, current):
+        return float(self.output @ np.asarray(states, dtype=float) + self.output_current * current)
+
+
 class Loop:
-    def __init__(self, parameters: LoopParameters):
+    """The loop over one or more lanes that share every parameter but the ring's centre and the seed."""
+
+    def __init__(self, parameters: LoopParameters, centres=None, seeds=None):
         self.p = parameters
-        self.rng = np.random.default_rng(parameters.seed)
+        self.centres = np.atleast_1d(np.asarray(parameters.f_centre if centres is None else centres, dtype=float))
+        seeds = [parameters.seed] * self.centres.size if seeds is None else list(seeds)
+        if len(seeds) != self.centres.size:
+            raise ValueError("one seed a lane expected")
+        self.rngs = [np.random.default_rng(seed) for seed in seeds]
+        self.rng = self.rngs[0]
         self.weights = np.asarray(parameters.unit_weights, dtype=float)
+        self.path = ControlPath(parameters)
 
     def frequency(self, control_v):
         k2, k3 = self.p.curvature
@@ -112,80 +186,127 @@ class Loop:
 
     def dac_level(self, selected):
         """Effective code of a DAC pattern: selected units pull vgp, the rest vgn."""
-        on = self.weights[selected].sum() if selected else 0.0
-        return on + (UNITS - self.weights.sum()) / 2
+        on = self.weights[list(selected)].sum() if len(selected) else 0.0
+        return float(on + (UNITS - self.weights.sum()) / 2)
 
     def count(self, phase):
         """Whole steps of phase as the flip-flops see them, with each boundary moved by its offset."""
-        cycle, fine = divmod(phase, STEPS_PER_CYCLE)
+        cycle, fine = np.divmod(np.asarray(phase, dtype=float), STEPS_PER_CYCLE)
         edges = np.arange(STEPS_PER_CYCLE) + np.asarray(self.p.boundaries, dtype=float)
-        state = int(np.searchsorted(edges, fine, side="right")) - 1
-        return int(cycle) * STEPS_PER_CYCLE + state
+        state = np.searchsorted(edges, fine, side="right") - 1
+        counts = cycle.astype(int) * STEPS_PER_CYCLE + state
+        return int(counts) if counts.ndim == 0 else counts
 
-    def advance_half(self, state, u, duration):
-        """Integrate over one interval in which the DAC level and input are held.
+    def advance_half(self, lanes, current, duration):
+        """Integrate over one interval in which the DAC level and input are held."""
+        p = self.p
+        transition, drive, rows, gains = self.path.interval(duration)
+        control = rows @ lanes["path"] + gains[:, None] * current
+        k2, k3 = p.curvature
+        frequency = self.centres + control * (p.kvco + control * (k2 + control * k3))
+        lanes["path"] = transition @ lanes["path"] + drive[:, None] * current
+        lanes["phase"] += STEPS_PER_CYCLE * duration * (_GL_W @ frequency)
 
-        The control follows x(t) = v + slope t + i R_z through the amplifier's first-order lag.
+    def interval(self, lanes, level, start, stop, held):
+        """Advance from start to stop within a period, with the path held at zero until held.
+
+        While reset shorts the integrator the ring runs at zero control.
+        """
+        if stop <= start:
+            return
+        if held > start:
+            lanes["path"][:] = 0.0
+            lanes["phase"] += STEPS_PER_CYCLE * (min(stop, held) - start) * self.centres
+            start = min(stop, held)
+        if stop > start:
+            current = 2 * self.p.unit_current * (level - lanes["dac_level"])
+            self.advance_half(lanes, current, stop - start)
+
+    def run(self, u, state=None, reset_cycles=0, idle_cycles=0, release=0.0):
+        """Run the loop over the input levels u (codes, one row a lane); returns the codes.
+
+        Reset clears the control path at the end of each of reset_cycles and holds it for release
+        of a period into the next, with the ring at zero control, and the codes keep the reset pattern for idle_cycles more, as the logic's synchronizer does.
         """
         p = self.p
-        current = 2 * p.unit_current * (u - state.dac_level)
-        slope = (current - p.g_leak * state.integrator_v) / p.c_f
-        times = _GL_X * duration
-        target = state.integrator_v + current * p.r_z
-        if p.ota_tau > 0:
-            start = state.control_v - target + slope * p.ota_tau
-            control = target + slope * (times - p.ota_tau) + start * np.exp(-times / p.ota_tau)
-            state.control_v = target + slope * (duration - p.ota_tau) + start * np.exp(-duration / p.ota_tau)
-        else:
-            control = target + slope * times
-            state.control_v = target + slope * duration
-        state.phase += STEPS_PER_CYCLE * duration * float(np.dot(_GL_W, self.frequency(control)))
-        state.integrator_v += slope * duration
-
-    def run(self, u, state=None, reset_cycles=0):
-        """Run the loop over the sequence of input levels u (codes); returns the codes."""
-        p = self.p
-        state = state or LoopState()
         u = np.asarray(u, dtype=float)
-        codes = np.empty(len(u), dtype=int)
-        noise = np.zeros(len(u))
-        if p.input_noise_vrms > 0:
-            noise = 3.0 * p.input_noise_vrms * self.rng.standard_normal(len(u))
+        single = u.ndim == 1
+        u = np.atleast_2d(u)
+        count_lanes, length = u.shape
+        if count_lanes != self.centres.size:
+            raise ValueError(f"{count_lanes} input rows for {self.centres.size} lanes")
+        if not 0.0 <= release < 1.0 or idle_cycles < 0:
+            raise ValueError("release must lie within one period and idle_cycles at zero or above")
+        if p.jitter_s > 0 and count_lanes > 1:
+            raise ValueError("clock jitter runs one lane at a time")
+        state = state or LoopState()
+        lanes = {
+            "path": np.zeros((self.path.size, count_lanes)) if state.path is None
+            else np.array(state.path, dtype=float).reshape(self.path.size, -1) * np.ones(count_lanes),
+            "phase": np.full(count_lanes, float(state.phase)),
+            "dac_level": np.full(count_lanes, float(state.dac_level)),
+        }
+        last_count = np.full(count_lanes, int(state.last_count))
+        pointer = np.full(count_lanes, int(state.pointer))
+        unit = np.arange(UNITS)
+        mask = np.zeros((count_lanes, UNITS), dtype=bool)
+        mask[:, list(state.selected)] = True
+
+        noise = np.zeros((count_lanes, length))
+        jitter = np.zeros(length)
+        for k, rng in enumerate(self.rngs):
+            if p.input_noise_vrms > 0:
+                noise[k] = 3.0 * p.input_noise_vrms * rng.standard_normal(length)
+            if p.jitter_s > 0:
+                jitter = p.jitter_s * rng.standard_normal(length)
+        levels = u + noise
+
+        codes = np.empty((count_lanes, length), dtype=int)
         clipped = 0
         # The DAC level of the last code takes over dac_delay after the edge that sampled it,
         # and clock jitter moves that edge.
-        pending = state.dac_level
+        pending = lanes["dac_level"].copy()
         delay = min(max(p.dac_delay, 0.0), 1.0) * PERIOD
-        jitter = p.jitter_s * self.rng.standard_normal(len(u)) if p.jitter_s > 0 else np.zeros(len(u))
-        for n in range(len(u)):
-            level = u[n] + noise[n]
+        bent = any(p.boundaries)
+        offset = (UNITS - self.weights.sum()) / 2
+        for n in range(length):
+            level = levels[:, n]
             edge = min(max(delay + jitter[n], 0.0), PERIOD)
-            if edge > 0:
-                self.advance_half(state, level, edge)
-            state.dac_level = pending
+            held = release * PERIOD if n == reset_cycles else 0.0
+            self.interval(lanes, level, 0.0, edge, held)
+            lanes["dac_level"] = pending
             if edge < PERIOD:
-                self.advance_half(state, level, (PERIOD - edge) / 2)
-                self.advance_half(state, level, (PERIOD - edge) / 2)
-            count = self.count(state.phase) if any(p.boundaries) else int(np.floor(state.phase))
-            raw = (count - state.last_count) % 32 - FIXED_COUNT
-            code = clip_code(count - state.last_count)
-            clipped += raw != code
-            state.last_count = count
+                middle = (PERIOD + edge) / 2
+                self.interval(lanes, level, edge, middle, held)
+                self.interval(lanes, level, middle, PERIOD, held)
+            count = self.count(lanes["phase"]) if bent else np.floor(lanes["phase"]).astype(int)
+            raw = (count - last_count) % 32 - FIXED_COUNT
+            code = np.clip(raw, 0, CODE_MAX)
+            clipped += int(np.sum(raw != code))
+            last_count = count
             if n < reset_cycles:
-                state.integrator_v = 0.0
-                state.control_v = 0.0
-                code = 1 + (n % 2)
-            selected, state.pointer = dwa_select(code, state.pointer)
-            pending = self.dac_level(selected)
+                lanes["path"][:] = 0.0
+            if n < reset_cycles + idle_cycles:
+                # the logic's reset pattern: code 2 from pointer 1, else code 1
+                code = np.where(pointer == 1, 2, 1)
+            selected = (unit[None, :] - pointer[:, None]) % UNITS < code[:, None]
+            pointer = (pointer + code) % UNITS
+            pending = selected @ self.weights + offset
             if p.toggle_error:
-                pending += p.toggle_error * len(set(selected) ^ set(state.selected))
-            state.selected = tuple(selected)
+                pending = pending + p.toggle_error * np.sum(selected ^ mask, axis=1)
+            mask = selected
             if delay == 0 and p.jitter_s == 0:
-                state.dac_level = pending
-            codes[n] = code
+                lanes["dac_level"] = pending
+            codes[:, n] = code
+
         self.clipped = clipped
-        self.state = state
-        return codes
+        self.state = LoopState(path=lanes["path"][:, 0].tolist() if single else lanes["path"],
+                               phase=float(lanes["phase"][0]) if single else lanes["phase"],
+                               last_count=int(last_count[0]) if single else last_count,
+                               pointer=int(pointer[0]) if single else pointer,
+                               dac_level=float(lanes["dac_level"][0]) if single else lanes["dac_level"],
+                               selected=tuple(int(k) for k in np.nonzero(mask[0])[0]) if single else mask)
+        return codes[0] if single else codes
 
 
 def input_to_code(vin_diff):

@@ -15,6 +15,63 @@ def fit_vco(control_v, freq_hz):
     return {"f_centre": float(f0), "kvco": float(k1), "k2": float(k2), "k3": float(k3)}
 
 
+def step_lag(edges_s, step_s, before_s, settled_s, stop_s):
+    """First-order lag of the ring's frequency after a control step at step_s, from its edge times.
+
+    Lines through the settled edges before the step and after settled_s, extrapolated to the step,
+    differ in phase by (f1 - f0) tau.
+    """
+    edges = np.asarray(edges_s, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times missing, broken or not rising")
+    if not before_s < step_s < settled_s < stop_s:
+        raise ValueError("windows out of order")
+    inside = edges[(edges >= before_s) & (edges <= stop_s)]
+    index = np.arange(inside.size)
+    pre = inside < step_s
+    post = inside >= settled_s
+    if pre.sum() < 3 or post.sum() < 3:
+        raise ValueError(f"fewer than three edges before or after the step at {step_s:.4g} s")
+    slope_pre, at_pre = np.polyfit(inside[pre] - step_s, index[pre], 1)
+    slope_post, at_post = np.polyfit(inside[post] - step_s, index[post], 1)
+    if abs(slope_post / slope_pre - 1) < 1e-3:
+        raise ValueError("the ring's frequency does not move at the step")
+    tau = (at_pre - at_post) / (slope_post - slope_pre)
+    if not tau >= 0:
+        raise ValueError(f"the ring leads its control by {-tau:.3g} s")
+    return float(tau)
+
+
+# TRIM
+def nearest_code(frequency_of, target_hz, codes=8, first=3):
+    """The code whose frequency is nearest the target, the lower on a tie, by bisection on a rising f(code).
+
+    frequency_of(code) is asked only for the codes that the bisection visits. Returns the code and the
+    frequencies read.
+    """
+    read = {}
+
+    def frequency(code):
+        if code not in read:
+            read[code] = float(frequency_of(code))
+        return read[code]
+
+    low, high, code = 0, codes, first
+    while low < high:
+        if frequency(code) < target_hz:
+            low = code + 1
+        else:
+            high = code
+        code = (low + high) // 2
+    best = min(low, codes - 1)
+    if best > 0 and abs(frequency(best - 1) - target_hz) <= abs(frequency(best) - target_hz):
+        best -= 1
+    ordered = [read[k] for k in sorted(read)]
+    if np.any(np.diff(ordered) <= 0):
+        raise ValueError(f"ring frequency does not rise with the trim code: {read}")
+    return best, read
+
+
 # DAC
 def unit_weights(unit_currents_a, r_in_ohm, vref_v=0.5, ratio=3.0):
     """Each unit's current against the ideal vref / (ratio R_in) of the input resistor it must match."""
@@ -41,45 +98,72 @@ def toggle_error_codes(level_fast_a, level_slow_a, rate_fast_hz, rate_slow_hz, u
 
 
 # INTEGRATOR
-def integrator_response(freq_hz, r_z, c_f, g_leak, tau):
-    """Transimpedance from differential DAC current to differential output."""
+def integrator_response(freq_hz, r_z, c_f, g_leak, tau, tau2=0.0):
+    """Transimpedance from differential DAC current to differential output, lag 1 + tau s + tau2 s^2."""
     s = 2j * np.pi * np.asarray(freq_hz)
-    return (r_z + 1.0 / (s * c_f + g_leak)) / (1.0 + s * tau)
+    return (r_z + 1.0 / (s * c_f + g_leak)) / (1.0 + s * tau + s * s * tau2)
 
 
 def fit_integrator(freq_hz, transimpedance):
-    """R_z - 1/gm, C_f, the leak of finite gain and the amplifier's lag, fitted in log magnitude and phase."""
+    """R_z - 1/gm, C_f, the leak of finite gain and a two-pole lag, fitted in log magnitude and phase.
+
+    The lag's terms are bounded at zero, and the poles may be a complex pair. Below about 30 MHz only
+    R_z - tau/C_f is fixed, so the response must reach well above that.
+    """
     freq_hz = np.asarray(freq_hz, dtype=float)
     z = np.asarray(transimpedance, dtype=complex)
     if freq_hz.shape != z.shape or freq_hz.size < 10 or not np.all(np.isfinite(z)) or np.any(z == 0):
         raise ValueError("transimpedance points missing or broken")
     if np.any(np.diff(freq_hz) <= 0):
         raise ValueError("frequencies do not rise")
+    if freq_hz[0] > 1e3 or freq_hz[-1] < 5e7:
+        raise ValueError(f"response from {freq_hz[0]:.3g} to {freq_hz[-1]:.3g} Hz, 1 kHz to 50 MHz needed")
 
     # the circuit's sign depends on which output is called positive, so take the capacitive one
     low = np.argmin(np.abs(freq_hz - np.sqrt(freq_hz[0] * freq_hz[-1]) / 30))
     if z[low].imag > 0:
         z = -z
 
-    # starting point: capacitance from mid band, R_z from the flat part, leak from the lowest point
+    # starting point: capacitance from mid band, leak from the lowest point
     middle = np.argmin(np.abs(freq_hz - 1e5))
+    if not z[middle].imag < 0:
+        raise ValueError("the response is not capacitive in mid band")
     c_f = -1.0 / (2 * np.pi * freq_hz[middle] * z[middle].imag)
-    flat = np.argmin(np.abs(freq_hz - 2e7))
-    r_z = max(z[flat].real, 1.0)
-    g_leak = max(1.0 / abs(z[0]) - 0.0, 1e-12)
-    start = np.array([r_z, np.log(c_f), np.log(g_leak), np.log(1e-10)])
+    if not c_f > 0:
+        raise ValueError("the response is not capacitive in mid band")
+    g_leak = max(1.0 / abs(z[0]), 1e-12)
 
     def residual(x):
-        model = integrator_response(freq_hz, x[0], np.exp(x[1]), np.exp(x[2]), np.exp(x[3]))
+        model = integrator_response(freq_hz, x[0], np.exp(x[1]), np.exp(x[2]), x[3] * 1e-9, x[4] * 1e-18)
         ratio = np.log(model / z)
         return np.concatenate([ratio.real, ratio.imag])
 
-    fit = optimize.least_squares(residual, start, x_scale=[100.0, 1.0, 1.0, 1.0], max_nfev=2000)
-    if not fit.success:
-        raise ValueError(f"integrator fit failed: {fit.message}")
-    r_z, c_f, g_leak, tau = fit.x[0], *np.exp(fit.x[1:])
-    misfit = float(np.sqrt(np.mean(fit.fun ** 2)))
-    return {"r_z": float(r_z), "c_f": float(c_f), "g_leak": float(g_leak), "tau": float(tau), "misfit": misfit}
+    best = None
+    for tau in (0.1, 1.0, 4.0):
+        for tau2 in (0.0, 0.1, 1.0):
+            start = np.array([0.0, np.log(c_f), np.log(g_leak), tau, tau2])
+            fit = optimize.least_squares(residual, start, x_scale=[100.0, 1.0, 1.0, 1.0, 1.0],
+                                         bounds=([-np.inf, -np.inf, -np.inf, 0.0, 0.0], np.inf), max_nfev=2000)
+            if fit.success and (best is None or fit.cost < best.cost):
+                best = fit
+    if best is None:
+        raise ValueError("integrator fit failed")
+    r_z, c_f, g_leak = best.x[0], *np.exp(best.x[1:3])
+    misfit = float(np.sqrt(np.mean(best.fun ** 2)))
+    return {"r_z": float(r_z), "c_f": float(c_f), "g_leak": float(g_leak), "tau": float(best.x[3] * 1e-9),
+            "tau2": float(best.x[4] * 1e-18), "misfit": misfit}
+
+
+def amplifier_figures(fit, r_in_ohm):
+    """OTA DC gain and unity-gain frequency as loaded in the integrator, from the fitted leak and lag.
+
+    The leak of finite gain A0 is 1/(A0 R_in), and with a feedback factor near one the lag's first
+    term is 1/w_u.
+    """
+    if not r_in_ohm > 0 or not fit["g_leak"] > 0 or not fit["tau"] > 0:
+        raise ValueError("the fit gives no leak or no lag, so no amplifier figures")
+    gain = 1.0 / (fit["g_leak"] * r_in_ohm)
+    return {"dc_gain_db": float(20 * np.log10(gain)), "ugf_hz": float(1.0 / (2 * np.pi * fit["tau"]))}
 
 
 def input_resistance(freq_hz, from_current, from_voltage, below_hz=1e6):

@@ -51,25 +51,52 @@ def test_toggle_error_sign_and_size():
 
 
 # INTEGRATOR
+def amplifier_integrator(freq, r_z, c_f, gain, pole_hz, second_hz, r_in=25e3):
+    """Transimpedance of an op-amp integrator with a two-pole amplifier, as the circuit equations give it."""
+    s = 2j * np.pi * freq
+    amplifier = gain / ((1 + s / (2 * np.pi * pole_hz)) * (1 + s / (2 * np.pi * second_hz)))
+    feedback = r_z + 1 / (s * c_f)
+    return -feedback * amplifier / (amplifier + 1 + feedback / r_in)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
-def test_integrator_fit_recovers_a_known_response(sign):
-    freq = np.logspace(1, np.log10(30e6), 120)
-    truth = {"r_z": 540.0, "c_f": 10.9e-12, "g_leak": 2.1e-7, "tau": 3.7e-9}
-    z = sign * blocks.integrator_response(freq, **truth)
+def test_integrator_fit_recovers_a_known_amplifier(sign):
+    # 46 dB, unity gain at 200 MHz, second pole at 600 MHz; R_z 300 ohm, C_f 9.8 pF, R_in 25 kohm
+    freq = np.logspace(1, 8, 141)
+    gain = 200.0
+    z = sign * amplifier_integrator(freq, 300.0, 9.8e-12, gain, 200e6 / gain, 600e6)
     fit = blocks.fit_integrator(freq, z)
-    for name, value in truth.items():
-        assert fit[name] == pytest.approx(value, rel=0.01), name
-    assert fit["misfit"] < 1e-3
+    amplifier = blocks.amplifier_figures(fit, 25e3)
+    assert fit["r_z"] == pytest.approx(300.0, rel=0.05)
+    assert fit["c_f"] == pytest.approx(9.8e-12, rel=0.01)
+    assert amplifier["dc_gain_db"] == pytest.approx(20 * np.log10(gain), abs=0.3)
+    assert amplifier["ugf_hz"] == pytest.approx(200e6, rel=0.05)
+    assert fit["tau2"] == pytest.approx(1 / (4 * np.pi ** 2 * 200e6 * 600e6), rel=0.1)
+    assert fit["misfit"] < 2e-3
+
+
+def test_integrator_fit_keeps_its_lags_at_zero_or_above():
+    freq = np.logspace(1, 8, 141)
+    fit = blocks.fit_integrator(freq, blocks.integrator_response(freq, -90.0, 9.8e-12, 2e-7, 0.0))
+    assert fit["tau"] >= 0 and fit["tau2"] >= 0
+    assert fit["r_z"] == pytest.approx(-90.0, abs=5.0)
+    with pytest.raises(ValueError):
+        blocks.amplifier_figures(fit | {"tau": 0.0}, 25e3)
 
 
 def test_integrator_fit_refuses_broken_points():
-    freq = np.logspace(1, 7, 50)
+    freq = np.logspace(1, 8, 50)
     z = blocks.integrator_response(freq, 300.0, 9e-12, 1e-8, 1e-9)
     z[10] = np.nan
     with pytest.raises(ValueError):
         blocks.fit_integrator(freq, z)
+    z = blocks.integrator_response(freq, 300.0, 9e-12, 1e-8, 1e-9)
     with pytest.raises(ValueError):
         blocks.fit_integrator(freq[::-1], z[::-1])
+    with pytest.raises(ValueError):
+        blocks.fit_integrator(freq[freq < 3e7], z[freq < 3e7])
+    with pytest.raises(ValueError):
+        blocks.fit_integrator(freq, z.real.astype(complex))
 
 
 def test_input_resistance_is_the_ratio_of_both_drives():
@@ -141,3 +168,69 @@ def test_frequency_between_edges_and_too_few():
     assert model_bench.frequency_between(rises, 12e-9, 25e-9, least=2) == pytest.approx(1 / 6.5e-9)
     with pytest.raises(ValueError):
         model_bench.frequency_between(rises, 12e-9, 25e-9)
+
+
+# RING LAG
+def ring_edges(f0, f1, tau, step, stop, share=0.0):
+    """Edge times of a ring whose frequency moves from f0 to f1 at step through a first-order lag."""
+    time = np.arange(0.0, stop, 1e-12)
+    after = np.clip(time - step, 0.0, None)
+    phase = f0 * time + (f1 - f0) * (after - tau * (1 - np.exp(-after / tau)))
+    cycles = np.arange(np.ceil(phase[0] + share), np.floor(phase[-1]))
+    return np.interp(cycles + share, phase, time)
+
+
+@pytest.mark.parametrize("f0, f1", [(185e6, 204e6), (204e6, 185e6)])
+def test_step_lag_of_a_known_ring(f0, f1):
+    edges = ring_edges(f0, f1, 1.8e-9, 46e-9, 80e-9, share=0.3)
+    assert blocks.step_lag(edges, 46e-9, 25e-9, 59e-9, 80e-9) == pytest.approx(1.8e-9, rel=0.02)
+    edges = ring_edges(f0, f1, 0.9e-9, 46e-9, 80e-9)
+    assert blocks.step_lag(edges, 46e-9, 25e-9, 59e-9, 80e-9) == pytest.approx(0.9e-9, rel=0.03)
+
+
+def test_step_lag_refuses_a_ring_that_does_not_move_or_too_few_edges():
+    edges = ring_edges(200e6, 200e6, 1e-9, 46e-9, 80e-9)
+    with pytest.raises(ValueError):
+        blocks.step_lag(edges, 46e-9, 25e-9, 59e-9, 80e-9)
+    edges = ring_edges(185e6, 204e6, 1.8e-9, 46e-9, 80e-9)
+    with pytest.raises(ValueError):
+        blocks.step_lag(edges[edges < 50e-9], 46e-9, 25e-9, 59e-9, 80e-9)
+    with pytest.raises(ValueError):
+        blocks.step_lag(edges[::-1], 46e-9, 25e-9, 59e-9, 80e-9)
+    # a step read 2 ns late makes the ring lead its control
+    with pytest.raises(ValueError):
+        blocks.step_lag(ring_edges(185e6, 204e6, 1.8e-9, 46e-9, 80e-9), 48e-9, 25e-9, 59e-9, 80e-9)
+
+
+# TRIM SEARCH
+def scan_choice(table, target):
+    return int(np.argmin(np.abs(np.asarray(table) - target)))
+
+
+@pytest.mark.parametrize("table", [
+    [170e6, 178e6, 186e6, 194e6, 202e6, 210e6, 218e6, 226e6],
+    [150e6, 160e6, 171e6, 183e6, 196e6, 209e6, 223e6, 238e6],
+    [201e6, 205e6, 209e6, 213e6, 217e6, 221e6, 225e6, 229e6],
+    [160e6, 165e6, 170e6, 175e6, 180e6, 185e6, 190e6, 195e6],
+])
+def test_bisection_picks_the_code_of_the_full_scan(table):
+    for target in np.linspace(140e6, 240e6, 201):
+        asked = []
+        code, read = blocks.nearest_code(lambda k: asked.append(k) or table[k], target)
+        assert code == scan_choice(table, target), target
+        assert len(asked) <= 5 and len(set(asked)) == len(asked)
+
+
+@pytest.mark.parametrize("tie", [(1, 2), (5, 6)])
+def test_bisection_breaks_a_tie_as_the_scan_does(tie):
+    # the target lies exactly between two codes, below and above the first code read
+    table = [180e6 + 6e6 * k for k in range(8)]
+    target = (table[tie[0]] + table[tie[1]]) / 2
+    code, _ = blocks.nearest_code(lambda k: table[k], target)
+    assert code == scan_choice(table, target) == tie[0]
+
+
+def test_bisection_refuses_a_falling_table():
+    table = [230e6 - 6e6 * k for k in range(8)]
+    with pytest.raises(ValueError):
+        blocks.nearest_code(lambda k: table[k], 200e6)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import json
 import os
+import resource
 import subprocess
 import sys
 from dataclasses import replace
@@ -20,13 +21,14 @@ TRIM_TARGET_HZ = 200e6
 DEFAULT_CODE = 3              # the code that modulator_dc runs at
 BAND_HZ = 1.25e6
 NOISE_FROM_HZ = 1e3
-FIT_TO_HZ = 30e6              # above it the amplifier's second pole bends the phase
+FIT_TO_HZ = 100e6             # below about 30 MHz the lag and R_z cannot be told apart
 MISFIT_LIMIT = 0.02           # rms of the log ratio of fit and response
 LENGTH = 16384
 SETTLE = 512
 AMPLITUDE_DBFS = -3.0
 TONES_BELOW_HZ = (417e3, 625e3)
 EDGE_F0_HZ = (185e6, 215e6)   # the ring at zero control that trimming may leave
+NOISE_SEEDS = {"a": 1, "b": 2, "c": 3, "d": 4}   # one draw of noise moves SNDR by about 2 dB
 
 # ring deck timing, ns
 # The ring decks start from the operating point with the ring's nodes held at one instant of its
@@ -34,8 +36,7 @@ EDGE_F0_HZ = (185e6, 215e6)   # the ring at zero control that trimming may leave
 # Ring decks from the operating point).
 START_NS = 12.0              # the ring takes about two periods from its start
 # A window of W ns holds at least two ring edges, one whole period, down to 2000/W MHz.
-CODE_NS = 38.0                # a trim step settles to 0.01 % in about 22 ns
-CODE_SETTLE_NS = 21.0         # leaves 17 ns: a whole period down to 118 MHz
+TRIM_READ_NS = 17.0           # one trim code from the operating point: a whole period down to 118 MHz
 PLATEAU_NS = 34.0             # a control step of 0.06 V settles to 0.01 % in about 15 ns
 PLATEAU_SETTLE_NS = 13.0      # leaves 21 ns: a whole period down to 95 MHz, three near 145 MHz
 FIRST_SETTLED_NS = 14.0       # the first plateau is read twice from here, to show the start settled
@@ -151,13 +152,11 @@ def control_sources(differential):
     return pwl("vcp", "cps", plus) + pwl("vcn", "cns", minus)
 
 
-def scan_sources(vdd):
-    codes = list(range(8))
+def trim_sources(vdd, code):
     text = control_sources([(0.0, 0.0)])
     for bit in range(3):
-        levels = [vdd * ((code >> bit) & 1) for code in codes]
-        text += pwl(f"vt{bit}", f"t{bit}s", level_steps(levels, START_NS, CODE_NS))
-    return text, START_NS + CODE_NS * 8
+        text += f"vt{bit} t{bit}s 0 {vdd * ((code >> bit) & 1)}\n"
+    return text, START_NS + TRIM_READ_NS
 
 
 def curve_sources(vdd, code):
@@ -184,6 +183,32 @@ def check_settled_start(rises):
 
 
 # BLOCKS
+def trim_frequency(folder, vdd, code):
+    """Ring frequency at zero control and one trim code, from the operating point."""
+    run = os.path.join(folder, f"trim{code}")
+    os.makedirs(run, exist_ok=True)
+    sources, stop = trim_sources(vdd, code)
+    run_deck(run, "ring", {"tstop": f"{stop}n"}, sources)
+    waves = read_columns(os.path.join(run, "ring.txt"), ["v(ph0)"])
+    rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
+    return frequency_between(rises, START_NS * 1e-9, stop * 1e-9 - 1e-10, least=2)
+
+
+def curve_lag(time, wave, vdd):
+    """First-order lag of the ring after each control step of the curve, rising and falling edges of ph0.
+
+    The two edges of ph0 move apart as the ring's duty changes with frequency, so their mean is taken.
+    """
+    lags = []
+    for direction in (+1, -1):
+        edges = blocks.crossings(time, wave, vdd / 2, direction)
+        for k in range(1, len(CURVE_V)):
+            step = START_NS + PLATEAU_NS * k - 0.05
+            lags.append(blocks.step_lag(edges, step * 1e-9, (step - PLATEAU_NS + PLATEAU_SETTLE_NS) * 1e-9,
+                                        (step + PLATEAU_SETTLE_NS) * 1e-9, (step + PLATEAU_NS - 0.1) * 1e-9))
+    return float(np.mean(lags)), lags
+
+
 def ring_blocks(folder, vdd, code=None):
     """VCO curve of the extracted ring at the code the trim search picks, or at the code given.
 
@@ -193,21 +218,8 @@ def ring_blocks(folder, vdd, code=None):
     """
     trimmed = None
     if code is None:
-        scan = os.path.join(folder, "scan")
-        os.makedirs(scan, exist_ok=True)
-        sources, stop = scan_sources(vdd)
-        run_deck(scan, "ring", {"tstop": f"{stop}n"}, sources)
-        waves = read_columns(os.path.join(scan, "ring.txt"), ["v(ph0)"])
-        rises = blocks.crossings(waves["scale"], waves["v(ph0)"], vdd / 2, +1)
-        scanned = []
-        for k in range(8):
-            low = (START_NS + CODE_NS * k + CODE_SETTLE_NS) * 1e-9
-            # one whole period or more is enough to pick the code nearest the target
-            scanned.append(frequency_between(rises, low, (START_NS + CODE_NS * (k + 1)) * 1e-9 - 1e-10, least=2))
-        scanned = np.asarray(scanned)
-        if np.any(np.diff(scanned) <= 0):
-            raise ValueError(f"ring frequency does not rise with the trim code: {np.round(scanned / 1e6, 2).tolist()}")
-        trimmed = code = int(np.argmin(np.abs(scanned - TRIM_TARGET_HZ)))
+        trimmed = code = blocks.nearest_code(lambda k: trim_frequency(folder, vdd, k), TRIM_TARGET_HZ,
+                                             first=DEFAULT_CODE)[0]
 
     curve = os.path.join(folder, "curve")
     os.makedirs(curve, exist_ok=True)
@@ -219,8 +231,10 @@ def ring_blocks(folder, vdd, code=None):
                               (START_NS + PLATEAU_NS * (k + 1)) * 1e-9 - 1e-10, least=2)
             for k in range(len(CURVE_V))]
     check_settled_start(rises)
+    lag, lags = curve_lag(waves["scale"], waves["v(ph0)"], vdd)
     return {"trim_code": trimmed, "code": code, "curve_v": list(CURVE_V),
-            "curve_hz": [float(value) for value in freq], **blocks.fit_vco(CURVE_V, freq)}
+            "curve_hz": [float(value) for value in freq], "lag_s": lag, "step_lags_s": lags,
+            **blocks.fit_vco(CURVE_V, freq)}
 
 
 def dac_blocks(folder):
@@ -256,10 +270,12 @@ def integrator_blocks(folder):
     if fit["misfit"] > MISFIT_LIMIT:
         raise ValueError(f"the integrator fit misses its response by {fit['misfit']:.3f} rms")
     r_in = blocks.input_resistance(freq, transimpedance, gain)
+    amplifier = blocks.amplifier_figures(fit, r_in)
     noise = read_columns(os.path.join(folder, "noise.txt"), ["inoise_spectrum"])
     band = noise["scale"] >= NOISE_FROM_HZ
     noise_vrms = blocks.band_noise_vrms(noise["scale"][band], noise["inoise_spectrum"][band], BAND_HZ)
-    return {**fit, "r_in": r_in, "noise_band_vrms": noise_vrms, "servo_v": op["servo_v"]}
+    return {**fit, "r_in": r_in, "ota_dc_gain_db": amplifier["dc_gain_db"], "ota_ugf_hz": amplifier["ugf_hz"],
+            "noise_band_vrms": noise_vrms, "servo_v": op["servo_v"]}
 
 
 def delay_block(folder, vdd):
@@ -275,24 +291,32 @@ def delay_block(folder, vdd):
     return {"loop_delay_s": blocks.loop_delay(clock[clock > DELAY_FROM_S - 10e-9], steps)}
 
 
+def cpu_seconds():
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def block_parameters(folder, code=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
-    found = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED")}
-    found["ring"] = ring_blocks(folder, vdd, code)
-    found["integrator"] = integrator_blocks(folder)
-    found["dac"] = dac_blocks(folder)
-    found["delay"] = delay_block(folder, vdd)
+    found = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"), "cpu_s": {}}
+    for name, measure in (("ring", lambda: ring_blocks(folder, vdd, code)), ("integrator", lambda: integrator_blocks(folder)),
+                          ("dac", lambda: dac_blocks(folder)), ("delay", lambda: delay_block(folder, vdd))):
+        start = cpu_seconds()
+        found[name] = measure()
+        found["cpu_s"][name] = cpu_seconds() - start
     with open(os.path.join(folder, "parameters.json"), "w") as handle:
         json.dump(found, handle, indent=1)
     return found
 
 
-def loop_parameters(found, seed=1):
+def loop_parameters(found, seed=1, noise=True):
+    """Loop parameters of the block runs; without noise for a comparison with the transistors, which have none."""
     ring, integrator, delay = found["ring"], found["integrator"], found["delay"]
-    in_band = integrator["noise_band_vrms"]
+    in_band = integrator["noise_band_vrms"] if noise else 0.0
     return LoopParameters(
         r_in=integrator["r_in"], c_f=integrator["c_f"], r_z=integrator["r_z"],
-        g_leak=integrator["g_leak"], ota_tau=integrator["tau"],
+        g_leak=integrator["g_leak"], ota_tau=integrator["tau"], ota_tau2=integrator["tau2"],
+        vco_lag=ring["lag_s"],
         kvco=ring["kvco"], f_centre=ring["f_centre"], curvature=(ring["k2"], ring["k3"]),
         unit_weights=blocks.unit_weights(found["dac"]["unit_currents_a"], integrator["r_in"]),
         toggle_error=found["dac"]["toggle_error"], dac_delay=delay["loop_delay_s"] / PERIOD,
@@ -308,40 +332,72 @@ def tone_bin_below(frequency_hz, length=LENGTH):
     return k if k % 2 else k - 1
 
 
-def tone_sndr(parameters, tone_bin):
-    codes = Loop(parameters).run(sine_input(AMPLITUDE_DBFS, tone_bin, LENGTH, SETTLE))[SETTLE:]
-    return sndr_db(codes, FS_HZ, BAND_HZ, tone_bin)
+def case_sndr(parameters, centres, tone_bins, seeds=NOISE_SEEDS):
+    """Lowest SNDR over the noise seeds of each case (ring centre, tone), all run as lanes of one loop."""
+    cases = [(centre, tone_bin) for centre in centres for tone_bin in tone_bins]
+    lanes = [(centre, tone_bin, seed) for centre, tone_bin in cases for seed in seeds.values()]
+    levels = np.array([sine_input(AMPLITUDE_DBFS, tone_bin, LENGTH, SETTLE) for _, tone_bin, _ in lanes])
+    loop = Loop(parameters, centres=[lane[0] for lane in lanes], seeds=[lane[2] for lane in lanes])
+    codes = loop.run(levels)[:, SETTLE:]
+    sndr = [sndr_db(record, FS_HZ, BAND_HZ, lane[1]) for record, lane in zip(codes, lanes)]
+    return {case: min(sndr[k * len(seeds):(k + 1) * len(seeds)]) for k, case in enumerate(cases)}
 
 
 def model_main():
     folder = os.environ["SIGNOFF_DIR"]
     found = block_parameters(folder)
-    parameters = loop_parameters(found, seed=int(os.environ.get("SIGNOFF_SEED") or 1))
+    parameters = loop_parameters(found)
+    integrator = found["integrator"]
     print(f"trim_code = {found['ring']['trim_code']}")
     print(f"f0_mhz = {parameters.f_centre / 1e6:.3f}")
     print(f"kvco_mhz_per_v = {parameters.kvco / 1e6:.2f}")
+    print(f"vco_lag_ns = {parameters.vco_lag * 1e9:.3f}")
     print(f"r_z_ohm = {parameters.r_z:.1f}")
     print(f"c_f_pf = {parameters.c_f * 1e12:.4f}")
+    print(f"ota_tau_ns = {parameters.ota_tau * 1e9:.4f}")
+    print(f"ota_tau2_ns2 = {parameters.ota_tau2 * 1e18:.4f}")
+    print(f"ota_dc_gain_db = {integrator['ota_dc_gain_db']:.2f}")
+    print(f"ota_ugf_mhz = {integrator['ota_ugf_hz'] / 1e6:.1f}")
+    print(f"integrator_misfit = {integrator['misfit']:.4f}")
     print(f"loop_delay_periods = {parameters.dac_delay:.4f}")
     print(f"toggle_error_codes = {parameters.toggle_error:.6f}")
-    print(f"noise_band_uvrms = {found['integrator']['noise_band_vrms'] * 1e6:.2f}")
-    lowest = np.inf
-    for f_centre in (parameters.f_centre, *EDGE_F0_HZ):
-        for tone in TONES_BELOW_HZ:
-            tone_bin = tone_bin_below(tone)
-            sndr = tone_sndr(replace(parameters, f_centre=f_centre), tone_bin)
-            print(f"sndr_f0_{f_centre / 1e6:.0f}mhz_tone_{tone_bin}_db = {sndr:.2f}")
-            lowest = min(lowest, sndr)
-    print(f"sndr_db = {lowest:.2f}")
+    print(f"noise_estimate_uvrms = {integrator['noise_band_vrms'] * 1e6:.2f}")
+    for name, seed in NOISE_SEEDS.items():
+        print(f"noise_seed_{name} = {seed}")
+    start = cpu_seconds()
+    lowest = case_sndr(parameters, (parameters.f_centre, *EDGE_F0_HZ), [tone_bin_below(tone) for tone in TONES_BELOW_HZ])
+    for (f_centre, tone_bin), sndr in lowest.items():
+        print(f"sndr_f0_{f_centre / 1e6:.0f}mhz_tone_{tone_bin}_db = {sndr:.2f}")
+    found["cpu_s"]["model"] = cpu_seconds() - start
+    for name, seconds in found["cpu_s"].items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"sndr_db = {min(lowest.values()):.2f}")
 
 
 # AGREEMENT WITH THE TRANSISTORS
-RESET_CYCLES = 30    # clock edges from 105 ns to the release at 400 ns in modulator_dc
-SETTLE_CYCLES = 32
-WINDOW_CYCLES = 128
+SYNCHRONIZER_FLOPS = 2    # run is set on the second rising clock edge after the counter starts
 
 
-def transistor_mean_code(folder, vin):
+def agreement_timing(first_edge_s, release_s, settle_s, period_s):
+    """Reset cycles, release, idle codes and window start of the model, read as the readout reads modulator_dc.
+
+    Model cycle n ends on clock edge first_edge_s + n period_s and its code is that edge's advance.
+    """
+    import modulator_readout
+
+    reset_cycles = int(np.ceil((release_s - first_edge_s) / period_s))
+    release = (release_s - first_edge_s) / period_s - (reset_cycles - 1)
+    # the code of the first edge after release is still registered while run is low
+    idle_cycles = SYNCHRONIZER_FLOPS - 1
+    opening = int(np.ceil((settle_s - period_s / 100 - first_edge_s) / period_s))
+    # q read READ_DELAY after an edge was registered on the falling edge before it, so it holds the previous edge's code
+    if modulator_readout.READ_DELAY < period_s / 2:
+        opening -= 1
+    return {"reset_cycles": reset_cycles, "release": release, "idle_cycles": idle_cycles,
+            "window": (opening, opening + modulator_readout.CYCLES)}
+
+
+def transistor_run(folder, vin):
     """modulator_dc as it stands, with this run's models and cells, read by its own readout."""
     import modulator_readout
 
@@ -353,21 +409,27 @@ def transistor_mean_code(folder, vin):
     with open(os.path.join(folder, "modulator_dc.sp"), "w") as handle:
         handle.write(local_includes(head + "\n" + body, folder))
     run_ngspice(folder, "modulator_dc")
-    return modulator_readout.measure(*modulator_readout.load(folder))["mean_code"]
+    waves, params = modulator_readout.load(folder)
+    first_edge = modulator_readout.clock_edges(waves, params["vdd"], params["period"])[0]
+    timing = agreement_timing(first_edge, params["trelease"], params["tsettle"], params["period"])
+    return modulator_readout.measure(waves, params)["mean_code"], timing
 
 
-def model_mean_code(parameters, vin):
-    level = np.full(RESET_CYCLES + SETTLE_CYCLES + WINDOW_CYCLES, float(input_to_code(vin)))
-    codes = Loop(parameters).run(level, LoopState(), reset_cycles=RESET_CYCLES)
-    return float(codes[RESET_CYCLES + SETTLE_CYCLES:].mean())
+def model_mean_code(parameters, vin, timing):
+    first, last = timing["window"]
+    level = np.full(last, float(input_to_code(vin)))
+    codes = Loop(parameters).run(level, LoopState(), reset_cycles=timing["reset_cycles"],
+                                 idle_cycles=timing["idle_cycles"], release=timing["release"])
+    return float(codes[first:last].mean())
 
 
 def agreement_main():
     folder = os.environ["SIGNOFF_DIR"]
     vin = float(os.environ["SIGNOFF_VIN"])
     found = block_parameters(os.path.join(folder), code=DEFAULT_CODE)
-    modelled = model_mean_code(loop_parameters(found), vin)
-    measured = transistor_mean_code(os.path.join(folder, "transistors"), vin)
+    measured, timing = transistor_run(os.path.join(folder, "transistors"), vin)
+    modelled = model_mean_code(loop_parameters(found, noise=False), vin, timing)
+    print(f"model_window_first_cycle = {timing['window'][0]}")
     print(f"mean_code_model = {modelled:.4f}")
     print(f"mean_code_transistors = {measured:.4f}")
     print(f"error_pct_fs = {100 * abs(modelled - measured) / 1.5:.3f}")

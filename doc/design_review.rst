@@ -208,7 +208,7 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - moderate
      - Accepted for now. The figure is a .noise estimate that the model adds as white noise,
        and the ring's phase noise is not in it.
-     - the model bench (noise_band_uvrms) and ``make model-plots`` (SNDR against level)
+     - the model bench (noise_estimate_uvrms) and ``make model-plots`` (SNDR against level)
    * - 23
      - A model that agrees with the transistors only on the mean code can hide a missing
        mechanism in the spectrum.
@@ -235,3 +235,46 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        the spread (the reference's bias, the ring's mirrors or the pair's tails) has not been
        separated. Row vco_f0 runs without mismatch, so it does not show this.
      - the model bench's trim scan (trim_code and f0_mhz of each sample); not covered by a row
+   * - 26
+     - model_agreement compared the model's 128-cycle window with a window one clock later
+       than the readout's, added the .noise estimate to a model that is set beside a
+       noiseless transistor run, and let the model's codes follow the ring at once after
+       release, where the logic's run synchronizer keeps the reset pattern for one more code.
+     - moderate
+     - The agreement model runs without noise. Its reset, the release half a period after
+       the last reset edge, one idle code and the window are placed from the transistor run's
+       first clock edge and the readout's constants.
+     - ``tests/test_model_agreement.py`` (a synthetic modulator_dc record read by the readout
+       against the model's window) and row model_agreement
+   * - 27
+     - One noise draw moves the model's SNDR by about 2 dB, so model_sndr passed or failed
+       by the seed of the run.
+     - moderate
+     - Every case runs four fixed noise seeds and keeps the lowest SNDR. The bench prints
+       the seeds and the noise estimate (``noise_estimate_uvrms``).
+     - row model_sndr (the model bench); the seeds run as lanes of one loop, so the model
+       takes about 4 s of CPU time
+   * - 28
+     - The integrator fit up to 30 MHz fixed only R_z - tau/C_f, and tau fell to 1e-21 s at
+       tt and ff_hot.
+     - moderate
+     - The lag is 1 + tau s + tau2 s^2 with both terms bounded at zero, fitted up to 100 MHz,
+       and the model runs it. The bench prints the OTA's DC gain and unity-gain frequency as
+       loaded in the integrator (``ota_dc_gain_db``, ``ota_ugf_mhz``).
+     - ``tests/test_model_blocks.py::test_integrator_fit_recovers_a_known_amplifier`` and
+       ``test_integrator_fit_refuses_broken_points``
+   * - 29
+     - The model moved the ring's frequency at once with its control, while the extracted
+       ring follows a control step with a lag of about 1.8 ns at tt.
+     - moderate
+     - The bench reads the lag from the six 0.06 V steps of its curve deck (``vco_lag_ns``),
+       and the model puts a first-order lag on the ring's control.
+     - ``tests/test_model_blocks.py::test_step_lag_of_a_known_ring`` and the model bench
+   * - 30
+     - R_z - 1/gm is -54 ohm at tt, -231 ohm at ff_hot and +419 ohm at ss_cold in the
+       fit up to 100 MHz, against the 300 ohm placed.
+     - minor
+     - No change. Moving R_z by -300 to +1500 ohm moves the model's SNDR by less than 1 dB at
+       tt, ss_cold and ff_hot, at the trimmed f0 and at the edges (doc/notes.md, Model with
+       block parameters).
+     - the model bench (``r_z_ohm`` of every corner and sample)

@@ -14,6 +14,7 @@ CODE_MAX = 3
 UNITS = 3
 FULL_SCALE_CODES = 1.5       # +-0.5 V differential spans 1.5 codes either side of 1.5
 VIN_FULL_SCALE = 0.5
+NEGLIGIBLE_S = 1e-12         # lags below this are left out of the control path
 
 # Gauss-Legendre nodes on [0, 1], exact for a cubic frequency curve over a linear ramp
 _GL_X = 0.5 + 0.5 * np.array([-np.sqrt(3 / 5), 0.0, np.sqrt(3 / 5)])
@@ -113,7 +114,11 @@ class ControlPath:
     def __init__(self, p: LoopParameters):
         if not p.c_f > 0 or p.g_leak < 0 or p.ota_tau < 0 or p.ota_tau2 < 0 or p.vco_lag < 0:
             raise ValueError("C_f must be positive and the leak and lags at zero or above")
-        sections = 1 + (2 if p.ota_tau2 > 0 else 1 if p.ota_tau > 0 else 0) + (1 if p.vco_lag > 0 else 0)
+        # A lag under a picosecond is left out, because its section would make the system too stiff for expm.
+        second = np.sqrt(p.ota_tau2) > NEGLIGIBLE_S
+        first = p.ota_tau > NEGLIGIBLE_S
+        ring = p.vco_lag > NEGLIGIBLE_S
+        sections = 1 + (2 if second else 1 if first else 0) + (1 if ring else 0)
         a = np.zeros((sections, sections))
         b = np.zeros(sections)
         a[0, 0] = -p.g_leak / p.c_f
@@ -121,7 +126,7 @@ class ControlPath:
         # the amplifier's input is the C_f voltage plus the current through R_z
         out, out_current = np.eye(sections)[0], p.r_z
         k = 1
-        if p.ota_tau2 > 0:
+        if second:
             rate = 1.0 / np.sqrt(p.ota_tau2)
             a[k, k + 1] = rate
             a[k + 1] += rate * out
@@ -130,13 +135,13 @@ class ControlPath:
             a[k + 1, k + 1] -= p.ota_tau * rate ** 2
             out, out_current = np.eye(sections)[k], 0.0
             k += 2
-        elif p.ota_tau > 0:
+        elif first:
             a[k] += out / p.ota_tau
             b[k] += out_current / p.ota_tau
             a[k, k] -= 1.0 / p.ota_tau
             out, out_current = np.eye(sections)[k], 0.0
             k += 1
-        if p.vco_lag > 0:
+        if ring:
             a[k] += out / p.vco_lag
             b[k] += out_current / p.vco_lag
             a[k, k] -= 1.0 / p.vco_lag

@@ -234,3 +234,12 @@ def test_bisection_refuses_a_falling_table():
     table = [230e6 - 6e6 * k for k in range(8)]
     with pytest.raises(ValueError):
         blocks.nearest_code(lambda k: table[k], 200e6)
+
+
+def test_a_vanishing_second_pole_leaves_the_first_order_lag():
+    # the ff_hot fit gave 3.5e-38 s^2, which made the second-order section too stiff
+    level = np.full(400, input_to_code(0.2))
+    first = Loop(LoopParameters(dac_delay=0.63, ota_tau=1.29e-9)).run(level)
+    both = Loop(LoopParameters(dac_delay=0.63, ota_tau=1.29e-9, ota_tau2=3.5e-38)).run(level)
+    assert np.array_equal(first, both)
+    assert np.ptp(both[100:]) > 0

@@ -58,7 +58,7 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 - Power by block (`make power`, extracted, tt, vin = +0.3 V, commit 3fdef35): VCO 0.50 mW, OTA 0.45 mW, reference 0.12 mW, sampler 0.08 mW, DAC 0.003 mW, 1.16 mW in all; the logic's power is not simulated. Record in `doc/runs/power.txt`.
 - VCO curves (`make vco-curves`, extracted, commit b214867): frequency against control at tt, ss_cold and ff_hot after trim, 1.70 to 2.61% of span from the best-fit line. Record in `doc/runs/vco_linearity.txt`.
 - Plots (`make plots`): the DC transfer and the VCO curves, drawn from their records into `doc/`. The datasheet is `doc/datasheet.md`.
-- Model with block parameters (`make model-record`, extracted VCO core, commit a3fc8bf, corners without mismatch): 61.6 to 63.7 dB SNDR at the trimmed f0, 51.0 to 60.0 dB with the ring at 185 or 215 MHz, where the VCO's bend limits it. Noise estimate from .noise 117 to 122 uV rms in band. Record in `doc/runs/model.txt`.
+- Model with block parameters (the bench of `make model-record` run one corner at a time, extracted VCO core, corners without mismatch, with the two-pole integrator fit, the ring's lag and four noise seeds): 60.55 to 62.35 dB SNDR at the trimmed f0, 50.51 to 59.37 dB with the ring at 185 or 215 MHz, where the VCO's bend limits it. Noise estimate from .noise 117 to 122 uV rms in band. Record in `doc/runs/model.txt`; `doc/runs/model_parameters_tt_code3.json` is still of the older bench, so `make model-compare` needs a new agreement run first.
 - Model against transistors: mean codes within 0.52 %FS at every corner and ±0.3 V (`make model-agreement`, `doc/runs/model_agreement.txt`), and the tt spectrum of e4914f4 within 0.1 dB of SNDR and 1.5 dB of H2, with band noise and H3 more than 3 dB apart for the reasons in `doc/notes.md` (`make model-compare`, `doc/runs/model_vs_spectrum.txt`).
 - Spectrum at the 215 MHz edge (`make spectrum-code5` and `make model-compare-code5`, extracted VCO core, tt, trim code 5, commit 5cbd781): 59.55 dB SNDR on the transistors against 59.90 dB from the model with its ring moved to 214.7 MHz, H2 within 0.45 dB and H3 within 2.74 dB; the band noise from 0.6 to 1.25 MHz is 5.6 dB higher on the transistors, for a cause not found (`doc/notes.md`, Spectrum at the 215 MHz edge). Records in `doc/runs/spectrum_code5.txt` and `doc/runs/model_vs_spectrum_code5.txt`.
 - Model plots (`make model-plots`): spectrum of the worst case, SNDR against level (62.3 dB peak at tt) and against clock jitter (within 1 dB up to 20 ps rms). Record in `doc/runs/model_sweeps.txt`.
@@ -75,7 +75,7 @@ Two commands do all the work on a fresh clone. Both first run `scripts/setup.sh`
 
 The logic has two more Icarus testbenches, which sign-off runs as the bench `logic` and `make logic` runs alone. `tb/reaq_logic_tb.sv` drives the counter, quantizer and top from a behavioural ring and checks every cycle against a model of the phase, the code and DWA. `tb/reaq_reset_tb.sv` counts output bits that are x or z from the first falling clock edge on, with rst_n held low from power-up for at least two rising clock edges while the ring runs.
 
-The loop model (`model/`) takes its parameters from block runs that the bench `model` (`benches/model_bench.py`) makes at each corner and mismatch sample on the same netlists as every other bench: the extracted ring's trim code and its frequency against control (fitted to gain, quadratic and cubic terms), the three DAC unit currents and their charge error a toggle, the integrator's response from DAC current to output (fitted to R_z - 1/gm, C_f, the leak of finite gain and the amplifier's lag), the delay from the sampling edge to the DAC step, and the input-referred noise of .noise over the band. The model then runs tones at bins 67 and 101 of 16,384 samples (409 and 617 kHz) at the trimmed f0 and with the ring at 185 and 215 MHz, and prints the lowest SNDR. The bench `model_agreement` runs modulator_dc on the transistors and the model with the same block parameters at the default trim code and compares their mean codes. The phase-step widths are taken as ideal in the model and recorded by `make phase-steps` instead. One model run takes about 165 s of CPU time on an unloaded core (scan of the eight trim codes 67 s, VCO curve 44 s, DAC 17 s, delay 22 s, the model itself 12 s; timed at cccea94), above the two CPU minutes aimed at. A 50 ps time step instead of 20 ps halves the curve's time, but in a trial deck (tt sample 1) it shifted the plateau frequencies by up to 3.7e-4, more at the fast end, which bends the fitted curve, so it was not taken.
+The loop model (`model/`) takes its parameters from block runs that the bench `model` (`benches/model_bench.py`) makes at each corner and mismatch sample on the same netlists as every other bench: the extracted ring's trim code, its frequency against control (fitted to gain, quadratic and cubic terms) and its lag after a control step (`vco_lag_ns`), the three DAC unit currents and their charge error a toggle, the integrator's response from DAC current to output up to 100 MHz (fitted to R_z - 1/gm, C_f, the leak of finite gain and a two-pole lag, from which the OTA's DC gain and unity-gain frequency are printed), the delay from the sampling edge to the DAC step, and the input-referred noise of .noise over the band (`noise_estimate_uvrms`). The trim code is found by bisection from the default code, one short ring run a code, and the nearer of the two codes around 200 MHz is kept, the lower on a tie, as a scan of all eight would pick. The model then runs tones at bins 67 and 101 of 16,384 samples (409 and 617 kHz) at the trimmed f0 and with the ring at 185 and 215 MHz, each with four fixed noise seeds (printed as `noise_seed_a` to `noise_seed_d`), and prints the lowest SNDR of each case and of all. The bench `model_agreement` runs modulator_dc on the transistors and then the model, without noise, with the same block parameters at the default trim code. The model's reset, its release half a period after the last reset edge, the one idle code that the logic's run synchronizer adds and the 128-cycle window are all placed from the transistor run's first clock edge and the readout's own constants, and the mean codes are compared. The phase-step widths are taken as ideal in the model and recorded by `make phase-steps` instead. One model run at tt took 152 s of user CPU time with the bisection (four trim codes) against 190 s with the scan of all eight codes, both measured on this machine under load from other runs; the bench prints the CPU seconds of its parts (`cpu_ring_s` for the trim search and curve together, `cpu_dac_s`, `cpu_delay_s`, `cpu_integrator_s`, `cpu_model_s`). A 50 ps time step instead of 20 ps halves the curve's time, but in a trial deck (tt sample 1) it shifted the plateau frequencies by up to 3.7e-4, more at the fast end, which bends the fitted curve, so it was not taken.
 
 | record | command | view |
 |---|---|---|

@@ -168,6 +168,18 @@ The model was set beside the transistor spectrum of e4914f4 (`make model-compare
 - Band noise from 0.6 to 1.25 MHz is 4.5 dB higher in the model. The model adds the .noise estimate of 119 uV rms, and the transistor run has no device noise because ngspice devices are silent in transient. Without that noise the two would be expected to agree, which was not run.
 - H3 is 3.5 dB higher in the model (-68.3 against -71.8 dBc). The cubic term is fitted over +-0.18 V of control, while the loop swings the control by about 0.05 V at -3 dBFS, so the fit may overstate the bend near zero. This was not separated further, and the transistor record of 2048 cycles also holds one count slip.
 
+### Lags, noise seeds and agreement
+
+The integrator fit up to 30 MHz could not tell the amplifier's lag from R_z, since (R_z + 1/sC_f)/(1 + s tau) is 1/sC_f + R_z - tau/C_f to first order. At tt and ff_hot tau fell to 1e-21 s. Two real poles fitted to 100 MHz met at one value and missed the response by 0.02 rms, because the response peaks by 22 % at 100 MHz at tt. The lag is now 1 + tau s + tau2 s^2 with both terms bounded at zero, so the poles may be a complex pair, and it fits within 0.003 to 0.010 rms. At tt it gives R_z - 1/gm = -54 ohm, tau = 0.38 ns and tau2 = 0.49 ns^2, and the amplifier reads 45.9 dB of DC gain and a unity-gain frequency of 415 MHz as loaded in the integrator deck. At ss_cold the figures are +419 ohm, 45.1 dB and 63 MHz, and at ff_hot -231 ohm, 45.1 dB and 124 MHz with no second pole. The integrator deck does not load the outputs with the ring's control pair, so the unity-gain frequency is high by that load.
+
+At ff_hot tau2 came out as 3.5e-38 s^2, and the second-order section of the model then was too stiff for the matrix exponential. The loop ran a constant record and the bench failed. Lags under 1 ps are now left out of the model.
+
+The ring follows a 0.06 V control step with a lag of 1.80 ns at tt, 1.46 ns at ss_cold and 2.19 ns at ff_hot. The rising and falling edges of ph0 give lags 0.25 ns apart, because the ring's duty moves with its frequency, so the bench takes their mean over the six steps. The lag falls from about 2.2 ns at the slow end of the curve to 1.4 ns at the fast end.
+
+One noise draw moved the model's SNDR by about 2 dB. Every case now runs four fixed seeds, and the lowest is kept. The 24 runs of a bench run go as lanes of one loop, which takes about 4 s of CPU time against 12 s for six single runs before.
+
+With the new parameters, moving R_z by -300 to +1500 ohm changes the lowest SNDR of the six cases by less than 1 dB at tt (54.3 to 54.9 dB), ss_cold (50.2 to 51.2 dB) and ff_hot (56.9 to 57.3 dB), and the SNDR at the trimmed f0 stays within 0.7 dB. The edges of the trim are set by the VCO's bend, not by the proportional path, so no new R_z is proposed and integrator_loop was not run on a changed copy.
+
 ## Ring decks from the operating point
 
 CI of a clean clone at 8ccd555 took 7835 s, over the two hours that a CI run may take. The ring decks were the largest part that the design did not need: each started from a zero state with the supplies ramped in 2 ns, and the model bench, vco_trim and vco_linearity waited 230 to 350 ns of every ring transient for the reference. The waveforms of model, ss_cold sample 3 (ph0 and the reference's nodes x, pb, og, nd, pc and ibias, 700 ns at a constant control of -0.18 V) show why: the ring runs 35 % fast while pb rises, and still 0.03 % fast at 260 ns; it settles to 1e-5 only at about 300 ns. The reference's nodes at 690 ns equal the operating point to 0.1 mV.

@@ -244,3 +244,15 @@ The slip count used to compare each code with the ring's real-valued advance and
 
 - Code-5 record (doc/runs/spectrum_code5.txt, 5cbd781). We ran it again at fecce3c, whose modulator decks are those of 5cbd781, and got the same figures to the last digit (59.5526 dB SNDR). The codes 0 and 2 at record indices 1276 and 1277 share one sampling edge, at 13.485 us, where the readout places the ring 0.68 step past a step edge. The logic read that edge one step low, and the real advances of 14.95 and 14.98 steps put the second code 1.02 above its real-valued due code, so the old count gave one slip. Against the floored phases both codes are one off, as are 1174 of the 2078 codes after release, and none is two or more off. The new count gives 0 slips, with 414 codes not judged. It is not a count slip.
 - Record of e4914f4 (doc/runs/spectrum.txt). The record holds the figures alone (slips 1, advances 14.25 to 16.73 steps, no clipped code), not the codes or the waveform, and that commit's DAC differs from the present one, so its run cannot be repeated at fecce3c. Which code counted, and whether it was a one-step read of the kind above or a whole ring cycle, would need the waveform of that run, which no committed record holds. It was not run again here.
+
+## VCO linearity, attempt 2: regulated follower V-to-I
+
+We replaced the degenerated pair by a V-to-I whose followers run at a fixed current, so that their sources copy the control and the whole difference falls across the source resistor. Each side has an lvt NMOS follower (W = 4, L = 1 um) at 4.4 uA from a long PMOS source, a PMOS shunt (W = 4, L = 1 um) from vdd into the source node that supplies the resistor current, and a 17.6 uA tail. A copy of the vctlp shunt feeds an lvt NMOS mirror into vpd (W = 8, L = 1 um), cascoded by a pair whose gate is a quarter-size copy of the input side at 5.5 uA, so that the mirror cuts off near 22 uA and the ring current at the upper rail is fixed by bias. XRD became 20 kohm, the floor 2.66 uA, XMPB a full copy of XMPD and XMND 4.5 um, to give the sinks' mirror four times its old area. The core was drawn (DRC and LVS clean) and re-centred with XMS at 13.8 um and XMK at 9.0 um.
+
+- The V-to-I alone, in a DC sweep with a fixed 20.6 uA bias and vpd held at vdd - 0.65 V (scratch deck, not kept), deviates 0.1 to 0.2 % of span from its line over +-0.17 V at tt and ss_cold, against 1.4 to 1.5 % for the old pair in the same deck, and its cubic term is about 4 uA/V^3 against 88. At ff_hot it is 0.2 to 0.5 %, with the bias held where the reference would raise it.
+- On the drawn core (doc/runs/vco_attempt2.txt, commit 5d444a9) the ring trims to 201.5 MHz at tt and 194.4 MHz at ff_hot, and the counter ceiling is 302.0 MHz at tt and 355.2 MHz at ff_hot, so the clamp holds the ceiling where the old pair had it. vco_linearity missed: 1.70 % at tt, and at ss_cold the curve flattens above +0.14 V (235 to 240 MHz), so the sweep never reaches f0 + 50 MHz and the fit gives no figure.
+- Cause at tt: with a linear current the ring's own curve is left. Its frequency step per 20 mV falls from 6.1 to 5.0 MHz across the sweep of the scratch schematic with 15.2 fF on each ring node, about 16 % over a 2:1 frequency range, which is more than the 0.37 ns fixed delay explains. The follower loop is also slow where its shunt carries little current: a 20 mV step settles with a 63 % time of 9 ns at -0.16 V and 5 ns at +0.16 V in the scratch deck, so the bench's read 7 ns into each plateau is not settled and bends the curve further. In the loop model with the default parameters a first-order lag of up to 12 ns on the control moves the SNDR by 2.4 dB at most (66.4 to 69.4 dB over two tones, scratch script, not kept).
+- Cause at ss_cold: the clamp's bias stack (two lvt diodes under a PMOS source) has too little headroom at 1.62 V, so the mirror cuts off near 21 uA, below the current that +50 MHz needs.
+- Not kept: the design went back to the degenerated pair, and this is the second recorded attempt on the row. The next attempt needs a predistortion of the ring's concave curve (or a ring that is less concave), a faster follower loop, and a clamp bias that keeps its headroom at ss_cold.
+
+The trim spread under mismatch was not run on this design. From the device areas, the first suspects are XMND (1 um2 at L = 0.5 um) and XMPB (1.5 um2), which set every sink current of the ring together, and the summing diode XMPD (3 um2); this estimate has not been checked by a mismatch run.

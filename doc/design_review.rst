@@ -327,3 +327,15 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        tt, ss_cold and ff_hot, at the trimmed f0 and at the edges (doc/notes.md, Model with
        block parameters).
      - the model bench (``r_z_ohm`` of every corner and sample)
+   * - 35
+     - The degenerated control pair compresses beyond about +-0.11 V, and a larger pair that is
+       linear passes every tail into the ring at the upper rail, so vco_linearity and the
+       counter ceiling cannot both be met by resizing it (attempt 1). A regulated follower
+       V-to-I with a clamped mirror (attempt 2) is linear to 0.2 % of span alone and holds the
+       ceiling at 355.2 MHz at ff_hot, but the ring's own concave curve leaves 1.70 % at tt, and
+       its clamp cuts off below f0 + 50 MHz at ss_cold.
+     - serious
+     - Not fixed. The next attempt needs a predistortion of the ring's curve or a less concave
+       ring, a faster follower loop and a clamp bias with headroom at ss_cold
+       (doc/notes.md, VCO linearity, attempt 2).
+     - row vco_linearity (listed in signoff/pending), doc/runs/vco_attempt2.txt

@@ -135,17 +135,13 @@ class ControlPath:
             a[k + 1, k + 1] -= p.ota_tau * rate ** 2
             out, out_current = np.eye(sections)[k], 0.0
             k += 2
-        elif first:
-            a[k] += out / p.ota_tau
-            b[k] += out_current / p.ota_tau
-            a[k, k] -= 1.0 / p.ota_tau
+        for tau in ([p.ota_tau] if first and not second else []) + ([p.vco_lag] if ring else []):
+            # first-order lag of the control so far
+            a[k] += out / tau
+            b[k] += out_current / tau
+            a[k, k] -= 1.0 / tau
             out, out_current = np.eye(sections)[k], 0.0
             k += 1
-        if ring:
-            a[k] += out / p.vco_lag
-            b[k] += out_current / p.vco_lag
-            a[k, k] -= 1.0 / p.vco_lag
-            out, out_current = np.eye(sections)[k], 0.0
         self.size = sections
         self.augmented = np.zeros((sections + 1, sections + 1))
         self.augmented[:sections, :sections] = a

@@ -3,15 +3,35 @@
 * BIAS
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20.08 l=1 ad=5.8232 as=5.8232 pd=40.74 ps=40.74 $ 20 uA, so every 2 um of width at l=1 copies 2 uA
 
-* CONTROL PAIR
-XMCP vpd vctlp sp vss sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low Vt and wide, so the tail keeps 0.17 V at 0.9 V control, ss_cold
-XMCN vdd vctln sn vss sky130_fd_pr__nfet_01v8_lvt w=10.0 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ its current is not used
-XRD sp sn vss sky130_fd_pr__res_high_po_0p35 l=11.0 $ about 10 kOhm between the sources sets Kvco
-XMTP sp ibias vss vss sky130_fd_pr__nfet_01v8 w=11.0 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 11 uA, so the fastest code at full control stays under 387 MHz
-XMTN sn ibias vss vss sky130_fd_pr__nfet_01v8 w=11.0 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+* V-TO-I
+* Each follower runs at a fixed current, so its source copies its gate and the whole control difference
+* falls across XRD. The shunts supply the resistor current, and XMOP hands the vctlp side on to the mirror.
+* The sn side has the smaller tail: once the resistor takes all of it the control gains no more current,
+* so the ring's ceiling is set by bias.
+XMTP sp ibias vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=1 ad=5.104 as=5.104 pd=35.78 ps=35.78 $ 17.6 uA, so the shunt carries 13 uA at zero control
+XMTN sn ibias vss vss sky130_fd_pr__nfet_01v8 w=9.9 l=1 ad=2.871 as=2.871 pd=20.38 ps=20.38 $ 9.9 uA limits the resistor current, fmax under 370 MHz at ff_hot
+XMFP xp vctlp sp vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, so sp keeps 0.3 V for the tail at ss_cold
+XMFN xn vctln sn vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of XMFP at a quarter of its current, so both Vgs are equal
+XMGP sp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt, low Vt leaves the follower 0.3 V at ss_cold
+XMGN sn xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOP vo xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMGP
+XRD sp sn vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ about 20 kOhm sets Kvco
+
+* FOLLOWER BIAS
+XMDI ib ibias vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 4.4 uA
+XMIB ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
+XMIP xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ long, so the follower current stays fixed as xp moves
+XMIN xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1.1 uA, a short soft limit above the tail's
+
+* OUTPUT MIRROR
+* XRPD raises the mirror's gain with its current, about 15 % in slope over the range at tt, which cancels
+* most of the ring's own concave curve. Without it the ring alone bends the sweep by 1.4 % of span.
+XRPD vs vss vss sky130_fd_pr__res_high_po_1p41 l=1.5 $ about 0.6 kOhm at tt
+XMVD vo vo vs vss sky130_fd_pr__nfet_01v8_lvt w=8.0 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMVC vpd vo vss vss sky130_fd_pr__nfet_01v8_lvt w=7.0 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 7/8 of XMVD keeps the zero-control current that XRPD raises
 
 * TRIM DAC
-XMF vpd ibias vss vss sky130_fd_pr__nfet_01v8 w=5.32 l=1 ad=1.5428 as=1.5428 pd=11.22 ps=11.22 $ 5.3 uA floor, four pairs on the trim row's finger grid
+XMF vpd ibias vss vss sky130_fd_pr__nfet_01v8 w=2.66 l=1 ad=0.7714 as=0.7714 pd=5.9 ps=5.9 $ 2.66 uA floor, two pairs on the trim row's finger grid
 XMD0 ts0 ibias vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.3857 as=0.3857 pd=3.24 ps=3.24 $ 1.3 uA, about 5% of f0
 XMW0 vpd trim0 ts0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
 XMD1 ts1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2.66 l=1 ad=0.7714 as=0.7714 pd=5.9 ps=5.9 $ 2.66 uA
@@ -20,15 +40,15 @@ XMD2 ts2 ibias vss vss sky130_fd_pr__nfet_01v8 w=5.32 l=1 ad=1.5428 as=1.5428 pd
 XMW2 vpd trim2 ts2 vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * STARVING MIRRORS
-XMPD vpd vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt diode sums control, trim and floor and leaves the pair 0.8 V at ss_cold
-XMPB vgn vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ half copy to save bias current
-XMND vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink reference
+XMPD vpd vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt diode sums the V-to-I, trim and floor
+XMPB vgn vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.0 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ full copy, so the sinks follow the diode with twice the area
+XMND vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ half of XMK, 2 um2
 
 * RING
 * Each stage inverts n(k) into n(k+5), modulo 8, so n(k) lags n0 by k*45 degrees and n(k+4) is its complement.
 * Keepers of a tenth of the forward inverter let the ring latch at start-up with both outputs of every stage equal, so they are near 0.4 of it.
-XMS1 pt1 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.4 l=0.5 ad=3.596 as=3.596 pd=25.38 ps=25.38 $ about 2.1 times the diode current, 200 MHz at code 3 with the drawn ring's wiring
-XMK1 nb1 vgn vss vss sky130_fd_pr__nfet_01v8 w=8.08 l=0.5 ad=2.3432 as=2.3432 pd=16.74 ps=16.74 $ same current as the source
+XMS1 pt1 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.8 l=0.5 ad=4.002 as=4.002 pd=28.18 ps=28.18 $ about 2.1 times the diode current, 200 MHz at code 3 with the drawn ring's wiring
+XMK1 nb1 vgn vss vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same current as the source
 XMPA1 n5 n0 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so the starving current sets the delay
 XMNA1 n5 n0 nb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wide, so the starving current sets the delay
 XMPB1 n1 n4 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -38,8 +58,8 @@ XMRA1 n5 n1 nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.
 XMQB1 n1 n5 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRB1 n1 n5 nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-XMS2 pt2 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.4 l=0.5 ad=3.596 as=3.596 pd=25.38 ps=25.38
-XMK2 nb2 vgn vss vss sky130_fd_pr__nfet_01v8 w=8.08 l=0.5 ad=2.3432 as=2.3432 pd=16.74 ps=16.74
+XMS2 pt2 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.8 l=0.5 ad=4.002 as=4.002 pd=28.18 ps=28.18
+XMK2 nb2 vgn vss vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMPA2 n2 n5 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNA2 n2 n5 nb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPB2 n6 n1 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -49,8 +69,8 @@ XMRA2 n2 n6 nb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.
 XMQB2 n6 n2 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRB2 n6 n2 nb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-XMS3 pt3 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.4 l=0.5 ad=3.596 as=3.596 pd=25.38 ps=25.38
-XMK3 nb3 vgn vss vss sky130_fd_pr__nfet_01v8 w=8.08 l=0.5 ad=2.3432 as=2.3432 pd=16.74 ps=16.74
+XMS3 pt3 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.8 l=0.5 ad=4.002 as=4.002 pd=28.18 ps=28.18
+XMK3 nb3 vgn vss vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMPA3 n7 n2 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNA3 n7 n2 nb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPB3 n3 n6 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -60,8 +80,8 @@ XMRA3 n7 n3 nb3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.
 XMQB3 n3 n7 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRB3 n3 n7 nb3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-XMS4 pt4 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12.4 l=0.5 ad=3.596 as=3.596 pd=25.38 ps=25.38
-XMK4 nb4 vgn vss vss sky130_fd_pr__nfet_01v8 w=8.08 l=0.5 ad=2.3432 as=2.3432 pd=16.74 ps=16.74
+XMS4 pt4 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.8 l=0.5 ad=4.002 as=4.002 pd=28.18 ps=28.18
+XMK4 nb4 vgn vss vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMPA4 n4 n7 pt4 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNA4 n4 n7 nb4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPB4 n0 n3 pt4 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58

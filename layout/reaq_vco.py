@@ -6,8 +6,8 @@ import klayout.db as db
 # DEVICE SIZES
 # name: (total W, L, fingers), in um. Split devices share their fingers between the halves.
 DEVICES = {
-    "XMS": (12.4, 0.5, 4),  # starving source, two halves of two fingers
-    "XMK": (8.08, 0.5, 2),  # starving sink, two halves of one finger
+    "XMS": (13.8, 0.5, 4),  # starving source, two halves of two fingers
+    "XMK": (9.0, 0.5, 2),  # starving sink, two halves of one finger
     "XMPA": (3.0, 0.35, 2),  # forward inverter, both sides of a stage
     "XMNA": (1.5, 0.15, 2),
     "XMQA": (1.2, 0.35, 1),  # keeper, both sides of a stage
@@ -17,20 +17,37 @@ DEVICES = {
     "XMY": (1.68, 0.35, 1),  # also XMG
     "XMZ": (0.84, 0.15, 1),  # also XMH
     "XMPD": (6.0, 0.5, 2),
-    "XMPB": (3.0, 0.5, 2),
-    "XMND": (2.0, 0.5, 2),
-    "XMCP": (10.0, 0.5, 4),
-    "XMCN": (10.0, 0.5, 4),
-    "XMW0": (0.42, 0.15, 1),
-    "XMW1": (0.84, 0.15, 1),
-    "XMW2": (1.0, 0.15, 1),
-    "XRD": (0.35, 11.0, 1),
+    "XMPB": (6.0, 0.5, 2),
+    "XMND": (4.5, 0.5, 2),
+    "XRD": (0.35, 20.0, 1),
+    "XRPD": (1.41, 1.5, 1),
 }
-# Mirrors of ibias at l = 1 are rows of drain pairs, one letter a pair: B is XMB, P XMTP, N XMTN, F XMF, 0 to 2 XMD0 to XMD2.
-# The tails take two rows, centred on each other, with as many P as N pairs in each.
+
+# V-TO-I ROWS
+# name: (total W, L, fingers, low Vt, stripe nets from the left, gate net). Matched pairs sit side by side.
+NMOS_ROW = [
+    ("XMFP", 4.0, 1.0, 2, True, ["sp", "xp", "sp"], "vctlp"),
+    ("XMFN", 1.0, 1.0, 1, True, ["sn", "xn"], "vctln"),
+    ("XMVD", 8.0, 1.0, 4, True, ["vs", "vo", "vs", "vo", "vs"], "vo"),
+    ("XMVC", 7.0, 1.0, 4, True, ["vss", "vpd", "vss", "vpd", "vss"], "vo"),
+    ("XMW0", 0.42, 0.15, 1, False, ["ts0", "vpd"], "trim0"),
+    ("XMW1", 0.84, 0.15, 1, False, ["ts1", "vpd"], "trim1"),
+    ("XMW2", 1.0, 0.15, 1, False, ["ts2", "vpd"], "trim2"),
+]
+PMOS_ROW = [
+    ("XMGP", 4.0, 1.0, 2, True, ["vdd", "sp", "vdd"], "xp"),
+    ("XMOP", 4.0, 1.0, 2, True, ["vdd", "vo", "vdd"], "xp"),
+    ("XMGN", 4.0, 1.0, 2, True, ["vdd", "sn", "vdd"], "xn"),
+    ("XMIP", 4.4, 2.0, 2, True, ["vdd", "xp", "vdd"], "ib"),
+    ("XMIB", 4.4, 2.0, 2, True, ["vdd", "ib", "vdd"], "ib"),
+    ("XMIN", 1.1, 2.0, 1, True, ["vdd", "xn"], "ib"),
+]
+PORT_GATES = {"vctlp", "vctln", "trim0", "trim1", "trim2"}
+# Mirrors of ibias at l = 1 are rows of drain pairs, one letter a pair: B is XMB, P XMTP, N XMTN, I XMDI, F XMF,
+# 0 to 2 XMD0 to XMD2. The tails take three rows, each symmetric about its middle.
 MIRROR_L = 1.0
-TAIL_FINGER, TAIL_PAIRS = 0.55, ["PNBPNBPN" + "NPBNPBNP", "BPNBPNB" + "B" + "BNPBNPB"]
-TRIM_FINGER, TRIM_PAIRS = 0.665, "BF2B1F2B" + "0" + "B2F1B2FB"
+TAIL_FINGER, TAIL_PAIRS = 0.55, ["PBNPIBP" + "N" + "PBIPNBP", "NPBPNP" + "B" + "PNPBPN", "PBNIBP" + "PBINBP"]
+TRIM_FINGER, TRIM_PAIRS = 0.665, "B2B1F2B" + "0" + "B2F1B2B"
 
 # LAYERS
 NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
@@ -144,8 +161,8 @@ class Sheet:
         total = l - 0.16 + 2 * head
         self.rect(POLY, x, y - w / 2, x + total, y + w / 2)
         self.rect(POLYRES, x + head - 0.08, y - w / 2, x + total - head + 0.08, y + w / 2)
-        self.rect(RPM, x - 0.2, y - 0.635, x + total + 0.2, y + 0.635)
-        self.rect(PSDM, x - 0.125, y - 0.3, x + total + 0.125, y + 0.3)
+        self.rect(RPM, x - 0.2, y - w / 2 - 0.46, x + total + 0.2, y + w / 2 + 0.46)
+        self.rect(PSDM, x - 0.125, y - w / 2 - 0.125, x + total + 0.125, y + w / 2 + 0.125)
         self.rect(NPC, x - 0.095, y - w / 2 - 0.095, x + total + 0.095, y + w / 2 + 0.095)
         ends = []
         for start in (x + 0.08, x + total - 2.08):
@@ -208,7 +225,7 @@ def draw(path):
 
     # SPINE
     # Vertical metal 2 on the left joins the bias rows and the ring supplies.
-    spine_nets = ["vss", "vdd", "vpd", "ibias", "sp", "sn", "ts0", "ts1", "ts2"]
+    spine_nets = ["vss", "vdd", "vpd", "ibias", "sp", "sn", "ts0", "ts1", "ts2", "xp", "xn", "ib", "vo", "vs"]
     spine = {net: 0.5 + n * SPINE for n, net in enumerate(spine_nets)}
     joins = {net: [] for net in spine_nets}
 
@@ -444,65 +461,72 @@ def draw(path):
     bottom = y_ptap - 0.205
     widest = max(map(len, TAIL_PAIRS))
     for pairs in TAIL_PAIRS:
-        bottom = mirror_row(bottom - 0.4, TAIL_FINGER, pairs, {"P": "sp", "N": "sn", "B": "ibias"}, ["sp", "sn", "ibias"], widest - len(pairs))
+        bottom = mirror_row(bottom - 0.4, TAIL_FINGER, pairs, {"P": "sp", "N": "sn", "B": "ibias", "I": "ib"}, ["sp", "sn", "ibias", "ib"], widest - len(pairs))
     bottom = mirror_row(bottom - 0.4, TRIM_FINGER, TRIM_PAIRS, {"B": "ibias", "F": "vpd", "0": "ts0", "1": "ts1", "2": "ts2"},
                         ["ibias", "vpd", "ts0", "ts1", "ts2"])
 
-    # CONTROL PAIR AND TRIM SWITCHES
-    # XMCP, XMCN, XMCP as one ABBA group, then the switches.
-    gates = ["vctlp", "vctln", "trim0", "trim1", "trim2"]
-    wires = ["sp", "sn", "vpd", "vdd", "ts0", "ts1", "ts2"]
-    edge = bottom - 0.4 - 0.53 - len(gates) * PITCH
-    gate_y = {net: edge + 0.73 + n * PITCH for n, net in enumerate(gates)}
-    high = max(fingers(name)[0] for name in ("XMCP", "XMCN", "XMW0", "XMW1", "XMW2"))
-    level = {net: edge - high - 0.55 - n * PITCH for n, net in enumerate(wires)}
-    tap_y = edge - high - 0.55 - len(wires) * PITCH - 0.14
-    s.rails.add(snap(tap_y))
-    width, length, count = DEVICES["XMCP"]
-    finger_p = snap(width / count)
-    width, length, count = DEVICES["XMCN"]
-    finger_n = snap(width / count)
-    pitch = SD + length
-    half = DEVICES["XMCP"][2] // 2
-    a = [snap(x0 + n * pitch) for n in range(half + 1)]
-    n_xs = [snap(a[-1] + GAP + n * pitch) for n in range(DEVICES["XMCN"][2] + 1)]
-    b = [snap(n_xs[-1] + GAP + n * pitch) for n in range(half + 1)][::-1]
-    for xs, finger, gate, outer, inner in [(a, finger_p, "vctlp", "sp", "vpd"), (n_xs, finger_n, "vctln", "sn", "vdd"),
-                                           (b, finger_p, "vctlp", "sp", "vpd")]:
-        info = s.mos(xs, finger, DEVICES["XMCP"][1], edge, False)
-        for n, x in enumerate(xs):
-            s.tie(x, info["li"][0], level[inner if n % 2 else outer])
-        s.tie(xs[0], info["gate"], gate_y[gate])
-    s.rect(LVTN, a[0] - 0.4, edge - high - 0.3, b[0] + 0.4, edge + 0.3)
-    x = b[0] + 2.0
-    for n in range(3):
-        width, length, _ = DEVICES[f"XMW{n}"]
-        xs = [x, snap(x + SD + length)]
-        info = s.mos(xs, width, length, edge, False)
-        s.tie(xs[0], info["li"][0], level[f"ts{n}"])
-        s.tie(xs[1], info["li"][0], level["vpd"])
-        s.tie(xs[0], info["gate"], gate_y[f"trim{n}"])
-        x = xs[1] + GAP
-    c_right = x - GAP
-    s.rect(NSDM, x0 - 0.4, edge - high - 0.3, c_right + 0.4, edge + 0.3)
-    for net, y in gate_y.items():
-        s.track(y, x0 - 0.2, c_right + 1.0)
-        s.text(MET1, net, c_right + 0.8, y)
-    for net, y in level.items():
-        to_spine(net, y, c_right + 0.2)
-    s.tap(x0 - 0.5, c_right + 0.5, tap_y)
-    s.rect(PSDM, x0 - 0.7, tap_y - 0.33, c_right + 0.7, tap_y + 0.33)
-    to_spine("vss", tap_y, x0 - 0.5)
+    # V-TO-I ROWS
+    def device_row(devices, top, pmos):
+        """One row of devices hanging from top: gate tracks above, diffusion tracks below, then a tap rail."""
+        gates = list(dict.fromkeys(gate for *_, gate in devices))
+        wires = list(dict.fromkeys(net for *_, nets, _ in devices for net in nets))
+        edge = top - 0.53 - len(gates) * PITCH
+        gate_y = {net: edge + 0.73 + n * PITCH for n, net in enumerate(gates)}
+        high = max(width / count for _, width, _, count, *_ in devices)
+        level = {net: edge - high - 0.55 - n * PITCH for n, net in enumerate(wires)}
+        tap_y = edge - high - 0.55 - len(wires) * PITCH - 0.14
+        s.rails.add(snap(tap_y))
+        x = x0
+        for name, width, length, count, low_vt, nets, gate in devices:
+            xs = [snap(x + n * (SD + length)) for n in range(count + 1)]
+            info = s.mos(xs, snap(width / count), length, edge, False)
+            for stripe, net in zip(xs, nets):
+                s.tie(stripe, info["li"][0], level[net])
+            s.tie(xs[0], info["gate"], gate_y[gate])
+            implant = PSDM if pmos else NSDM
+            s.rect(implant, xs[0] - 0.4, edge - width / count - 0.3, xs[-1] + 0.4, edge + 0.3)
+            if low_vt:
+                s.rect(LVTN, xs[0] - 0.4, edge - width / count - 0.3, xs[-1] + 0.4, edge + 0.3)
+            x = xs[-1] + (GAP if low_vt == devices[min(devices.index((name, width, length, count, low_vt, nets, gate)) + 1,
+                                                                   len(devices) - 1)][4] else 2.0)
+        right = x - GAP
+        for net, y in gate_y.items():
+            s.track(y, x0 - 0.2, right + 1.0)
+            if net in PORT_GATES:
+                s.text(MET1, net, right + 0.8, y)
+        for net, y in level.items():
+            to_spine(net, y, right + 0.2)
+        for net, y in gate_y.items():
+            if net not in PORT_GATES:
+                to_spine(net, y, x0 - 0.2)
+        s.tap(x0 - 0.5, right + 0.5, tap_y)
+        s.rect(NSDM if pmos else PSDM, x0 - 0.7, tap_y - 0.33, right + 0.7, tap_y + 0.33)
+        to_spine("vdd" if pmos else "vss", tap_y, x0 - 0.5)
+        if pmos:
+            s.rect(NWELL, x0 - 1.0, tap_y - 0.6, right + 1.2, edge + 0.75)
+        return edge, tap_y, right
 
-    # DEGENERATION RESISTOR
+    _, tap_y, _ = device_row(NMOS_ROW, bottom - 0.4, False)
+    edge, tap_y, _ = device_row(PMOS_ROW, tap_y - 0.205 - 1.2, True)
+
+    # RESISTORS
     width, length, _ = DEVICES["XRD"]
-    y = tap_y - 0.205 - 1.5
+    y = tap_y - 0.205 - 2.5
     ends = s.resistor(x0 + 1.0, y, width, length)
     s.mcon(ends[0], y)
     to_spine("sp", y, ends[0])
     s.li(ends[1], y - 1.0 - CUT / 2, y)
     s.mcon(ends[1], y - 1.0)
     to_spine("sn", y - 1.0, ends[1])
+
+    width, length, _ = DEVICES["XRPD"]
+    y -= 3.5
+    ends = s.resistor(x0 + 1.0, y, width, length)
+    s.mcon(ends[0], y)
+    to_spine("vs", y, ends[0])
+    s.li(ends[1], y - 1.2 - CUT / 2, y)
+    s.mcon(ends[1], y - 1.2)
+    to_spine("vss", y - 1.2, ends[1])
 
     # SPINE RISERS
     for net, places in joins.items():

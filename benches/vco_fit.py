@@ -46,8 +46,8 @@ def crossing(control, freq, start, level, direction):
     raise ValueError(f"the sweep never reaches {level:.1f} MHz")
 
 
-def fit(control, freq, swing=SWING_MHZ):
-    """Return (deviation in % of span, slope in MHz/V, low and high control)."""
+def span(control, freq, swing=SWING_MHZ):
+    """Points from the crossing at f0 - swing to the one at f0 + swing, both included."""
     if not control[0] < 0 < control[-1]:
         raise ValueError("zero control lies outside the sweep")
     f0 = float(np.interp(0.0, control, freq))
@@ -60,9 +60,25 @@ def fit(control, freq, swing=SWING_MHZ):
     inside = (control > low) & (control < high)
     xs = np.concatenate(([low], control[inside], [high]))
     ys = np.concatenate(([f0 - swing], freq[inside], [f0 + swing]))
+    return xs, ys
+
+
+def fit(control, freq, swing=SWING_MHZ):
+    """Return (deviation in % of span, slope in MHz/V, low and high control)."""
+    xs, ys = span(control, freq, swing)
     slope, offset = np.polyfit(xs, ys, 1)
     deviation = np.max(np.abs(ys - (slope * xs + offset))) / (2 * swing) * 100
-    return deviation, slope, low, high
+    return deviation, slope, xs[0], xs[-1]
+
+
+def cubic(control, freq, swing=SWING_MHZ):
+    """Return (k1, k2, k3) of f = f0 + k1 v + k2 v^2 + k3 v^3 over the points of the line fit."""
+    xs, ys = span(control, freq, swing)
+    # five points at least, so that the cubic is overdetermined
+    if len(xs) < 5:
+        raise ValueError(f"{len(xs)} points across the range, too few for a cubic")
+    k3, k2, k1, _ = np.polyfit(xs, ys, 3)
+    return k1, k2, k3
 
 
 def main(argv):
@@ -70,6 +86,7 @@ def main(argv):
     try:
         control, freq = load(os.path.join(folder, DATA_NAME))
         deviation, slope, low, high = fit(control, freq)
+        k1, k2, k3 = cubic(control, freq)
     except (OSError, ValueError) as error:
         print(f"vco_fit: {error}", file=sys.stderr)
         return 1
@@ -77,6 +94,9 @@ def main(argv):
     print(f"kvco_mhz_per_v = {slope:.2f}")
     print(f"range_low_v = {low:.4f}")
     print(f"range_high_v = {high:.4f}")
+    print(f"k1_mhz_per_v = {k1:.2f}")
+    print(f"k2_mhz_per_v2 = {k2:.2f}")
+    print(f"k3_mhz_per_v3 = {k3:.1f}")
     return 0
 
 

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import vco_fit  # noqa: E402
 
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "vco_fit.py"
+CASES = Path(__file__).resolve().parent / "cases" / "vco_fit"
 
 
 def write(folder, control, freq, header="vdiff_v freq_mhz"):
@@ -63,7 +64,42 @@ def test_worst_point_either_side(side):
     assert deviation == pytest.approx(3.0 * (1 - leverage), rel=0.02)
 
 
+def test_cubic_coefficients():
+    freq = 200 + 400 * GRID + 300 * GRID**2 - 1600 * GRID**3
+    k1, k2, k3 = vco_fit.cubic(GRID, freq)
+    assert k1 == pytest.approx(400, rel=1e-3)
+    assert k2 == pytest.approx(300, rel=1e-3)
+    assert k3 == pytest.approx(-1600, rel=1e-3)
+
+
+# Both cases hold f = 200 + 400 v +- (250 v^2 - 1250 v^3) on the bench's 20 mV grid.
+@pytest.mark.parametrize("case, sign", [("bend_down", +1), ("bend_up", -1)])
+def test_cubic_case(case, sign):
+    control, freq = vco_fit.load(CASES / case / vco_fit.DATA_NAME)
+    assert len(control) == 25
+    assert freq == pytest.approx(200 + 400 * control + sign * (250 * control**2 - 1250 * control**3), abs=0.006)
+
+    # the crossings are interpolated between grid points, which moves the cubic by about 2 %
+    result = run(CASES / case)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["k1_mhz_per_v"] == pytest.approx(400, rel=0.01)
+    assert values["k2_mhz_per_v2"] == pytest.approx(sign * 250, rel=0.05)
+    assert values["k3_mhz_per_v3"] == pytest.approx(sign * -1250, rel=0.05)
+
+
 # REFUSALS
+def test_too_few_points_for_cubic(tmp_path):
+    control = np.round(np.arange(-0.3, 0.3001, 0.15), 6)
+    assert vco_fit.fit(control, 200 + 400 * control)[1] == pytest.approx(400)
+    with pytest.raises(ValueError, match="too few"):
+        vco_fit.cubic(control, 200 + 400 * control)
+    write(tmp_path, control, 200 + 400 * control)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "k3_mhz_per_v3" not in result.stdout
+
+
 def test_range_not_reached():
     with pytest.raises(ValueError, match="never reaches"):
         vco_fit.fit(GRID, 200 + 150 * GRID)
@@ -91,6 +127,7 @@ def test_garbled_file_fails(tmp_path):
     result = run(tmp_path)
     assert result.returncode != 0
     assert "deviation_pct" not in result.stdout
+    assert "k3_mhz_per_v3" not in result.stdout
 
 
 def test_short_row_fails(tmp_path):

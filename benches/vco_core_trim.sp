@@ -1,4 +1,4 @@
-REAQ VCO core alone, trim search, free-running frequency and ceiling
+REAQ VCO core alone, trim search, free-running frequency, ceiling and floor
 .param bit0=1 bit1=1 bit2=0 rail=0
 
 * SUPPLY AND BIAS

@@ -22,8 +22,8 @@ AT = {
     "modulator_dc": ["vin=-0.3", "vin=0.3"],
 }
 
-# Above 387 MHz the ring's advance wraps in the counter, so the fastest code must stay under it
-CEILING_MHZ = 387.0
+# The counter ceiling is judged by the configuration's own row, which must exist
+CEILING_ROW = "vco_ceiling"
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^({NUMBER})(?:\.\.({NUMBER})(?:\(sigma [^)]*\))?)?$")
@@ -36,7 +36,6 @@ class Row:
     min: float | None = None
     max: float | None = None
     unit: str = ""
-    strict: bool = False
     at: dict = field(default_factory=dict)
 
     @property
@@ -48,13 +47,12 @@ class Row:
         return self.figure.split(".", 1)[1]
 
     def limit(self):
-        below = "under" if self.strict else "at most"
         unit = f" {self.unit}" if self.unit else ""
         if self.min is not None and self.max is not None:
             return f"{self.min:g} to {self.max:g}{unit}"
         if self.min is not None:
             return f"at least {self.min:g}{unit}"
-        return f"{below} {self.max:g}{unit}"
+        return f"at most {self.max:g}{unit}"
 
 
 @dataclass
@@ -95,7 +93,8 @@ def read_config(path):
 
 def crossing_rows():
     rows = read_config(SIGNOFF_CONFIG)[1]
-    rows.append(Row("counter_ceiling", "vco_trim.fmax_mhz", max=CEILING_MHZ, unit="MHz", strict=True))
+    if not any(row.name == CEILING_ROW for row in rows):
+        raise ValueError(f"{SIGNOFF_CONFIG} has no {CEILING_ROW} row")
     return rows
 
 
@@ -142,7 +141,7 @@ def judge(values, row):
         if row.min is not None and value < row.min:
             return "missed"
         if row.max is not None:
-            if value > row.max or (row.strict and value >= row.max):
+            if value > row.max:
                 return "missed"
             # signoff does not let a lone max be met by a negative figure
             if row.min is None and value < 0:
@@ -235,7 +234,10 @@ def main(argv=None):
     benches = [name for name in benches if name not in args.skip]
 
     # a bench that no row judges is a record of its own, run by its own make target
-    rows = crossing_rows()
+    try:
+        rows = crossing_rows()
+    except ValueError as error:
+        parser.error(str(error))
     runs = [Run(crossing, bench, at)
             for bench in benches for crossing in crossings for at in AT.get(bench, [""])]
     runs = [run for run in runs if any(applies(row, run) for row in rows)]

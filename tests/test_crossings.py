@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import pytest
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import crossings  # noqa: E402
 from crossings import Row, Run  # noqa: E402
@@ -8,7 +10,7 @@ from crossings import Row, Run  # noqa: E402
 PM_ROW = Row("vref_pm", "vref_loop.pm_deg", min=55, unit="deg")
 SETTLE_ROW = Row("vref_startup", "vref_startup.settle_ns", max=300, unit="ns", at={"tramp": [1e-7, 1e-5]})
 F0_ROW = Row("vco_f0", "vco_trim.f0_mhz", min=185, max=215, unit="MHz")
-CEILING_ROW = Row("counter_ceiling", "vco_trim.fmax_mhz", max=387, unit="MHz", strict=True)
+CEILING_ROW = Row("vco_ceiling", "vco_trim.fmax_mhz", max=370, unit="MHz")
 
 
 # RESULT LINE
@@ -58,8 +60,9 @@ def test_window_and_ceiling():
     assert crossings.judge([200.0], F0_ROW) == "met"
     assert crossings.judge([184.9], F0_ROW) == "missed"
     assert crossings.judge([215.1], F0_ROW) == "missed"
-    assert crossings.judge([386.9], CEILING_ROW) == "met"
-    assert crossings.judge([387.0], CEILING_ROW) == "missed"
+    assert crossings.judge([369.9], CEILING_ROW) == "met"
+    assert crossings.judge([370.1], CEILING_ROW) == "missed"
+    assert crossings.judge([380.0], CEILING_ROW) == "missed"
 
 
 def test_no_figure_fails():
@@ -83,7 +86,31 @@ def test_rows_follow_the_locked_limits():
     rows = {row.name: row for row in crossings.crossing_rows()}
     assert (rows["vco_f0"].min, rows["vco_f0"].max) == (185, 215)
     assert rows["vref_pm"].min == 55
-    assert rows["counter_ceiling"].strict
+    assert rows["vco_ceiling"].figure == "vco_trim.fmax_mhz"
+    assert (rows["vco_ceiling"].min, rows["vco_ceiling"].max) == (None, 370)
+    assert "counter_ceiling" not in rows
+    assert crossings.applies(rows["vco_ceiling"], Run("ring_fast", "vco_trim"))
     assert "dc_typical" not in rows and "power_stretch" not in rows
     assert crossings.applies(rows["vref_startup"], Run("ring_slow", "vref_startup", "tramp=1e-7"))
     assert not crossings.applies(rows["vref_startup"], Run("ring_slow", "vref_startup", "tramp=1e-6"))
+
+
+def test_configuration_without_ceiling_fails(monkeypatch):
+    monkeypatch.setattr(crossings, "SIGNOFF_CONFIG", "tests/cases/crossings/no_ceiling.toml")
+    with pytest.raises(ValueError, match="vco_ceiling"):
+        crossings.crossing_rows()
+
+
+@pytest.mark.parametrize("values", [[360.0, 375.0], [375.0, 360.0]])
+def test_ceiling_judged_at_its_fastest(values):
+    assert crossings.worst(values, CEILING_ROW) == 375.0
+    assert crossings.judge(values, CEILING_ROW) == "missed"
+
+
+def test_table_judges_the_ceiling_row():
+    rows = crossings.crossing_rows()
+    text = "vco_trim ring_fast: f0_mhz=204.91, trim_code=4, fmax_mhz=372.5, fmin_mhz=80.1\n"
+    _, body = crossings.table_lines([(Run("ring_fast", "vco_trim"), text, 1.0)], rows)
+    judged = {item[2]: item for item in body}
+    assert judged["vco_f0"][6] == "met"
+    assert judged["vco_ceiling"][4:7] == ("372.5", "at most 370 MHz", "missed")

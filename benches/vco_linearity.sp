@@ -113,17 +113,24 @@ reset
 save v(ph0) v(half)
 tran 10p 800n 0 20p
 echo "vdiff_v freq_mhz" > vco_lin.txt
+* Each plateau is read from 14 ns after its step, once the V-to-I has settled, over two periods where they fit.
 let k = 0
 while k < 25
   let vd = -0.24 + 0.02*k
-  let tstart = (20 + 30*k + 7)*1e-9
+  let tstart = (20 + 30*k + 14)*1e-9
   let tend = (20 + 30*(k + 1))*1e-9
-  unlet ta tb
+  unlet ta tb tc
   meas tran ta when v(ph0)=v(half) rise=1 td=$&tstart
   meas tran tb when v(ph0)=v(half) rise=2 td=$&tstart
-  if tb < tend
-    let f = 1/(tb - ta)/1e6
+  meas tran tc when v(ph0)=v(half) rise=3 td=$&tstart
+  if tc < tend
+    let f = 2/(tc - ta)/1e6
     echo "$&vd $&f" >> vco_lin.txt
+  else
+    if tb < tend
+      let f = 1/(tb - ta)/1e6
+      echo "$&vd $&f" >> vco_lin.txt
+    end
   end
   let k = k + 1
 end

@@ -47,8 +47,8 @@ XMND vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.5 ad=1.305 as=1.305 pd=9.
 * RING
 * Each stage inverts n(k) into n(k+5), modulo 8, so n(k) lags n0 by k*45 degrees and n(k+4) is its complement.
 * Keepers of a tenth of the forward inverter let the ring latch at start-up with both outputs of every stage equal, so they are near 0.4 of it.
-XMS1 pt1 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.8 l=0.5 ad=4.002 as=4.002 pd=28.18 ps=28.18 $ about 2.1 times the diode current, 200 MHz at code 3 with the drawn ring's wiring
-XMK1 nb1 vgn vss vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same current as the source
+XMS1 pt1 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.5 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ about 2.1 times the diode current, 200 MHz at code 3 with the drawn ring's wiring
+XMK1 nb1 vgn vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ same current as the source
 XMPA1 n5 n0 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, so the starving current sets the delay
 XMNA1 n5 n0 nb1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wide, so the starving current sets the delay
 XMPB1 n1 n4 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -58,8 +58,8 @@ XMRA1 n5 n1 nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.
 XMQB1 n1 n5 pt1 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRB1 n1 n5 nb1 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-XMS2 pt2 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.8 l=0.5 ad=4.002 as=4.002 pd=28.18 ps=28.18
-XMK2 nb2 vgn vss vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMS2 pt2 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.5 ad=3.915 as=3.915 pd=27.58 ps=27.58
+XMK2 nb2 vgn vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18
 XMPA2 n2 n5 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNA2 n2 n5 nb2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPB2 n6 n1 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -69,8 +69,8 @@ XMRA2 n2 n6 nb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.
 XMQB2 n6 n2 pt2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRB2 n6 n2 nb2 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-XMS3 pt3 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.8 l=0.5 ad=4.002 as=4.002 pd=28.18 ps=28.18
-XMK3 nb3 vgn vss vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMS3 pt3 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.5 ad=3.915 as=3.915 pd=27.58 ps=27.58
+XMK3 nb3 vgn vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18
 XMPA3 n7 n2 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNA3 n7 n2 nb3 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPB3 n3 n6 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -80,8 +80,8 @@ XMRA3 n7 n3 nb3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.
 XMQB3 n3 n7 pt3 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.348 as=0.348 pd=2.98 ps=2.98
 XMRB3 n3 n7 nb3 vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
-XMS4 pt4 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.8 l=0.5 ad=4.002 as=4.002 pd=28.18 ps=28.18
-XMK4 nb4 vgn vss vss sky130_fd_pr__nfet_01v8 w=9.0 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMS4 pt4 vpd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.5 ad=3.915 as=3.915 pd=27.58 ps=27.58
+XMK4 nb4 vgn vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.5 ad=2.552 as=2.552 pd=18.18 ps=18.18
 XMPA4 n4 n7 pt4 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMNA4 n4 n7 nb4 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMPB4 n0 n3 pt4 vdd sky130_fd_pr__pfet_01v8_lvt w=3.0 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -6,8 +6,8 @@ import klayout.db as db
 # DEVICE SIZES
 # name: (total W, L, fingers), in um. Split devices share their fingers between the halves.
 DEVICES = {
-    "XMS": (13.8, 0.5, 4),  # starving source, two halves of two fingers
-    "XMK": (9.0, 0.5, 2),  # starving sink, two halves of one finger
+    "XMS": (13.5, 0.5, 4),  # starving source, two halves of two fingers
+    "XMK": (8.8, 0.5, 2),  # starving sink, two halves of one finger
     "XMPA": (3.0, 0.35, 2),  # forward inverter, both sides of a stage
     "XMNA": (1.5, 0.15, 2),
     "XMQA": (1.2, 0.35, 1),  # keeper, both sides of a stage

@@ -18,57 +18,57 @@ xmob ibota ibota 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 cocm vocm 0 20f
 
 * CONTROL STAIRCASE AND TRIM
-* Plateaus of 30 ns from -0.24 V to +0.24 V differential in 0.02 V steps, the first one holding start-up.
+* Plateaus of 36 ns from -0.24 V to +0.24 V differential in 0.02 V steps, the first one holding start-up.
 vcp cps 0 pwl(0 {vcm-0.120*sweep}
-+ 49.8n {vcm-0.120*sweep} 50n {vcm-0.110*sweep}
-+ 79.8n {vcm-0.110*sweep} 80n {vcm-0.100*sweep}
-+ 109.8n {vcm-0.100*sweep} 110n {vcm-0.090*sweep}
-+ 139.8n {vcm-0.090*sweep} 140n {vcm-0.080*sweep}
-+ 169.8n {vcm-0.080*sweep} 170n {vcm-0.070*sweep}
-+ 199.8n {vcm-0.070*sweep} 200n {vcm-0.060*sweep}
-+ 229.8n {vcm-0.060*sweep} 230n {vcm-0.050*sweep}
-+ 259.8n {vcm-0.050*sweep} 260n {vcm-0.040*sweep}
-+ 289.8n {vcm-0.040*sweep} 290n {vcm-0.030*sweep}
-+ 319.8n {vcm-0.030*sweep} 320n {vcm-0.020*sweep}
-+ 349.8n {vcm-0.020*sweep} 350n {vcm-0.010*sweep}
-+ 379.8n {vcm-0.010*sweep} 380n {vcm+0.000*sweep}
-+ 409.8n {vcm+0.000*sweep} 410n {vcm+0.010*sweep}
-+ 439.8n {vcm+0.010*sweep} 440n {vcm+0.020*sweep}
-+ 469.8n {vcm+0.020*sweep} 470n {vcm+0.030*sweep}
-+ 499.8n {vcm+0.030*sweep} 500n {vcm+0.040*sweep}
-+ 529.8n {vcm+0.040*sweep} 530n {vcm+0.050*sweep}
-+ 559.8n {vcm+0.050*sweep} 560n {vcm+0.060*sweep}
-+ 589.8n {vcm+0.060*sweep} 590n {vcm+0.070*sweep}
-+ 619.8n {vcm+0.070*sweep} 620n {vcm+0.080*sweep}
-+ 649.8n {vcm+0.080*sweep} 650n {vcm+0.090*sweep}
-+ 679.8n {vcm+0.090*sweep} 680n {vcm+0.100*sweep}
-+ 709.8n {vcm+0.100*sweep} 710n {vcm+0.110*sweep}
-+ 739.8n {vcm+0.110*sweep} 740n {vcm+0.120*sweep})
++ 55.8n {vcm-0.120*sweep} 56n {vcm-0.110*sweep}
++ 91.8n {vcm-0.110*sweep} 92n {vcm-0.100*sweep}
++ 127.8n {vcm-0.100*sweep} 128n {vcm-0.090*sweep}
++ 163.8n {vcm-0.090*sweep} 164n {vcm-0.080*sweep}
++ 199.8n {vcm-0.080*sweep} 200n {vcm-0.070*sweep}
++ 235.8n {vcm-0.070*sweep} 236n {vcm-0.060*sweep}
++ 271.8n {vcm-0.060*sweep} 272n {vcm-0.050*sweep}
++ 307.8n {vcm-0.050*sweep} 308n {vcm-0.040*sweep}
++ 343.8n {vcm-0.040*sweep} 344n {vcm-0.030*sweep}
++ 379.8n {vcm-0.030*sweep} 380n {vcm-0.020*sweep}
++ 415.8n {vcm-0.020*sweep} 416n {vcm-0.010*sweep}
++ 451.8n {vcm-0.010*sweep} 452n {vcm+0.000*sweep}
++ 487.8n {vcm+0.000*sweep} 488n {vcm+0.010*sweep}
++ 523.8n {vcm+0.010*sweep} 524n {vcm+0.020*sweep}
++ 559.8n {vcm+0.020*sweep} 560n {vcm+0.030*sweep}
++ 595.8n {vcm+0.030*sweep} 596n {vcm+0.040*sweep}
++ 631.8n {vcm+0.040*sweep} 632n {vcm+0.050*sweep}
++ 667.8n {vcm+0.050*sweep} 668n {vcm+0.060*sweep}
++ 703.8n {vcm+0.060*sweep} 704n {vcm+0.070*sweep}
++ 739.8n {vcm+0.070*sweep} 740n {vcm+0.080*sweep}
++ 775.8n {vcm+0.080*sweep} 776n {vcm+0.090*sweep}
++ 811.8n {vcm+0.090*sweep} 812n {vcm+0.100*sweep}
++ 847.8n {vcm+0.100*sweep} 848n {vcm+0.110*sweep}
++ 883.8n {vcm+0.110*sweep} 884n {vcm+0.120*sweep})
 vcn cns 0 pwl(0 {vcm+0.120*sweep}
-+ 49.8n {vcm+0.120*sweep} 50n {vcm+0.110*sweep}
-+ 79.8n {vcm+0.110*sweep} 80n {vcm+0.100*sweep}
-+ 109.8n {vcm+0.100*sweep} 110n {vcm+0.090*sweep}
-+ 139.8n {vcm+0.090*sweep} 140n {vcm+0.080*sweep}
-+ 169.8n {vcm+0.080*sweep} 170n {vcm+0.070*sweep}
-+ 199.8n {vcm+0.070*sweep} 200n {vcm+0.060*sweep}
-+ 229.8n {vcm+0.060*sweep} 230n {vcm+0.050*sweep}
-+ 259.8n {vcm+0.050*sweep} 260n {vcm+0.040*sweep}
-+ 289.8n {vcm+0.040*sweep} 290n {vcm+0.030*sweep}
-+ 319.8n {vcm+0.030*sweep} 320n {vcm+0.020*sweep}
-+ 349.8n {vcm+0.020*sweep} 350n {vcm+0.010*sweep}
-+ 379.8n {vcm+0.010*sweep} 380n {vcm-0.000*sweep}
-+ 409.8n {vcm-0.000*sweep} 410n {vcm-0.010*sweep}
-+ 439.8n {vcm-0.010*sweep} 440n {vcm-0.020*sweep}
-+ 469.8n {vcm-0.020*sweep} 470n {vcm-0.030*sweep}
-+ 499.8n {vcm-0.030*sweep} 500n {vcm-0.040*sweep}
-+ 529.8n {vcm-0.040*sweep} 530n {vcm-0.050*sweep}
-+ 559.8n {vcm-0.050*sweep} 560n {vcm-0.060*sweep}
-+ 589.8n {vcm-0.060*sweep} 590n {vcm-0.070*sweep}
-+ 619.8n {vcm-0.070*sweep} 620n {vcm-0.080*sweep}
-+ 649.8n {vcm-0.080*sweep} 650n {vcm-0.090*sweep}
-+ 679.8n {vcm-0.090*sweep} 680n {vcm-0.100*sweep}
-+ 709.8n {vcm-0.100*sweep} 710n {vcm-0.110*sweep}
-+ 739.8n {vcm-0.110*sweep} 740n {vcm-0.120*sweep})
++ 55.8n {vcm+0.120*sweep} 56n {vcm+0.110*sweep}
++ 91.8n {vcm+0.110*sweep} 92n {vcm+0.100*sweep}
++ 127.8n {vcm+0.100*sweep} 128n {vcm+0.090*sweep}
++ 163.8n {vcm+0.090*sweep} 164n {vcm+0.080*sweep}
++ 199.8n {vcm+0.080*sweep} 200n {vcm+0.070*sweep}
++ 235.8n {vcm+0.070*sweep} 236n {vcm+0.060*sweep}
++ 271.8n {vcm+0.060*sweep} 272n {vcm+0.050*sweep}
++ 307.8n {vcm+0.050*sweep} 308n {vcm+0.040*sweep}
++ 343.8n {vcm+0.040*sweep} 344n {vcm+0.030*sweep}
++ 379.8n {vcm+0.030*sweep} 380n {vcm+0.020*sweep}
++ 415.8n {vcm+0.020*sweep} 416n {vcm+0.010*sweep}
++ 451.8n {vcm+0.010*sweep} 452n {vcm-0.000*sweep}
++ 487.8n {vcm-0.000*sweep} 488n {vcm-0.010*sweep}
++ 523.8n {vcm-0.010*sweep} 524n {vcm-0.020*sweep}
++ 559.8n {vcm-0.020*sweep} 560n {vcm-0.030*sweep}
++ 595.8n {vcm-0.030*sweep} 596n {vcm-0.040*sweep}
++ 631.8n {vcm-0.040*sweep} 632n {vcm-0.050*sweep}
++ 667.8n {vcm-0.050*sweep} 668n {vcm-0.060*sweep}
++ 703.8n {vcm-0.060*sweep} 704n {vcm-0.070*sweep}
++ 739.8n {vcm-0.070*sweep} 740n {vcm-0.080*sweep}
++ 775.8n {vcm-0.080*sweep} 776n {vcm-0.090*sweep}
++ 811.8n {vcm-0.090*sweep} 812n {vcm-0.100*sweep}
++ 847.8n {vcm-0.100*sweep} 848n {vcm-0.110*sweep}
++ 883.8n {vcm-0.110*sweep} 884n {vcm-0.120*sweep})
 rcp cps vctlp 50
 rcn cns vctln 50
 vt0 t0s 0 {bit0*vdd}
@@ -111,14 +111,14 @@ set num_threads=1
 alterparam sweep = 1
 reset
 save v(ph0) v(half)
-tran 10p 800n 0 20p
+tran 10p 950n 0 20p
 echo "vdiff_v freq_mhz" > vco_lin.txt
 * Each plateau is read from 14 ns after its step, once the V-to-I has settled, over two periods where they fit.
 let k = 0
 while k < 25
   let vd = -0.24 + 0.02*k
-  let tstart = (20 + 30*k + 14)*1e-9
-  let tend = (20 + 30*(k + 1))*1e-9
+  let tstart = (20 + 36*k + 14)*1e-9
+  let tend = (20 + 36*(k + 1))*1e-9
   unlet ta tb tc
   meas tran ta when v(ph0)=v(half) rise=1 td=$&tstart
   meas tran tb when v(ph0)=v(half) rise=2 td=$&tstart

@@ -11,7 +11,7 @@ XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=20.08 l=1 ad=5.8232 as=5.8232 
 XMTP sp ibias vss vss sky130_fd_pr__nfet_01v8 w=17.6 l=1 ad=5.104 as=5.104 pd=35.78 ps=35.78 $ 17.6 uA, so the shunt carries 13 uA at zero control
 XMTN sn ibias vss vss sky130_fd_pr__nfet_01v8 w=9.9 l=1 ad=2.871 as=2.871 pd=20.38 ps=20.38 $ 9.9 uA limits the resistor current, fmax under 370 MHz at ff_hot
 XMFP xp vctlp sp vss sky130_fd_pr__nfet_01v8_lvt w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Vt, so sp keeps 0.3 V for the tail at ss_cold
-XMFN xn vctln sn vss sky130_fd_pr__nfet_01v8_lvt w=1.0 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of XMFP at a quarter of its current, so both Vgs are equal
+XMFN xn vctln sn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ an eighth of XMFP at an eighth of its current, so both Vgs are equal
 XMGP sp xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt, low Vt leaves the follower 0.3 V at ss_cold
 XMGN sn xn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMOP vo xp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.0 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMGP
@@ -21,7 +21,7 @@ XRD sp sn vss sky130_fd_pr__res_high_po_0p35 l=20.0 $ about 20 kOhm sets Kvco
 XMDI ib ibias vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ 4.4 uA
 XMIB ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38
 XMIP xp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=2 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ long, so the follower current stays fixed as xp moves
-XMIN xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ 1.1 uA, a short soft limit above the tail's
+XMIN xn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.55 l=2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 $ 0.55 uA, a short soft limit above the linear range
 
 * OUTPUT MIRROR
 * XRPD raises the mirror's gain with its current, about 15 % in slope over the range at tt, which cancels

@@ -27,7 +27,7 @@ DEVICES = {
 # name: (total W, L, fingers, low Vt, stripe nets from the left, gate net). Matched pairs sit side by side.
 NMOS_ROW = [
     ("XMFP", 4.0, 1.0, 2, True, ["sp", "xp", "sp"], "vctlp"),
-    ("XMFN", 1.0, 1.0, 1, True, ["sn", "xn"], "vctln"),
+    ("XMFN", 0.5, 1.0, 1, True, ["sn", "xn"], "vctln"),
     ("XMVD", 8.0, 1.0, 4, True, ["vs", "vo", "vs", "vo", "vs"], "vo"),
     ("XMVC", 7.0, 1.0, 4, True, ["vss", "vpd", "vss", "vpd", "vss"], "vo"),
     ("XMW0", 0.42, 0.15, 1, False, ["ts0", "vpd"], "trim0"),
@@ -40,7 +40,7 @@ PMOS_ROW = [
     ("XMGN", 4.0, 1.0, 2, True, ["vdd", "sn", "vdd"], "xn"),
     ("XMIP", 4.4, 2.0, 2, True, ["vdd", "xp", "vdd"], "ib"),
     ("XMIB", 4.4, 2.0, 2, True, ["vdd", "ib", "vdd"], "ib"),
-    ("XMIN", 1.1, 2.0, 1, True, ["vdd", "xn"], "ib"),
+    ("XMIN", 0.55, 2.0, 1, True, ["vdd", "xn"], "ib"),
 ]
 PORT_GATES = {"vctlp", "vctln", "trim0", "trim1", "trim2"}
 # Mirrors of ibias at l = 1 are rows of drain pairs, one letter a pair: B is XMB, P XMTP, N XMTN, I XMDI, F XMF,

@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots model-record model-agreement model-plots model-compare model-compare-code5 layout layout-png clean
+.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves vco-trim plots model-record model-agreement model-plots model-compare model-compare-code5 layout layout-png clean
 
 all: setup cosim modulator
 
@@ -96,6 +96,11 @@ vco-curves: layout
 	      > build/vco_linearity.log 2>&1; } 2> build/vco_linearity.cpu; cat build/vco_linearity.log; \
 	    $(PYTHON) benches/vco_curves.py build/vco_linearity --commit $$commit --cpu-seconds $$(cat build/vco_linearity.cpu) \
 	      > doc/runs/vco_linearity.txt
+
+# free-running frequency, trim code, ceiling, floor and ring power at the three corners, extracted core
+vco-trim: layout
+	{ echo "vco_trim, extracted VCO core, schematic reference and DAC, no mismatch, commit $$(git describe --always --dirty) (make vco-trim)"; \
+	  $(SIGNOFF) sim $(CONFIG) vco_trim --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/vco_trim; } | tee doc/runs/vco_trim.txt
 
 # PLOTS
 # from the committed records, not part of make test

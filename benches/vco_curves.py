@@ -9,7 +9,7 @@ import vco_fit
 BENCH = "vco_linearity"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RUN_FIGURES = ("trim_code", "f0_mhz")
-FIT_FIGURES = ("kvco_mhz_per_v", "deviation_pct", "range_low_v", "range_high_v")
+FIT_FIGURES = ("kvco_mhz_per_v", "deviation_pct", "range_low_v", "range_high_v", "k2_mhz_per_v2", "k3_mhz_per_v3")
 COMMAND = ("signoff sim signoff/reaq.toml vco_linearity --corner tt,ss_cold,ff_hot --samples 0 -j 2 "
            "--out build/vco_linearity")
 

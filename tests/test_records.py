@@ -43,6 +43,7 @@ def test_vco_curves_known_answer():
     assert figures["ss_cold"]["trim_code"] == 7
     assert figures["ff_hot"]["kvco_mhz_per_v"] == 306
     assert figures["tt"]["deviation_pct"] == 1.9
+    assert figures["tt"]["k3_mhz_per_v3"] == -250
     control, freq = curves["ss_cold"]
     assert control == pytest.approx([-0.02, 0.0, 0.02, 0.04])
     assert freq.tolist() == [194.7, 200.2, 205.7, 210.9]
@@ -76,7 +77,9 @@ def test_record_from_runs(tmp_path):
     title, figures, curves = records.load_vco_curves(path)
     assert "commit abc1234" in title
     assert figures["tt"] == {"trim_code": 4, "f0_mhz": 204.5, "kvco_mhz_per_v": 300, "deviation_pct": 1.9,
-                             "range_low_v": -0.17, "range_high_v": 0.18}
+                             "range_low_v": -0.17, "range_high_v": 0.18, "k2_mhz_per_v2": -41.0,
+                             "k3_mhz_per_v3": -680.0}
+    assert figures["ff_hot"]["k3_mhz_per_v3"] == -300.0
     assert figures["ss_cold"]["trim_code"] == 7
     control, freq = curves["ff_hot"]
     assert control == pytest.approx([-0.04, -0.02, 0.0, 0.02, 0.04])
@@ -88,6 +91,7 @@ def test_record_from_runs(tmp_path):
     ("ss_cold", "post.log", None, "No such file"),
     ("ff_hot", "run.log", "trim_code = 0\n", "missing f0_mhz"),
     ("tt", "post.log", "deviation_pct = 1.9x\n", "unreadable deviation_pct"),
+    ("ss_cold", "post.log", "deviation_pct = 2.6\nkvco_mhz_per_v = 276\nrange_low_v = -0.17\nrange_high_v = 0.18\n", "missing k2"),
     ("tt", "vco_lin.txt", "vdiff_v freq_mhz\n-0.02 198\n0.0 204\n0.04 216\n", "uniform"),
 ])
 def test_broken_run_fails(tmp_path, corner, name, text, reason):

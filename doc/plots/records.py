@@ -3,7 +3,8 @@ import math
 import numpy as np
 
 DC_COLUMNS = ["vin_v", "mean_code", "ideal", "error_pct_fs", "power_mw"]
-VCO_FIGURES = ["trim_code", "f0_mhz", "kvco_mhz_per_v", "deviation_pct", "range_low_v", "range_high_v"]
+VCO_FIGURES = ["trim_code", "f0_mhz", "kvco_mhz_per_v", "deviation_pct", "range_low_v", "range_high_v", "k2_mhz_per_v2",
+               "k3_mhz_per_v3"]
 VCO_CORNERS = ("tt", "ss_cold", "ff_hot")
 FULL_SCALE_CODES = 1.5
 

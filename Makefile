@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots model-record model-agreement model-plots model-compare model-compare-code5 layout layout-png clean
+.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves plots model-record model-agreement sndr-budget model-plots model-compare model-compare-code5 layout layout-png clean
 
 all: setup cosim modulator
 
@@ -114,6 +114,17 @@ model-record: cosim layout
 model-agreement: cosim layout
 	$(SIGNOFF) sim $(CONFIG) model_agreement --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.3,0.3 -j 6 --out build/model_agreement \
 	    | tee doc/runs/model_agreement.txt
+
+# The worst case of model_sndr at one corner, with the loop's mechanisms added one at a time. Every
+# sample is run, and the record keeps the one with the lowest SNDR, as model_sndr does.
+BUDGET_CORNER ?= ss_cold
+BUDGET_SAMPLES ?= 5
+BUDGET_SIM = $(SIGNOFF) sim $(CONFIG) model_budget --corner $(BUDGET_CORNER) --samples $(BUDGET_SAMPLES) -j 2 --out build/sndr_budget
+sndr-budget: cosim layout
+	$(BUDGET_SIM) > build/sndr_budget.log 2>&1; status=$$?; cat build/sndr_budget.log; \
+	    $(PYTHON) benches/sndr_budget.py build/sndr_budget --corner $(BUDGET_CORNER) --samples $(BUDGET_SAMPLES) \
+	      --command "$(BUDGET_SIM)" > build/sndr_budget.txt && test $$status -eq 0
+	cp build/sndr_budget.txt doc/runs/sndr_budget.txt
 
 # the worst corner of doc/runs/model.txt and tt
 MODEL_WORST ?= ss_cold

@@ -343,10 +343,7 @@ def case_sndr(parameters, centres, tone_bins, seeds=NOISE_SEEDS):
     return {case: min(sndr[k * len(seeds):(k + 1) * len(seeds)]) for k, case in enumerate(cases)}
 
 
-def model_main():
-    folder = os.environ["SIGNOFF_DIR"]
-    found = block_parameters(folder)
-    parameters = loop_parameters(found)
+def print_parameters(found, parameters):
     integrator = found["integrator"]
     print(f"trim_code = {found['ring']['trim_code']}")
     print(f"f0_mhz = {parameters.f_centre / 1e6:.3f}")
@@ -364,14 +361,106 @@ def model_main():
     print(f"noise_estimate_uvrms = {integrator['noise_band_vrms'] * 1e6:.2f}")
     for name, seed in NOISE_SEEDS.items():
         print(f"noise_seed_{name} = {seed}")
+
+
+def model_cases(found, parameters):
+    """The cases of model_sndr, printed with their lowest SNDR over the seeds."""
     start = cpu_seconds()
     lowest = case_sndr(parameters, (parameters.f_centre, *EDGE_F0_HZ), [tone_bin_below(tone) for tone in TONES_BELOW_HZ])
     for (f_centre, tone_bin), sndr in lowest.items():
         print(f"sndr_f0_{f_centre / 1e6:.0f}mhz_tone_{tone_bin}_db = {sndr:.2f}")
     found["cpu_s"]["model"] = cpu_seconds() - start
+    return lowest
+
+
+def print_cpu(found):
     for name, seconds in found["cpu_s"].items():
         print(f"cpu_{name}_s = {seconds:.1f}")
+
+
+def model_main():
+    found = block_parameters(os.environ["SIGNOFF_DIR"])
+    parameters = loop_parameters(found)
+    print_parameters(found, parameters)
+    lowest = model_cases(found, parameters)
+    print_cpu(found)
     print(f"sndr_db = {min(lowest.values()):.2f}")
+
+
+# SNDR BUDGET
+# Each step adds its fields of the measured parameters to the step before. R_z stays at the value that
+# model/place.py placed the loop with until the last step, and the OTA's leak of finite gain goes with its lag.
+BUDGET_STEPS = (
+    ("quantization", ()),
+    ("thermal_noise", ("input_noise_vrms",)),
+    ("vco_curve", ("curvature",)),
+    ("dac_mismatch", ("unit_weights",)),
+    ("dac_toggle", ("toggle_error",)),
+    ("loop_dynamics", ("dac_delay", "ota_tau", "ota_tau2", "vco_lag", "g_leak", "r_z")),
+)
+BUDGET_MATCH_DB = 0.005      # the last step against the model_sndr case, which it repeats
+
+
+def budget_parameters(measured, placed=LoopParameters()):
+    """Loop parameters of each budget step, from the ideal loop to the measured one.
+
+    The ideal loop keeps the measured R_in, C_f, Kvco and ring centre, which set its coefficients.
+    """
+    mechanisms = [name for _, names in BUDGET_STEPS for name in names]
+    parameters = replace(measured, **{name: getattr(placed, name) for name in mechanisms})
+    steps = []
+    for step, names in BUDGET_STEPS:
+        parameters = replace(parameters, **{name: getattr(measured, name) for name in names})
+        steps.append((step, parameters))
+    return steps
+
+
+def worst_case(lowest):
+    """The case with the lowest SNDR, the first of equals; a missing or unreadable SNDR fails."""
+    if not lowest:
+        raise ValueError("no model cases")
+    broken = [case for case, sndr in lowest.items() if not np.isfinite(sndr)]
+    if broken:
+        raise ValueError(f"no SNDR for the cases {broken}")
+    return min(lowest, key=lowest.get)
+
+
+def budget(measured, case, seeds=NOISE_SEEDS):
+    """SNDR of one case (ring centre, tone bin) at each budget step, the lowest over the seeds."""
+    return [(step, case_sndr(parameters, (case[0],), (case[1],), seeds)[case])
+            for step, parameters in budget_parameters(measured)]
+
+
+def commit():
+    result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not result.stdout.strip():
+        raise RuntimeError(f"git describe failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def budget_main():
+    corner = os.environ["SIGNOFF_CORNER"]
+    sample = int(os.environ.get("SIGNOFF_SEED") or 0)      # 0 is the corner without mismatch
+    print(f"corner {corner}")
+    print(f"commit {commit()}")
+    print(f"budget_sample = {sample}")
+    found = block_parameters(os.environ["SIGNOFF_DIR"])
+    parameters = loop_parameters(found)
+    print_parameters(found, parameters)
+    lowest = model_cases(found, parameters)
+    print(f"sndr_db = {min(lowest.values()):.2f}")
+
+    case = worst_case(lowest)
+    print(f"budget_f0_mhz = {case[0] / 1e6:.3f}")
+    print(f"budget_tone_bin = {case[1]}")
+    start = cpu_seconds()
+    steps = budget(parameters, case)
+    for number, (step, sndr) in enumerate(steps, 1):
+        print(f"budget_{number}_{step}_db = {sndr:.2f}")
+    found["cpu_s"]["budget"] = cpu_seconds() - start
+    print_cpu(found)
+    if abs(steps[-1][1] - lowest[case]) > BUDGET_MATCH_DB:
+        raise RuntimeError(f"the budget's last step gives {steps[-1][1]:.3f} dB, the model {lowest[case]:.3f} dB")
 
 
 # AGREEMENT WITH THE TRANSISTORS
@@ -435,9 +524,14 @@ def agreement_main():
     print(f"error_pct_fs = {100 * abs(modelled - measured) / 1.5:.3f}")
 
 
+MODES = {(): model_main, ("agreement",): agreement_main, ("budget",): budget_main}
+
 if __name__ == "__main__":
+    if tuple(sys.argv[1:]) not in MODES:
+        print(f"model: unknown mode {' '.join(sys.argv[1:])}, expected none, agreement or budget", file=sys.stderr)
+        sys.exit(2)
     try:
-        agreement_main() if sys.argv[1:] == ["agreement"] else model_main()
+        MODES[tuple(sys.argv[1:])]()
     except (RuntimeError, ValueError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

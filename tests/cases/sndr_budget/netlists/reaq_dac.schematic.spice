@@ -1,0 +1,2 @@
+.subckt reaq_dac vdd vss
+.ends

@@ -1,0 +1,2 @@
+.subckt reaq_ota vdd vss
+.ends

@@ -138,6 +138,19 @@ Model, tt, -3 dBFS, with white jitter on every DAC edge. Up to 20 ps rms the SND
 
 The model and the transistors agree on the mean code within 0.52 %FS, one code in 128, at every corner and ±0.3 V (`make model-agreement`, commit a3fc8bf, doc/runs/model_agreement.txt). The comparison of spectra is in doc/runs/model_vs_spectrum.txt. At the 215 MHz edge (tt, trim code 5, extracted VCO core, `make spectrum-code5` at commit 5cbd781) the transistors give 59.55 dB SNDR at -3 dBFS over 2048 cycles and the model with its ring moved there 59.90 dB (doc/runs/model_vs_spectrum_code5.txt), so the loss at the edges that sets model_sndr is seen on the transistors too; their band noise from 0.6 to 1.25 MHz is 5.6 dB above the model's, for a cause not found.
 
+### SNDR budget
+
+The worst case of model_sndr at ss_cold is rebuilt from the ideal loop with one mechanism added a step (`make sndr-budget` at commit a57f304, model with block parameters and the extracted VCO core, five mismatch samples, doc/runs/sndr_budget.txt). It is sample 1, with the ring at 215 MHz and the tone at bin 101, the lowest of four noise seeds.
+
+| step | added to the step before | SNDR (dB) | change (dB) |
+|---|---|---|---|
+| 1 | quantization alone, R_z as placed (300 ohm) | 64.03 | |
+| 2 | thermal noise estimate | 60.48 | -3.55 |
+| 3 | VCO curve (k2, k3) | 48.56 | -11.92 |
+| 4 | DAC unit mismatch | 48.50 | -0.06 |
+| 5 | DAC toggle error | 48.59 | +0.09 |
+| 6 | loop delay, OTA leak and lag, ring lag, fitted R_z - 1/gm | 48.26 | -0.33 |
+
 ## Power by block
 
 The power_blocks bench runs the whole modulator from a zero state as modulator_dc does, with a 0 V source in series with the supply pin of each block inside a bench copy of `reaq_modulator`. Currents are averaged over the 128 cycles after 32 settling cycles, at tt, vin = +0.3 V, with the extracted VCO core and every other block as schematic (`make power`, commit 3fdef35, doc/runs/power.txt, 6.1 CPU minutes). The readout fails unless the blocks add up to the supply current within 1% and the mean code is that of a converting modulator.

@@ -111,7 +111,8 @@ plots:
 # MODEL WITH BLOCK PARAMETERS
 # the model bench at the three corners without mismatch; its parameters are kept for the plots
 model-record: cosim layout
-	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model | tee doc/runs/model.txt
+	{ echo "model with block parameters, extracted VCO core, corners without mismatch, commit $$(git describe --always --dirty) (make model-record)"; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model; } | tee doc/runs/model.txt
 	for corner in tt ss_cold ff_hot; do \
 	    cp build/model/spec/model/$$corner/parameters.json doc/runs/model_parameters_$$corner.json || exit 1; \
 	done

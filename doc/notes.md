@@ -256,3 +256,18 @@ We replaced the degenerated pair by a V-to-I whose followers run at a fixed curr
 - Not kept: the design went back to the degenerated pair, and this is the second recorded attempt on the row. The next attempt needs a predistortion of the ring's concave curve (or a ring that is less concave), a faster follower loop, and a clamp bias that keeps its headroom at ss_cold.
 
 The trim spread under mismatch was not run on this design. From the device areas, the first suspects are XMND (1 um2 at L = 0.5 um) and XMPB (1.5 um2), which set every sink current of the ring together, and the summing diode XMPD (3 um2); this estimate has not been checked by a mismatch run.
+
+## VCO linearity, attempt 3: bias-limited follower V-to-I with a predistorting mirror
+
+We kept the follower V-to-I of attempt 2 and changed three things.
+
+- The clamp is gone. The sn side has the smaller tail (9.9 uA against 17.6 uA) and its follower runs at 0.55 uA (XMFN at W = 0.5 um, an eighth of XMFP at an eighth of its current, so both Vgs match). Once the resistor takes the whole sn tail the control gains no more current, so the rail current is set by bias, with no stacked bias devices to lose headroom at ss_cold. The shunt keeps the line until its current nears zero, a soft limit about 0.55 uA wide.
+- The output mirror has a 0.6 kohm resistor (XRPD, res_high_po_1p41, l = 1.5 um) in the source of its diode only. The output device then sees the diode's Vgs plus the resistor's drop, so the mirror's slope rises with its current. In a scratch DC sweep of the mirror alone (not kept) its slope falls 3.7 % from 6 to 21 uA at tt without the resistor, because of channel-length modulation, and rises 15 % with 0.74 kohm (11 % at ff_hot, 20 % at ss_cold). The ring's own curve falls about 16 % in slope over the row's range (scratch schematic with 15.2 fF on each ring node: 1.44 % of span at tt with a linear V-to-I), so the resistor cancels most of it. XMVC is 7/8 of XMVD, since the resistor raises the mirror's gain.
+- The linearity bench read one ring period 7 ns after each control step. The new V-to-I settles in about 10 ns, and more slowly where the sn shunt nears its limit (the first period after a step at ss_cold, +0.2 V, was 0.5 % longer than the settled ones, in saved waveforms of v(xvco.sp) - v(xvco.sn)), so the curve held its settling. The plateaus are now 36 ns and each is read from 14 ns after its step, over two periods where they fit. The static curve is what the row asks; the lag is in the model (vco_lag_ns).
+
+The ring was re-centred on the extracted core (XMS 13.5 um, XMK 8.8 um), and the layout draws the new devices with the tails in three rows, each symmetric about its middle. DRC and LVS are clean.
+
+- Extracted core, no mismatch (doc/runs/vco_linearity.txt, make vco-curves): see the record for deviation, k2 and k3 at each corner. The cubic term of today's pair was -680 MHz/V^3 at tt (vco_linearity run of f4122ad at tt, printed by the bench's new cubic fit, not kept as a record).
+- Trim, ceiling and floor (doc/runs/vco_trim.txt, make vco-trim): the ceiling (code 7, upper rail) reaches 373.85 MHz at ff_hot, over the project's own 370 MHz row and under the counter's 387 MHz. A smaller sn tail lowers it, but ss_cold needs about 8 uA of resistor current at f0 + 50 MHz, and the soft limit must stay beyond that. The ring's spread over the corners is the cause: at code 3 it runs at 160.6 MHz at ss_cold and 233.5 MHz at ff_hot, so code 7 at ff_hot starts near 290 MHz at zero control.
+- Two variants were run and not kept: a 1.1 uA sn follower (ceiling unchanged, ff_hot 1.23 % on the scratch schematic, since the soft limit reached into the range) and a sn shunt of W = 1, L = 0.5 um to speed up its gate (ff_hot 1.215 % extracted, with less headroom near the limit, and vco_lag_ns moved only from 7.2 to 6.9 ns at ff_hot).
+- The ring's control lag is now 5.5 to 7.5 ns (model bench, vco_lag_ns), against 1.5 to 2.2 ns with the old pair. Where it comes from was not found: the follower loops and the two mirror nodes each estimate under 1 ns from their gm and capacitance, and shrinking the sn shunt's gate moved it by 0.3 ns. The next thing to read is the step response of v(xvco.vo) and v(xvco.vpd) in the model's curve deck.

@@ -335,7 +335,26 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        ceiling at 355.2 MHz at ff_hot, but the ring's own concave curve leaves 1.70 % at tt, and
        its clamp cuts off below f0 + 50 MHz at ss_cold.
      - serious
-     - Not fixed. The next attempt needs a predistortion of the ring's curve or a less concave
-       ring, a faster follower loop and a clamp bias with headroom at ss_cold
-       (doc/notes.md, VCO linearity, attempt 2).
-     - row vco_linearity (listed in signoff/pending), doc/runs/vco_attempt2.txt
+     - Fixed in the third attempt: the sn tail limits the rail current with no bias stack, a
+       0.6 kohm resistor in the mirror diode's source makes the mirror's slope rise with its
+       current against the ring's concave curve, and the bench reads each plateau after the
+       V-to-I settles (doc/notes.md, VCO linearity, attempt 3). 0.84 to 0.95 % of span at tt,
+       ss_cold and ff_hot, k3 -119 to -147 MHz/V^3 against -680 before.
+     - row vco_linearity, doc/runs/vco_linearity.txt (make vco-curves)
+   * - 36
+     - The counter ceiling (code 7, control at the upper rail) reaches 373.85 MHz at ff_hot with
+       the bias-limited V-to-I, over the project's own 370 MHz row.
+     - moderate
+     - Not fixed. The ring's corner spread (160.6 MHz at ss_cold against 233.5 MHz at ff_hot at
+       code 3) leaves too small a window between the current that ss_cold needs at f0 + 50 MHz
+       and the ceiling at ff_hot with code 7. The counter's own limit, 387 MHz, still holds.
+     - row vco_ceiling (listed in signoff/pending), doc/runs/vco_trim.txt (make vco-trim)
+   * - 37
+     - The V-to-I lags the ring's control by 5.5 to 7.5 ns, against 1.5 to 2.2 ns for the old
+       pair, and the model_sndr cases at the 185 MHz edge stay below 60 dB at ss_cold and
+       ff_hot with mismatch.
+     - serious
+     - Not fixed; cause not found (doc/notes.md, VCO linearity, attempt 3, says what was
+       looked at). At ss_cold the thermal noise estimate alone brings the ideal loop to about
+       60.5 dB (doc/runs/sndr_budget.txt), so the row also needs less integrator noise there.
+     - row model_sndr (listed in signoff/pending), doc/runs/sndr_budget.txt (make sndr-budget)

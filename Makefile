@@ -99,7 +99,8 @@ vco-curves: layout
 
 # free-running frequency, trim code, ceiling, floor and ring power at the three corners, extracted core
 vco-trim: layout
-	{ echo "vco_trim, extracted VCO core, schematic reference and DAC, no mismatch, commit $$(git describe --always --dirty) (make vco-trim)"; \
+	commit=$$(git describe --always --dirty); \
+	{ echo "vco_trim, extracted VCO core, schematic reference and DAC, no mismatch, commit $$commit (make vco-trim)"; \
 	  $(SIGNOFF) sim $(CONFIG) vco_trim --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/vco_trim; } | tee doc/runs/vco_trim.txt
 
 # PLOTS
@@ -111,7 +112,8 @@ plots:
 # MODEL WITH BLOCK PARAMETERS
 # the model bench at the three corners without mismatch; its parameters are kept for the plots
 model-record: cosim layout
-	{ echo "model with block parameters, extracted VCO core, corners without mismatch, commit $$(git describe --always --dirty) (make model-record)"; \
+	commit=$$(git describe --always --dirty); \
+	{ echo "model with block parameters, extracted VCO core, corners without mismatch, commit $$commit (make model-record)"; \
 	  $(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/model; } | tee doc/runs/model.txt
 	for corner in tt ss_cold ff_hot; do \
 	    cp build/model/spec/model/$$corner/parameters.json doc/runs/model_parameters_$$corner.json || exit 1; \

@@ -69,7 +69,8 @@ Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed
 | power_stretch | at most 2.0 mW | 1.155 mW | tt, vin = +0.3 V | extracted VCO | as power | met (stretch) |
 | vco_f0 | 185 to 215 MHz | 200.1 to 204.5 MHz | tt, ss_cold, ff_hot | extracted VCO | CI run of e9df8ba | met |
 | vco_f0 (drawn core alone, signoff/reaq_vco.toml) | 185 to 215 MHz | met | tt, ss_cold, ff_hot | extracted VCO | CI run of e9df8ba | met |
-| vco_linearity | at most 1.5 % of span | 2.61 % | ss_cold (1.67 % at ff_hot) | extracted VCO | CI run of e9df8ba | missed, pending |
+| vco_linearity | at most 1.5 % of span | 0.949 % | ff_hot (0.84 % at ss_cold, 0.92 % at tt) | extracted VCO | `make vco-curves` at e4c88d4 | met |
+| vco_ceiling (the project's own row) | at most 370 MHz | 373.85 MHz | ff_hot, code 7, upper rail | extracted VCO | `make vco-trim` at e4c88d4 | missed, pending |
 | ota_gain | at least 40 dB | 44.65 dB | ff_hot | schematic | CI run of e9df8ba | met |
 | integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic | CI run of e9df8ba | met |
 | cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic | CI run of e9df8ba | met |
@@ -98,13 +99,23 @@ Mean code of 128 cycles, taken after 32 settling cycles, against the differentia
 
 ![VCO frequency against differential control](vco_curves.png)
 
-Ring frequency on 30 ns plateaus of the differential control, after each corner's own trim search, at tt, ss_cold and ff_hot. Extracted VCO core with the reference and DAC as schematic, no mismatch (`make vco-curves`, commit b214867, doc/runs/vco_linearity.txt, drawn by `make plots`). The band marks the frequencies of codes 0 to 3. The trim search picks code 4 at tt (204.5 MHz), 7 at ss_cold (200.2 MHz) and 0 at ff_hot (201.0 MHz). The gain falls above about +0.1 V of control at every corner, which is what misses the linearity row.
+Ring frequency on 36 ns plateaus of the differential control, read from 14 ns after each step, after each corner's own trim search, at tt, ss_cold and ff_hot. Extracted VCO core with the reference and DAC as schematic, no mismatch (`make vco-curves`, commit e4c88d4, doc/runs/vco_linearity.txt, drawn by `make plots`). The band marks the frequencies of codes 0 to 3. The trim search picks code 4 at tt (204.3 MHz), 7 at ss_cold (197.0 MHz) and 0 at ff_hot (199.8 MHz). The curve bends where the sn shunt of the V-to-I runs out of current, beyond the range of the row at every corner.
 
-| corner | trim code | f0 (MHz) | fitted gain (MHz/V) | control for ±50 MHz (V) | deviation (% of span) |
+| corner | trim code | f0 (MHz) | fitted gain (MHz/V) | control for ±50 MHz (V) | deviation (% of span) | k2 (MHz/V^2) | k3 (MHz/V^3) |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 204.3 | 335 | -0.146 to +0.153 | 0.92 | -53.6 | -119.1 |
+| ss_cold | 7 | 197.0 | 291 | -0.170 to +0.176 | 0.84 | -27.3 | -146.5 |
+| ff_hot | 0 | 199.8 | 364 | -0.133 to +0.142 | 0.95 | -83.7 | -123.0 |
+
+The trim search, counter ceiling (code 7, control at the upper rail) and floor (code 0, lower rail) at the same corners are in doc/runs/vco_trim.txt (`make vco-trim`, commit e4c88d4):
+
+| corner | trim code | f0 (MHz) | ceiling (MHz) | floor (MHz) | ring power (mW) |
 |---|---|---|---|---|---|
-| tt | 4 | 204.5 | 299 | -0.166 to +0.176 | 1.97 |
-| ss_cold | 7 | 200.2 | 276 | -0.180 to +0.193 | 2.61 |
-| ff_hot | 0 | 201.0 | 306 | -0.162 to +0.171 | 1.70 |
+| tt | 4 | 204.31 | 320.78 | 48.06 | 0.554 |
+| ss_cold | 7 | 197.04 | 267.51 | 33.15 | 0.336 |
+| ff_hot | 0 | 199.81 | 373.85 | 72.41 | 0.985 |
+
+The ceiling at ff_hot misses the project's own 370 MHz row and stays under the counter's 387 MHz.
 
 ### Layout of the VCO core
 

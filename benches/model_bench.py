@@ -43,6 +43,9 @@ FIRST_SETTLED_NS = 14.0       # the first plateau is read twice from here, to sh
 SETTLED_LIMIT = 0.002         # relative difference of the two readings
 DELAY_FROM_S = 70e-9          # the delay deck releases reset at 40 ns and runs to 160 ns
 CURVE_V = (-0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18)
+# The loop holds the ring between codes 0 and 3 (175 to 212.5 MHz), so from a centre of 185 MHz its control
+# stays below +0.1 V, and the fit leaves out +0.18 V, where the V-to-I nears its limit.
+CURVE_FIT_MAX_V = 0.12
 
 
 # RUNNING DECKS
@@ -234,7 +237,7 @@ def ring_blocks(folder, vdd, code=None):
     lag, lags = curve_lag(waves["scale"], waves["v(ph0)"], vdd)
     return {"trim_code": trimmed, "code": code, "curve_v": list(CURVE_V),
             "curve_hz": [float(value) for value in freq], "lag_s": lag, "step_lags_s": lags,
-            **blocks.fit_vco(CURVE_V, freq)}
+            **blocks.fit_vco(CURVE_V, freq, CURVE_FIT_MAX_V)}
 
 
 def dac_blocks(folder):

@@ -4,9 +4,14 @@ import numpy as np
 from scipy import optimize
 
 # VCO
-def fit_vco(control_v, freq_hz):
-    """Frequency at zero control, gain and the quadratic and cubic terms of a cubic fit."""
-    control_v, freq_hz = _pair(control_v, freq_hz, least=5)
+def fit_vco(control_v, freq_hz, upper_v=np.inf):
+    """Frequency at zero control, gain and the quadratic and cubic terms of a cubic fit.
+
+    Points above upper_v are left out, so a limit the loop never reaches does not bend the fit.
+    """
+    control_v, freq_hz = _pair(control_v, freq_hz, least=1)
+    keep = control_v <= upper_v
+    control_v, freq_hz = _pair(control_v[keep], freq_hz[keep], least=5)
     if np.ptp(control_v) <= 0:
         raise ValueError("control points do not spread")
     k3, k2, k1, f0 = np.polyfit(control_v, freq_hz, 3)

@@ -16,6 +16,21 @@ def test_vco_fit_recovers_a_known_line_and_bend():
     assert fit["k3"] == pytest.approx(400e6, rel=1e-6)
 
 
+def test_vco_fit_leaves_out_points_above_its_upper_limit():
+    control = np.linspace(-0.18, 0.18, 7)
+    freq = 200e6 + 320e6 * control - 50e6 * control ** 2 - 100e6 * control ** 3
+    limited = freq.copy()
+    limited[-1] -= 3e6
+    fit = blocks.fit_vco(control, limited, 0.12)
+    assert fit["k2"] == pytest.approx(-50e6, rel=1e-6)
+    assert fit["k3"] == pytest.approx(-100e6, rel=1e-6)
+    bent = blocks.fit_vco(control, limited)
+    assert bent["k3"] < -200e6
+    assert blocks.fit_vco(control, freq, 0.18) == pytest.approx(blocks.fit_vco(control, freq))
+    with pytest.raises(ValueError):
+        blocks.fit_vco(control, freq, 0.0)
+
+
 def test_vco_fit_refuses_a_falling_curve_and_too_few_points():
     control = np.linspace(-0.18, 0.18, 7)
     with pytest.raises(ValueError):

@@ -34,7 +34,7 @@ The VCO's control now goes through a follower V-to-I whose rail current is limit
 | cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic |
 | vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic |
 | vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic |
-| model_sndr | at least 60 dB | 48.26 dB (missed, pending; CI run of 5ef9af5) | ss_cold, sample 1, at the 185 or 215 MHz edge | model from block runs, extracted VCO |
+| model_sndr | at least 60 dB | 54.73 dB (missed, pending; `make sndr-budget` at d3d1ffa) | ss_cold, sample 2, ring at 185 MHz | model from block runs, extracted VCO |
 | dac_toggle_error (own row) | at most 0.00015 code | 0.000032 code | tt and ss_cold | schematic (`doc/runs/dac_toggle.txt`) |
 | model_agreement | at most 1 %FS | 0.521 %FS | tt, -0.3 V | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | no corner | RTL |

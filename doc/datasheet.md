@@ -76,8 +76,8 @@ Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed
 | cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic | CI run of e9df8ba | met |
 | vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic | CI run of e9df8ba | met |
 | vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic | CI run of e9df8ba | met |
-| model_sndr | at least 60 dB | 47.63 dB | ss_cold sample 1, ring at 215 MHz, bin 101 (5 mismatch samples at 3 corners) | model from block runs | CI run of e9df8ba: 15 runs gave 47.63 to 58.63 dB, and 54.76 to 64.20 dB at the trimmed f0 of each | missed, pending |
-| model_sndr_stretch | at least 66 dB | 47.63 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
+| model_sndr | at least 60 dB | 54.73 dB | ss_cold sample 2, ring at 185 MHz, bin 101 (5 mismatch samples at ss_cold) | model from block runs | `make sndr-budget` at d3d1ffa: 54.73 to 60.77 dB over the five samples; the three corners without mismatch give 58.09 to 59.79 dB (`make model-record` at d3d1ffa) | missed, pending |
+| model_sndr_stretch | at least 66 dB | 54.73 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
 | model_agreement | at most 1.0 %FS | 0.521 %FS | tt, vin = -0.3 V | model and transistors with the extracted VCO | CI run of e9df8ba | met |
 | logic_bench | 0 failures | 0 | no corner | RTL | CI run of e9df8ba | met |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL | CI run of e9df8ba | met |
@@ -125,15 +125,15 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 
 ### Model with block parameters
 
-The model takes its parameters from block runs at each corner and sample: the extracted ring's curve at the trimmed code, the DAC unit currents and charge error a toggle, the integrator's .ac response, the delay from the clock edge to the DAC step and the .noise of the integrator, DAC and reference. Figures at the three corners without mismatch (`make model-record`, commit a3fc8bf, doc/runs/model.txt):
+The model takes its parameters from block runs at each corner and sample: the extracted ring's curve at the trimmed code, the DAC unit currents and charge error a toggle, the integrator's .ac response, the delay from the clock edge to the DAC step and the .noise of the integrator, DAC and reference. Figures at the three corners without mismatch (`make model-record`, commit d3d1ffa, doc/runs/model.txt). The cubic is fitted from -0.18 to +0.12 V, the control the loop can reach, since +0.18 V lies where the V-to-I nears its limit:
 
-| corner | trim code | f0 (MHz) | Kvco (MHz/V) | R_z - 1/gm (ohm) | C_f (pF) | loop delay (periods) | DAC error a toggle (code) | noise in band (uV rms) | SNDR at f0 (dB) | SNDR at 185 and 215 MHz (dB) |
+| corner | trim code | f0 (MHz) | Kvco (MHz/V) | ring lag (ns) | R_z - 1/gm (ohm) | C_f (pF) | loop delay (periods) | noise in band (uV rms) | SNDR at f0 (dB) | SNDR at 185 and 215 MHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 204.5 | 313 | -91 | 9.78 | 0.634 | -0.00034 | 118.7 | 61.6 | 54.7 to 58.1 |
-| ss_cold | 7 | 200.0 | 294 | +542, 3.7 ns lag | 10.88 | 0.652 | +0.00038 | 121.6 | 61.9 | 51.0 to 54.4 |
-| ff_hot | 0 | 201.0 | 317 | -392 | 8.86 | 0.633 | -0.00057 | 117.2 | 62.5 | 57.4 to 60.0 |
+| tt | 4 | 204.1 | 337 | 6.8 | -54 | 9.77 | 0.620 | 118.7 | 60.69 | 59.37 to 63.47 |
+| ss_cold | 7 | 197.0 | 294 | 6.0 | +419 | 10.86 | 0.653 | 121.6 | 59.72 | 58.09 to 63.28 |
+| ff_hot | 0 | 199.3 | 370 | 7.4 | -231 | 8.79 | 0.620 | 117.2 | 62.18 | 59.79 to 64.52 |
 
-The noise is an estimate from .noise, and the ring's phase noise is not in it. With the ring trimmed, the model meets 60 dB at every corner. A ring left at 185 or 215 MHz holds a control offset where the VCO bends, and that bend costs 6 to 11 dB. The spectrum of the worst case:
+The noise is an estimate from .noise, and the ring's phase noise is not in it. Even with the ring trimmed, the model stays under 60 dB with the tone at bin 101 at ss_cold. A ring left at 185 MHz holds a negative control offset, and that case is the lowest at every corner. The spectrum of the worst case:
 
 ![Model spectrum at -3 dBFS](model_spectrum.png)
 
@@ -151,16 +151,18 @@ The model and the transistors agree on the mean code within 0.52 %FS, one code i
 
 ### SNDR budget
 
-The worst case of model_sndr at ss_cold is rebuilt from the ideal loop with one mechanism added a step (`make sndr-budget` at commit a57f304, model with block parameters and the extracted VCO core, five mismatch samples, doc/runs/sndr_budget.txt). It is sample 1, with the ring at 215 MHz and the tone at bin 101, the lowest of four noise seeds.
+The worst case of model_sndr at ss_cold is rebuilt from the ideal loop with one mechanism added a step (`make sndr-budget` at commit d3d1ffa, model with block parameters and the extracted VCO core, five mismatch samples, doc/runs/sndr_budget.txt). It is sample 2, trimmed to 202.7 MHz with code 6, with the ring moved to 185 MHz and the tone at bin 101, the lowest of four noise seeds.
 
 | step | added to the step before | SNDR (dB) | change (dB) |
 |---|---|---|---|
-| 1 | quantization alone, R_z as placed (300 ohm) | 64.03 | |
-| 2 | thermal noise estimate | 60.48 | -3.55 |
-| 3 | VCO curve (k2, k3) | 48.56 | -11.92 |
-| 4 | DAC unit mismatch | 48.50 | -0.06 |
-| 5 | DAC toggle error | 48.59 | +0.09 |
-| 6 | loop delay, OTA leak and lag, ring lag, fitted R_z - 1/gm | 48.26 | -0.33 |
+| 1 | quantization alone, R_z as placed (300 ohm) | 66.26 | |
+| 2 | thermal noise estimate | 62.22 | -4.04 |
+| 3 | VCO curve (k2, k3) | 56.17 | -6.05 |
+| 4 | DAC unit mismatch | 56.15 | -0.02 |
+| 5 | DAC toggle error | 55.46 | -0.69 |
+| 6 | loop delay, OTA leak and lag, ring lag, fitted R_z - 1/gm | 54.73 | -0.73 |
+
+The VCO curve and the thermal noise are the two large terms. The ring's trimmed f0 spreads from 182.9 to 202.7 MHz over the five samples, so three of them stay below 190 MHz with code 7.
 
 ## Power by block
 
@@ -209,7 +211,7 @@ The following has not been simulated or checked:
 - SNDR on transistors at ss_cold, at ff_hot and with mismatch. The only transistor spectrum is one 2048-cycle run at tt (doc/runs/spectrum.txt), and its single count slip is not explained yet.
 - Power at ss_cold and ff_hot, at other inputs than +0.3 V, and the logic's power.
 - Layout of every block but the VCO core. The OTA, integrator passives, reference, sampler, DAC, logic and the top level are not drawn, so there is no DRC or LVS of the whole IP and no extraction beyond the core's capacitance (resistance is not extracted).
-- Mismatch beyond three samples for the DC rows and the integrator's supply rejection. vco_linearity and vco_f0 run without mismatch; with mismatch the model bench's trim scan left the ring at 216.5 MHz (ff_hot sample 3) and 186.3 MHz (ss_cold sample 1) in the CI runs of 2d0192c and e9df8ba, so the trim range does not cover every corner with mismatch (doc/design_review.rst, case 25).
+- Mismatch beyond three samples for the DC rows and the integrator's supply rejection. vco_linearity and vco_f0 run without mismatch; with mismatch the model bench's trim scan left the ring at 182.9, 187.3 and 189.3 MHz with code 7 in three of five ss_cold samples (`make sndr-budget` at d3d1ffa), so the trim range does not cover every corner with mismatch (doc/design_review.rst, case 25).
 - Supply rejection of the whole modulator. The VCO and the integrator were simulated separately.
 - Input common mode other than 0.9 V, source impedance other than 50 ohm, clock frequencies other than 100 MHz, clock jitter and duty cycle on transistors.
 - Trim codes other than the default in the modulator benches. Only the VCO benches search the trim code.

@@ -355,6 +355,7 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        ff_hot with mismatch.
      - serious
      - Not fixed; cause not found (doc/notes.md, VCO linearity, attempt 3, says what was
-       looked at). At ss_cold the thermal noise estimate alone brings the ideal loop to about
-       60.5 dB (doc/runs/sndr_budget.txt), so the row also needs less integrator noise there.
+       looked at). At ss_cold the thermal noise estimate takes 4.04 dB from the ideal loop's
+       66.26 dB and the VCO curve 6.05 dB (doc/runs/sndr_budget.txt), so the row also needs
+       less integrator noise there.
      - row model_sndr (listed in signoff/pending), doc/runs/sndr_budget.txt (make sndr-budget)

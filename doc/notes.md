@@ -267,7 +267,8 @@ We kept the follower V-to-I of attempt 2 and changed three things.
 
 The ring was re-centred on the extracted core (XMS 13.5 um, XMK 8.8 um), and the layout draws the new devices with the tails in three rows, each symmetric about its middle. DRC and LVS are clean.
 
-- Extracted core, no mismatch (doc/runs/vco_linearity.txt, make vco-curves): see the record for deviation, k2 and k3 at each corner. The cubic term of today's pair was -680 MHz/V^3 at tt (vco_linearity run of f4122ad at tt, printed by the bench's new cubic fit, not kept as a record).
+- Extracted core, no mismatch (doc/runs/vco_linearity.txt, make vco-curves at e4c88d4): 0.92 % of span at tt, 0.84 % at ss_cold and 0.95 % at ff_hot, with k3 of -119.1, -146.5 and -123.0 MHz/V^3. The degenerated pair gave -680.2 MHz/V^3 at tt (a vco_linearity run of f4122ad at tt with the bench's new cubic fit, not kept as a record). At the crossings (doc/runs/crossings_vco.txt) the row is met at three and missed at ff_hot_1v62 (1.823 %) and ring_slow (1.768 %), where the slope also rises below -0.1 V.
 - Trim, ceiling and floor (doc/runs/vco_trim.txt, make vco-trim): the ceiling (code 7, upper rail) reaches 373.85 MHz at ff_hot, over the project's own 370 MHz row and under the counter's 387 MHz. A smaller sn tail lowers it, but ss_cold needs about 8 uA of resistor current at f0 + 50 MHz, and the soft limit must stay beyond that. The ring's spread over the corners is the cause: at code 3 it runs at 160.6 MHz at ss_cold and 233.5 MHz at ff_hot, so code 7 at ff_hot starts near 290 MHz at zero control.
 - Two variants were run and not kept: a 1.1 uA sn follower (ceiling unchanged, ff_hot 1.23 % on the scratch schematic, since the soft limit reached into the range) and a sn shunt of W = 1, L = 0.5 um to speed up its gate (ff_hot 1.215 % extracted, with less headroom near the limit, and vco_lag_ns moved only from 7.2 to 6.9 ns at ff_hot).
 - The ring's control lag is now 5.5 to 7.5 ns (model bench, vco_lag_ns), against 1.5 to 2.2 ns with the old pair. Where it comes from was not found: the follower loops and the two mirror nodes each estimate under 1 ns from their gm and capacitance, and shrinking the sn shunt's gate moved it by 0.3 ns. The next thing to read is the step response of v(xvco.vo) and v(xvco.vpd) in the model's curve deck.
+- The model's cubic was fitted from -0.18 to +0.18 V, and the +0.18 V point now lies where the V-to-I nears its limit, which the loop never reaches (its control stays below about +0.1 V, since the codes hold the ring under 212.5 MHz and the lowest centre is 185 MHz). The fit now leaves it out. At the recorded corners k3 moved from -214 to -131 MHz/V^3 at tt, -219 to -155 at ss_cold and -335 to -239 at ff_hot, and the worst model_sndr sample at ss_cold from 51.60 to 54.73 dB (doc/runs/sndr_budget.txt).

@@ -272,3 +272,102 @@ The ring was re-centred on the extracted core (XMS 13.5 um, XMK 8.8 um), and the
 - Two variants were run and not kept: a 1.1 uA sn follower (ceiling unchanged, ff_hot 1.23 % on the scratch schematic, since the soft limit reached into the range) and a sn shunt of W = 1, L = 0.5 um to speed up its gate (ff_hot 1.215 % extracted, with less headroom near the limit, and vco_lag_ns moved only from 7.2 to 6.9 ns at ff_hot).
 - The ring's control lag is now 5.5 to 7.5 ns (model bench, vco_lag_ns), against 1.5 to 2.2 ns with the old pair. Where it comes from was not found: the follower loops and the two mirror nodes each estimate under 1 ns from their gm and capacitance, and shrinking the sn shunt's gate moved it by 0.3 ns. The next thing to read is the step response of v(xvco.vo) and v(xvco.vpd) in the model's curve deck.
 - The model's cubic was fitted from -0.18 to +0.18 V, and the +0.18 V point now lies where the V-to-I nears its limit, which the loop never reaches (its control stays below about +0.1 V, since the codes hold the ring under 212.5 MHz and the lowest centre is 185 MHz). The fit now leaves it out. At the recorded corners k3 moved from -214 to -131 MHz/V^3 at tt, -219 to -155 at ss_cold and -335 to -239 at ff_hot, and the worst model_sndr sample at ss_cold from 51.60 to 54.73 dB (doc/runs/sndr_budget.txt).
+
+## VCO trim spread under mismatch
+
+In a mismatch sample signoff loads the kit's continuous models (libs.tech/combined/continuous) with MC_MM_SWITCH = 1 and `.option seed` set to the sample number. Every transistor instance, and so every drawn finger of the extracted core, draws its own Gaussian shift of delvto. The models have no current-factor term (their deltox and mulu0 lines are commented out), so beta mismatch is never drawn, and we left it out too. For nfet_01v8 the kit scales the whole delvto, mismatch included, by (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W L) + 0.999). This factor is 1.4 to 1.6 on the 0.55 and 0.665 um fingers of the l = 1 bank and 2.7 to 3.2 on the ring's 0.15 um NMOS. In one signoff sample (ss_cold, sample 2) and in 60 samples of the scratch deck below, the spread of the draws matched these sigmas within about 10 %.
+
+| Device | sigma(Vt) per instance (W, L in um) | Coefficient |
+|---|---|---|
+| nfet_01v8 | 3.356 mV·um / sqrt(W L), times the factor above | sw_mm_vth0_sky130_fd_pr__nfet_01v8 |
+| nfet_01v8_lvt | 5.456 mV·um / sqrt(W L) | sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt |
+| pfet_01v8_lvt | 10.89 mV·um / sqrt(W L) | sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt |
+
+The coefficients are in $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice and the factor is in models_fet.spice of the same folder. The discrete models of libs.tech/ngspice (corners/tt.spice, which includes libs.ref/sky130_fd_pr/spice/*__mismatch.corner.spice, and parameters/invariant.spice) have the same 3.356e-3 for nfet_01v8, but 13.89e-3 for pfet_01v8_lvt in its L = 0.5 um bins, and they add toxe and voff terms. signoff does not load them, so they were not used.
+
+### Spread on today's core
+
+The 3-bit trim leaves about 4.5 % above code 0 at ff_hot and 5 % below code 7 at ss_cold, so sigma of f0 must stay under about 1.5 % of f0. The drawn core has two to three times that.
+
+| Run | Corner, code | f0, no mismatch (MHz) | Samples | sigma (MHz) | Range (MHz) |
+|---|---|---|---|---|---|
+| `signoff sim` vco_trim, extracted | ss_cold, 7 | 200.11 | 5 | 4.14 | 192.56 to 204.17 |
+| `signoff sim` vco_trim, extracted | ff_hot, 0 | 201.01 | 5 | 4.51 | 194.07 to 205.32 |
+| scratch, extracted | tt, 3 | 194.28 | 40 | 7.93 (4.1 %) | 178.8 to 209.9 |
+| scratch, extracted | ss_cold, 7 | 198.88 | 40 | 9.73 (4.9 %) | 179.5 to 218.1 |
+| scratch, extracted | ff_hot, 0 | 200.93 | 40 | 6.59 (3.3 %) | 189.4 to 214.3 |
+
+Five samples say little about sigma. The scratch runs use the vco_trim fixture with the code fixed and seeds 1 to 40.
+
+### Ranking
+
+A copy of the schematic with every capacitor of the extracted core added was placed in the vco_trim fixture at tt, code 3 and zero control, with no mismatch. A DC source in series with one gate at a time moved that device's threshold by +-10 mV, which gives df0/dVt (f0 = 189.66 MHz). Each slope was multiplied by the device's sigma as drawn, with the fingers taken from the extracted netlist. The reference's part comes from the same method on reaq_vref (DC, current into ibias) and 7.19 MHz/uA of ibias.
+
+| Device | W/L (um) | sigma(Vt) as drawn (mV) | df0/dVt (MHz/mV) | sigma(f0) (MHz) |
+|---|---|---|---|---|
+| XMPD | 6/0.5, lvt | 6.29 | 1.12 | 7.0 |
+| reference ibias (XMR 2.96, XMO4-6 1.77, XMI1/2 1.13) | | 0.52 uA (0.44 uA in 60 samples) | 7.19 MHz/uA | 3.7 |
+| XMB | 20.08/1 | 1.19 (0.77 as one device) | 2.52 | 3.0 |
+| XMRA, XMRB (8 keepers) | 0.6/0.15 | 35.3 | 0.020 to 0.031 | 2.6 |
+| XMNA, XMNB (8) | 1.5/0.15, two fingers | 19.4 (14.1 as one finger) | -0.034 to -0.043 | 2.1 |
+| XMS1-4 | 12.4/0.5, lvt | 4.37 | -0.22 to -0.25 | 2.1 |
+| XMPB | 3/0.5, lvt | 8.89 | -0.22 | 2.0 |
+| XMTP, XMTN | 11/1 | 1.66 | -1.11, -0.27 | 1.9 |
+| XMND | 2/0.5 | 5.05 | 0.38 | 1.9 |
+| XMF | 5.32/1 | 2.22 | -0.68 | 1.5 |
+| XMD0, XMD1 (on at code 3) | 1.33/1, 2.66/1 | 4.44, 3.14 | -0.15, -0.32 | 1.2 |
+| XMCP, XMCN | 10/0.5, lvt | 2.44 | -0.33, 0.32 | 1.1 |
+| XMK1-4 | 8.08/0.5 | 1.97 | -0.09 to -0.11 | 0.4 |
+| ring PMOS, switches, buffers | | | | 0.3 |
+| root-sum-square | | | | 10.2 (5.4 %) |
+
+- The slopes were checked against sampling. In 60 samples of the same deck with mismatch on, the slopes times each sample's own delvto draws and ibias gave f0 with a correlation of 0.994 and a residual of 1.4 MHz rms (9.6 MHz predicted, 8.65 MHz sampled). On the extracted core 12 samples gave 8.9 MHz predicted against 7.65 MHz rms sampled (residual 1.7 MHz), so the drawn column reads about 15 % high. The keepers' slopes at +-35 mV were within 3 % of those at +-10 mV.
+- XMPD is more than half the variance. It is an lvt PMOS, whose coefficient is 3.2 times that of nfet_01v8, at 3 um2 and a gm/Id of 7.6 V^-1, and its threshold moves all four starving sources together.
+- XMB runs at a gm/Id of 17 V^-1 and moves every l = 1 copy into vpd together. Its narrow drawn fingers raise its sigma by 1.5 over one wide device.
+- The ring's 0.15 um NMOS give 3.3 MHz, mostly through the kit's short and narrow factor. Twice their width (3.0 and 1.2 um) lowers f0 at tt from 189.7 to 161.1 MHz, so they need a ring redesign rather than area.
+- With every shared bias device ideal, the ring, the reference and the control pair would still leave 5.1 MHz (2.7 %) at tt. Area on the bias devices cannot bring the mismatch alone under 1.5 %.
+
+### Proposed sizes
+
+The trim has to absorb the corners and the mismatch together. Some centering puts every 3-sigma sample in 190 to 210 MHz exactly when f0(ss_cold, code 7)·(1 - 3 sigma) / (f0(ff_hot, code 0)·(1 + 3 sigma)) is at least 190/210 = 0.905. Today this ratio is 0.77 on the extracted core. Doubling W and L of the bias mirrors keeps every ratio and current, cuts the mismatch by 1.3, and also lets f0 follow process, temperature and supply less, which raises the ratio to 0.94.
+
+| Device | Today W/L (um) | Proposed W/L (um) | Gate area, today to proposed (um2) |
+|---|---|---|---|
+| XMPD | 6/0.5 | 12/1 | 3 to 12 |
+| XMPB | 3/0.5 | 6/1 | 1.5 to 6 |
+| XMS1-4 | 12.4/0.5 | 24.8/1 | 6.2 to 24.8 each |
+| XMND | 2/0.5 | 4/1 | 1 to 4 |
+| XMK1-4 | 8.08/0.5 | 16.16/1 | 4.04 to 16.16 each |
+| XMB | 20.08/1 | 40.16/2 | 20.1 to 80.3 |
+| XMF | 5.32/1 | 10.64/2 | 5.3 to 21.3 |
+| XMD0, XMD1, XMD2 | 1.33, 2.66, 5.32/1 | 2.66, 5.32, 10.64/2 | 9.3 to 37.2 |
+| XMTP, XMTN (tails of today's V-to-I) | 11/1 | 22/2 | 22 to 88 |
+| all of the above | | | 103 to 413 |
+
+- The l = 2 bank should be drawn with fingers of at least 4 um, where the kit's factor is under 1.07. XMNA and XMNB drawn as one 1.5 um finger lose a quarter of their sigma at no cost.
+- The tails of the new V-to-I should take L = 2 um with the bank.
+- XMS and XMK were not re-centred. The drawn core ran 2.4 to 4.6 % faster than this deck today, which is about the speed the proposal needs (see the check below).
+
+Check in the same scratch deck (schematic with today's wiring capacitors, same seeds in both columns):
+
+| Figure | Today | Proposed |
+|---|---|---|
+| f0, tt, code 3 (MHz) | 189.66 | 193.65 |
+| sigma, tt, code 3, 60 samples (MHz) | 8.65 (4.5 %) | 6.67 (3.4 %) |
+| f0, ss_cold, code 7 (MHz) | 190.18 | 216.63 |
+| sigma and lowest of 40 samples, ss_cold, code 7 (MHz) | 11.99 (6.3 %), 158.5 | 9.71 (4.5 %), 192.5 |
+| f0, ff_hot, code 0 (MHz) | 193.31 | 182.85 |
+| sigma and highest of 40 samples, ff_hot, code 0 (MHz) | 7.22 (3.7 %), 216.2 | 5.52 (3.0 %), 197.8 |
+| ratio of the criterion above | 0.72 | 0.94 |
+| f0, tt, code 3, at -40 and 105 C (MHz) | 184.1, 191.5 | 193.1, 192.3 |
+| f0, tt, code 3, at 1.62 and 1.98 V (MHz) | 187.0, 192.3 | 195.8, 191.9 |
+| f0, ss and ff at 27 C and 1.8 V, code 3 (MHz) | 167.5, 219.6 | 177.1, 217.8 |
+| vpd, ss_cold, code 7 (V) | 0.783 | 0.731 |
+| vpd gate capacitance over gm of XMPD, tt and ff_hot (ns) | 0.93, 1.27 | 3.5, 4.5 |
+
+- With the proposal the ranking at tt becomes XMPD 4.1 MHz, reference 4.2 MHz, keepers 2.5 MHz, forward ring NMOS 1.6 MHz and the control pair 1.3 MHz, with every other device under 1.2 MHz.
+- On this deck 3 sigma at ss_cold, code 7 reaches down to 187.5 MHz and at ff_hot, code 0 up to 199.4 MHz, so the ring needs 1.3 to 5.3 % more speed. That centering must be done on the drawn core.
+- The vpd node carries four times the gate area. Its time constant adds to the ring's lag on its control (1.79 ns at tt in doc/runs/model_parameters_tt.json), and the loop model with the proposal has not been run. The control pair loses 52 mV of headroom at ss_cold.
+- Two other choices were tried. With L = 1 um at today's widths (area twice) XMPD gives the same 4.2 MHz, but f0 at tt falls 3 % to 183.9 MHz and vpd falls 0.15 V. Without mismatch it gives 200.0 MHz at ss_cold, code 7 and 175.9 MHz at ff_hot, code 0, which leaves less trim margin than the proposal (1.14 against 1.18 between the two without mismatch). pfet_01v8 in the vpd mirror at today's sizes drops vpd at tt to 0.63 V and f0 to 168.7 MHz, and it was not pursued.
+
+What was run: `signoff sim signoff/reaq.toml vco_trim` with 5 samples at ss_cold and ff_hot on f4122ad (extracted core, build/mm_ss and build/mm_ff), and the scratch decks above (not kept). Not run: the proposal drawn or extracted, vco_linearity, the ceiling at code 7, the supply bench, the modulator and the loop model with the proposal. The attribution was run at tt only, and beta mismatch was left out.

@@ -275,6 +275,8 @@ The ring was re-centred on the extracted core (XMS 13.5 um, XMK 8.8 um), and the
 
 ## VCO trim spread under mismatch
 
+This was run on f4122ad, with the degenerated control pair. The third V-to-I keeps every shared bias and ring device at its size but XMS and XMK (13.5 and 8.8 um) and adds XMFN (0.5 by 1 um), whose offset was not ranked. Its sizes below were not applied: they move f0 across the corners and slow the vpd node, so they need their own re-centre and a loop-model run.
+
 In a mismatch sample signoff loads the kit's continuous models (libs.tech/combined/continuous) with MC_MM_SWITCH = 1 and `.option seed` set to the sample number. Every transistor instance, and so every drawn finger of the extracted core, draws its own Gaussian shift of delvto. The models have no current-factor term (their deltox and mulu0 lines are commented out), so beta mismatch is never drawn, and we left it out too. For nfet_01v8 the kit scales the whole delvto, mismatch included, by (0.008·8/L + 0.992)(0.035·7/W + 0.965)(0.001·56/(W L) + 0.999). This factor is 1.4 to 1.6 on the 0.55 and 0.665 um fingers of the l = 1 bank and 2.7 to 3.2 on the ring's 0.15 um NMOS. In one signoff sample (ss_cold, sample 2) and in 60 samples of the scratch deck below, the spread of the draws matched these sigmas within about 10 %.
 
 | Device | sigma(Vt) per instance (W, L in um) | Coefficient |

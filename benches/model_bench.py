@@ -39,7 +39,7 @@ START_NS = 12.0              # the ring takes about two periods from its start
 TRIM_READ_NS = 17.0           # one trim code from the operating point: a whole period down to 118 MHz
 PLATEAU_NS = 34.0             # a control step of 0.06 V settles to 0.01 % in about 15 ns
 PLATEAU_SETTLE_NS = 13.0      # leaves 21 ns: a whole period down to 95 MHz, three near 145 MHz
-FIRST_SETTLED_NS = 14.0       # the first plateau is read twice from here, to show the start settled
+FIRST_SETTLED_NS = 14.0       # the first plateau is read from here, to show the start settled
 SETTLED_LIMIT = 0.002         # relative difference of the two readings
 DELAY_FROM_S = 70e-9          # the delay deck releases reset at 40 ns and runs to 160 ns
 CURVE_V = (-0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18)
@@ -177,10 +177,18 @@ def frequency_between(rises, low_s, high_s, least=3):
 
 
 def check_settled_start(rises):
-    """The first plateau read in two halves: a reference that the operating point left unsettled drifts."""
-    middle = (FIRST_SETTLED_NS + START_NS + PLATEAU_NS) / 2
-    early = frequency_between(rises, FIRST_SETTLED_NS * 1e-9, middle * 1e-9, least=2)
-    late = frequency_between(rises, middle * 1e-9, (START_NS + PLATEAU_NS) * 1e-9 - 1e-10, least=2)
+    """The first and last whole periods of the first plateau: a reference that the operating point left
+    unsettled drifts.
+
+    Halves of the plateau would each need two edges, which a ring near 110 MHz (the untrimmed ring at
+    ss_cold on its lowest plateau) does not always give.
+    """
+    rises = np.asarray(rises)
+    inside = rises[(rises >= FIRST_SETTLED_NS * 1e-9) & (rises < (START_NS + PLATEAU_NS) * 1e-9 - 1e-10)]
+    if inside.size < 3:
+        raise ValueError(f"fewer than 3 ring edges on the first plateau from {FIRST_SETTLED_NS} ns")
+    early = 1 / (inside[1] - inside[0])
+    late = 1 / (inside[-1] - inside[-2])
     if abs(early / late - 1) > SETTLED_LIMIT:
         raise ValueError(f"ring not settled from its operating point: {early / 1e6:.3f} then {late / 1e6:.3f} MHz")
 

@@ -230,10 +230,13 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        ring at 216.5 and 215.7 MHz at code 0 (ff_hot samples 3 and 5) and at 186.3 MHz at
        code 7 (ss_cold sample 1), against 185 to 215 MHz.
      - serious
-     - Not fixed. A wider trim step would raise the counter ceiling at code 7, which has about
-       10 % of margin at ff_hot on the drawn core (349.8 MHz against 387). Which devices set
-       the spread (the reference's bias, the ring's mirrors or the pair's tails) has not been
-       separated. Row vco_f0 runs without mismatch, so it does not show this.
+     - Not fixed. The summing diode XMPD sets about half the variance, then the reference's
+       bias, XMB, the ring's NMOS keepers and switches, XMS, XMPB, the tails and XMND
+       (doc/notes.md, VCO trim spread under mismatch, run on f4122ad). Doubling W and L of the
+       bias mirrors brings 3 sigma inside the window in a scratch deck, but moves f0 across the
+       corners and slows vpd from 0.9 to 3.5 ns, so it was not applied. With the third V-to-I
+       three of five ss_cold samples stay at 182.9 to 189.3 MHz with code 7
+       (doc/runs/sndr_budget.txt). Row vco_f0 runs without mismatch, so it does not show this.
      - the model bench's trim scan (trim_code and f0_mhz of each sample); not covered by a row
    * - 26
      - With equal select paths inside each unit, the DAC charge a toggle was still -0.00031

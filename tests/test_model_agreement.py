@@ -69,3 +69,22 @@ def test_agreement_model_runs_without_noise():
     del found["ring"]["lag_s"]
     with pytest.raises(KeyError):
         model_bench.loop_parameters(found)
+
+
+# SETTLED START
+def test_settled_start_passes_a_slow_steady_ring():
+    rises = np.arange(3e-9, 50e-9, 1 / 110e6)
+    model_bench.check_settled_start(rises)
+
+
+@pytest.mark.parametrize("direction", [+1, -1])
+def test_settled_start_refuses_a_drifting_ring(direction):
+    periods = 1 / 150e6 * (1 + direction * 0.002 * np.arange(12))
+    rises = 3e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    with pytest.raises(ValueError, match="not settled"):
+        model_bench.check_settled_start(rises)
+
+
+def test_settled_start_refuses_too_few_edges():
+    with pytest.raises(ValueError, match="fewer than 3"):
+        model_bench.check_settled_start(np.array([20e-9, 35e-9]))

@@ -510,23 +510,17 @@ def draw(path):
     edge, tap_y, _ = device_row(PMOS_ROW, tap_y - 0.205 - 1.2, True)
 
     # RESISTORS
-    width, length, _ = DEVICES["XRD"]
+    # name, nets of its two heads, drop of the second head's contact, y below the row above
     y = tap_y - 0.205 - 2.5
-    ends = s.resistor(x0 + 1.0, y, width, length)
-    s.mcon(ends[0], y)
-    to_spine("sp", y, ends[0])
-    s.li(ends[1], y - 1.0 - CUT / 2, y)
-    s.mcon(ends[1], y - 1.0)
-    to_spine("sn", y - 1.0, ends[1])
-
-    width, length, _ = DEVICES["XRPD"]
-    y -= 3.5
-    ends = s.resistor(x0 + 1.0, y, width, length)
-    s.mcon(ends[0], y)
-    to_spine("vs", y, ends[0])
-    s.li(ends[1], y - 1.2 - CUT / 2, y)
-    s.mcon(ends[1], y - 1.2)
-    to_spine("vss", y - 1.2, ends[1])
+    for name, nets, drop, gap in [("XRD", ("sp", "sn"), 1.0, 0.0), ("XRPD", ("vs", "vss"), 1.2, 3.5)]:
+        width, length, _ = DEVICES[name]
+        y -= gap
+        ends = s.resistor(x0 + 1.0, y, width, length)
+        s.mcon(ends[0], y)
+        to_spine(nets[0], y, ends[0])
+        s.li(ends[1], y - drop - CUT / 2, y)
+        s.mcon(ends[1], y - drop)
+        to_spine(nets[1], y - drop, ends[1])
 
     # SPINE RISERS
     for net, places in joins.items():

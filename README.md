@@ -20,7 +20,7 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
 
 ## Results
 
-The VCO's control now goes through a follower V-to-I whose rail current is limited by its sn tail, with a resistor in the source of the output mirror's diode that cancels most of the ring's concave curve (doc/notes.md, VCO linearity, attempt 3). On the extracted core it meets vco_linearity at 0.84 to 0.95 % of span at tt, ss_cold and ff_hot (`make vco-curves`, commit e4c88d4, doc/runs/vco_linearity.txt). The project's own ceiling row (code 7, upper rail, at most 370 MHz) is missed at 373.85 MHz at ff_hot (`make vco-trim`, doc/runs/vco_trim.txt), and model_sndr is still missed. CI of f4122ad, the commit before this V-to-I, passed when it landed, in 3756 s; no record of that run was kept. The CI run of a clean clone of 5ef9af5, which added the DAC's complementary selects, the readout fixes and the model repairs, met every spec row but vco_linearity and model_sndr, and stopped with an error in model_agreement, where two ss_cold runs could not read the ring's lag from the untrimmed ring's lowest plateau (fixed in 70a33e6, not yet run through CI). A second VCO attempt, a regulated follower V-to-I, is recorded in `doc/notes.md` and `doc/runs/vco_attempt2.txt` and was not kept. Earlier CI runs of clean clones (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it, under `/usr/bin/time`), with the same figures in all three: commit 1072f2f, the last that changes a bench, exited 0 after 2079 s of wall time (1078 s for the spec rows, 942 s for the planted faults), with 9907 s of user CPU time and 82 s of system time; commit f491c90 exited 0 after 2255 s of wall time (about 75 s for set-up, build and tests, 1226 s for the spec rows, 954 s for the planted faults), with 11039 s of user CPU time and 91 s of system time; commit e9df8ba exited 0 after 1795 s (about 63 s, 934 s and 798 s), with 8588 s of user and 69 s of system CPU time. The later run needed 28 % more CPU time for the same simulations, so the machine's speed varies, and the 30-minute aim was met only in the run of e9df8ba. In the runs before the new V-to-I, `signoff run signoff/reaq.toml` ended in `SIGNOFF OPEN`: 17 of 19 rows met, vco_linearity and model_sndr missed and listed in `signoff/pending`; fault_cmfb_sense (ota_gain falls to 0.82 dB) and fault_dwa_pointer (1807 logic-bench failures) are caught, and fault_dac_unit is listed because model_sndr fails without it. `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. An earlier run, of 2d0192c, took 2021 s, and two of its fifteen model runs gave no value because the ring started late from its operating point (doc/notes.md, Ring decks from the operating point).
+The VCO's control now goes through a follower V-to-I whose rail current is limited by its sn tail, with a resistor in the source of the output mirror's diode that cancels most of the ring's concave curve (doc/notes.md, VCO linearity, attempt 3). On the extracted core it meets vco_linearity at 0.84 to 0.95 % of span at tt, ss_cold and ff_hot (`make vco-curves`, commit e4c88d4, doc/runs/vco_linearity.txt). The project's own ceiling row (code 7, upper rail, at most 370 MHz) is missed at 373.85 MHz at ff_hot (`make vco-trim`, doc/runs/vco_trim.txt), and model_sndr is still missed. The CI run of a clean clone of 5ef9af5, which added the DAC's complementary selects, the readout fixes and the model repairs, met every spec row but vco_linearity and model_sndr, and stopped with an error in model_agreement, where two ss_cold runs could not read the ring's lag from the untrimmed ring's lowest plateau (fixed in 70a33e6, not yet run through CI). A second VCO attempt, a regulated follower V-to-I, is recorded in `doc/notes.md` and `doc/runs/vco_attempt2.txt` and was not kept. Earlier CI runs of clean clones (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it, under `/usr/bin/time`), with the same figures in all three: commit 1072f2f, the last that changes a bench, exited 0 after 2079 s of wall time (1078 s for the spec rows, 942 s for the planted faults), with 9907 s of user CPU time and 82 s of system time; commit f491c90 exited 0 after 2255 s of wall time (about 75 s for set-up, build and tests, 1226 s for the spec rows, 954 s for the planted faults), with 11039 s of user CPU time and 91 s of system time; commit e9df8ba exited 0 after 1795 s (about 63 s, 934 s and 798 s), with 8588 s of user and 69 s of system CPU time. The later run needed 28 % more CPU time for the same simulations, so the machine's speed varies, and the 30-minute aim was met only in the run of e9df8ba. In the runs before the new V-to-I, `signoff run signoff/reaq.toml` ended in `SIGNOFF OPEN`: 17 of 19 rows met, vco_linearity and model_sndr missed and listed in `signoff/pending`; fault_cmfb_sense (ota_gain falls to 0.82 dB) and fault_dwa_pointer (1807 logic-bench failures) are caught, and fault_dac_unit is listed because model_sndr fails without it. `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. An earlier run, of 2d0192c, took 2021 s, and two of its fifteen model runs gave no value because the ring started late from its operating point (doc/notes.md, Ring decks from the operating point).
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|

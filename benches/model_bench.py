@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from model import blocks  # noqa: E402
-from model.loop import FS_HZ, PERIOD, Loop, LoopParameters, LoopState, input_to_code, sine_input  # noqa: E402
+from model.loop import FS_HZ, PERIOD, Loop, LoopParameters, LoopState, input_to_code, poles, sine_input  # noqa: E402
 from model.spectrum import sndr_db  # noqa: E402
 
 ROOT = os.getcwd()
@@ -343,15 +343,21 @@ def tone_bin_below(frequency_hz, length=LENGTH):
     return k if k % 2 else k - 1
 
 
-def case_sndr(parameters, centres, tone_bins, seeds=NOISE_SEEDS):
-    """Lowest SNDR over the noise seeds of each case (ring centre, tone), all run as lanes of one loop."""
+def case_runs(parameters, centres, tone_bins, seeds=NOISE_SEEDS):
+    """Lowest SNDR over the noise seeds of each case (ring centre, tone), all run as lanes of one loop,
+    and the clipped cycles after settling over every lane."""
     cases = [(centre, tone_bin) for centre in centres for tone_bin in tone_bins]
     lanes = [(centre, tone_bin, seed) for centre, tone_bin in cases for seed in seeds.values()]
     levels = np.array([sine_input(AMPLITUDE_DBFS, tone_bin, LENGTH, SETTLE) for _, tone_bin, _ in lanes])
     loop = Loop(parameters, centres=[lane[0] for lane in lanes], seeds=[lane[2] for lane in lanes])
     codes = loop.run(levels)[:, SETTLE:]
     sndr = [sndr_db(record, FS_HZ, BAND_HZ, lane[1]) for record, lane in zip(codes, lanes)]
-    return {case: min(sndr[k * len(seeds):(k + 1) * len(seeds)]) for k, case in enumerate(cases)}
+    lowest = {case: min(sndr[k * len(seeds):(k + 1) * len(seeds)]) for k, case in enumerate(cases)}
+    return lowest, int(loop.clipped_cycles[:, SETTLE:].sum())
+
+
+def case_sndr(parameters, centres, tone_bins, seeds=NOISE_SEEDS):
+    return case_runs(parameters, centres, tone_bins, seeds)[0]
 
 
 def print_parameters(found, parameters):
@@ -370,6 +376,8 @@ def print_parameters(found, parameters):
     print(f"loop_delay_periods = {parameters.dac_delay:.4f}")
     print(f"toggle_error_codes = {parameters.toggle_error:.6f}")
     print(f"noise_estimate_uvrms = {integrator['noise_band_vrms'] * 1e6:.2f}")
+    a, b = parameters.coefficients()
+    print(f"pole_radius = {np.max(np.abs(poles(a, b))):.4f}")
     for name, seed in NOISE_SEEDS.items():
         print(f"noise_seed_{name} = {seed}")
 
@@ -377,9 +385,12 @@ def print_parameters(found, parameters):
 def model_cases(found, parameters):
     """The cases of model_sndr, printed with their lowest SNDR over the seeds."""
     start = cpu_seconds()
-    lowest = case_sndr(parameters, (parameters.f_centre, *EDGE_F0_HZ), [tone_bin_below(tone) for tone in TONES_BELOW_HZ])
+    tone_bins = [tone_bin_below(tone) for tone in TONES_BELOW_HZ]
+    lowest, clipped = case_runs(parameters, (parameters.f_centre, *EDGE_F0_HZ), tone_bins)
     for (f_centre, tone_bin), sndr in lowest.items():
         print(f"sndr_f0_{f_centre / 1e6:.0f}mhz_tone_{tone_bin}_db = {sndr:.2f}")
+    # cycles whose advance the code could not carry, over every case and seed after settling
+    print(f"clipped_cycles = {clipped}")
     found["cpu_s"]["model"] = cpu_seconds() - start
     return lowest
 

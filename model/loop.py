@@ -263,7 +263,7 @@ class Loop:
         levels = u + noise
 
         codes = np.empty((count_lanes, length), dtype=int)
-        clipped = 0
+        clipped = np.zeros((count_lanes, length), dtype=bool)
         # The DAC level of the last code takes over dac_delay after the edge that sampled it,
         # and clock jitter moves that edge.
         pending = lanes["dac_level"].copy()
@@ -283,7 +283,7 @@ class Loop:
             count = self.count(lanes["phase"]) if bent else np.floor(lanes["phase"]).astype(int)
             raw = (count - last_count) % 32 - FIXED_COUNT
             code = np.clip(raw, 0, CODE_MAX)
-            clipped += int(np.sum(raw != code))
+            clipped[:, n] = raw != code
             last_count = count
             if n < reset_cycles:
                 lanes["path"][:] = 0.0
@@ -300,7 +300,8 @@ class Loop:
                 lanes["dac_level"] = pending
             codes[:, n] = code
 
-        self.clipped = clipped
+        self.clipped_cycles = clipped[0] if single else clipped
+        self.clipped = int(clipped.sum())
         self.state = LoopState(path=lanes["path"][:, 0].tolist() if single else lanes["path"],
                                phase=float(lanes["phase"][0]) if single else lanes["phase"],
                                last_count=int(last_count[0]) if single else last_count,

@@ -31,6 +31,17 @@ def test_no_clipping_at_minus_3_dbfs(tone_hz, scale):
     assert sqnr > 60
 
 
+def test_clipped_cycles_of_an_open_loop_ring():
+    # Without control the ring advances 17.2 steps a clock at 215 MHz, so one clock in five gives 18,
+    # code 4, which is held at 3 (cycles 5, 10, ... 995 here); at 193.75 MHz the advance is 15 or 16.
+    loop = Loop(LoopParameters(kvco=1.0), centres=[215e6, 193.75e6, 215e6])
+    loop.run(np.full((3, 1000), 1.5))
+    assert loop.clipped_cycles.shape == (3, 1000)
+    assert list(np.nonzero(loop.clipped_cycles[0])[0]) == list(range(5, 1000, 5))
+    assert loop.clipped_cycles[1].sum() == 0
+    assert loop.clipped == 2 * 199
+
+
 @pytest.mark.parametrize("a_scale, b_scale", list(itertools.product([0.78, 1.35], repeat=2)))
 def test_pole_radius_over_corner_spread(a_scale, b_scale):
     a, b = LoopParameters().coefficients()

@@ -62,6 +62,25 @@ Failures met while building the first cut, with their cause and fix.
 - The integrator loop bench repeated the integrator's devices with the amplifier inputs cut. The passive network is now a subcircuit of its own, so the bench cuts the loop without a copy.
 - The bias copies XMO1 to XMO6 were L = 1 um devices without a cascode beside the cascoded L = 2 um XMR, so their ratio to I_ref moved with process and drain voltage and the ring's bias with it. The untrimmed ring spread from 155.5 MHz (ss_cold) to 237.5 MHz (ff_hot), 82 MHz, in the vco_trim record of commit f3d4d8a. With copies of XMR's length (W = 5.8 um, for the same current at tt), vco_trim on the schematic of commit e0facc5 gives 165.6 MHz (ss_cold) to 233.8 MHz (ff_hot), 68.2 MHz, over tt, ss_cold, ff_hot, ring_slow and ring_fast. Cascoding them from pc as well (W = 6.13 um) gives 162.8 to 234.6 MHz, 71.8 MHz, because exact copies follow only I_ref and its poly resistor, while the plain copies gain a little current where the ring is slow. We kept the plain L = 2 um copies. Every case trims into 197.5 to 202.1 MHz, and fmax_mhz is at most 371.8 MHz (ring_fast), down from 381.8 MHz. vref_pm (81.5 to 83.8 deg), vref_startup (at most 185.9 ns, ss_cold with the 100 ns ramp, where pb now drives five times the gate area) and ota_gain (44.7 to 45.8 dB) still meet their rows at tt, ss_cold and ff_hot (signoff sim of signoff/reaq.toml, same schematic).
 
+## Integrator noise
+
+The model takes its thermal noise from a .noise run of the integrator deck (benches/model/integrator.sp, 1 kHz to 1.25 MHz, input-referred). It read 118 to 122 uV rms, against the 70 uV of the noise budget, and in the SNDR budget of ss_cold sample 2 it took 4.04 dB from the ideal loop. We split it by device with a scratch copy of that deck at tt, which prints each device's input-referred share and its flicker and channel parts:
+
+| source | share before, uV rms | mostly |
+|---|---|---|
+| OTA folding sinks XMSN, XMSP (W 18, L 1) | 43 each | flicker |
+| DAC unit sinks (three) and their replica XMsr | 41 each | channel noise, 35 uV of it |
+| reference load XML1, XML2 (W 2, L 2) | 25 each | flicker |
+| reference mirror XMR, XMD | 23 each | channel noise |
+| OTA input pair | 12 each | flicker |
+| R_in | 22 each | resistor |
+
+- The folding sinks and every NMOS on ibias in the OTA are now L = 4 um at the same W. Their overdrive rises from 0.19 to 0.36 V at tt, so the NMOS cascode bias resistor is 41.5 um (0.43 V) to keep the sinks saturated. Each sink now gives 15 uV.
+- The reference load and its copy XMPS are W = 4, L = 4 um, the same W/L at four times the area.
+- DAC sinks of W = 12, L = 16 um (four times the area) removed only their flicker part, 41 to 37 uV each, and made vb settle so slowly that dac_toggle read 0.0021 code. They were not kept.
+- The input-referred noise is now 102 to 105 uV rms (model bench, tt and ss_cold with 5 samples). What remains is set by the DAC's unit current and its headroom under the 0.65 V virtual grounds (the units' channel noise), and by the reference and replica noise that rides on every unit. A low-pass filter on the sinks' gate would remove the second part (about 58 uV of the 104), but it must be bypassed during reset to settle, so it needs rst_n in the DAC. It was not built.
+- ota_gain (43.6 to 45.1 dB), integrator_pm (88.3 to 89.1 deg), cmfb_pm (76.0 to 94.6 deg), vref_pm (68.7 to 74.0 deg), vref_startup (121.5 ns) and dac_toggle_error (3.18e-05 code at tt) still meet their rows on the schematic (signoff sim at tt, ss_cold and ff_hot; vref_startup and dac_toggle at tt only).
+
 ## Spectrum and quantizer errors
 
 The spectrum bench (`make spectrum`) runs the whole modulator from a zero state with the sources, reset and trim of modulator_dc and a -3 dBFS differential tone at 341.8 kHz, which is 7 cycles of the 2048-cycle record taken after 32 settling cycles. The codes are read as in modulator_dc. SNDR is taken over 1.25 MHz with a Hann window. The band noise is given in dBFS, and the bins of the tone and of its second and third harmonics are replaced by the mean of the band's other bins. The run takes about 2.8 CPU hours on one thread, and `make spectrum` writes its record to `doc/runs/spectrum.txt` with the same figures of the ideal loop model beside it.
@@ -272,6 +291,22 @@ The ring was re-centred on the extracted core (XMS 13.5 um, XMK 8.8 um), and the
 - Two variants were run and not kept: a 1.1 uA sn follower (ceiling unchanged, ff_hot 1.23 % on the scratch schematic, since the soft limit reached into the range) and a sn shunt of W = 1, L = 0.5 um to speed up its gate (ff_hot 1.215 % extracted, with less headroom near the limit, and vco_lag_ns moved only from 7.2 to 6.9 ns at ff_hot).
 - The ring's control lag is now 5.5 to 7.5 ns (model bench, vco_lag_ns), against 1.5 to 2.2 ns with the old pair. Where it comes from was not found: the follower loops and the two mirror nodes each estimate under 1 ns from their gm and capacitance, and shrinking the sn shunt's gate moved it by 0.3 ns. The next thing to read is the step response of v(xvco.vo) and v(xvco.vpd) in the model's curve deck.
 - The model's cubic was fitted from -0.18 to +0.18 V, and the +0.18 V point now lies where the V-to-I nears its limit, which the loop never reaches (its control stays below about +0.1 V, since the codes hold the ring under 212.5 MHz and the lowest centre is 185 MHz). The fit now leaves it out. At the recorded corners k3 moved from -214 to -131 MHz/V^3 at tt, -219 to -155 at ss_cold and -335 to -239 at ff_hot, and the worst model_sndr sample at ss_cold from 51.60 to 54.73 dB (doc/runs/sndr_budget.txt).
+
+## VCO curve and ceiling, attempt 4 (not kept)
+
+The model's SNDR at the trim edges follows the VCO's local quadratic k2 + 3 k3 v0 more than any other block figure. With the tt parameters of the model bench and k2 alone set to zero, the lowest case rose from 59.1 to 63.3 dB. Scanning k2 in the model with the other parameters of each corner, the best k2 is about -10 MHz/V^2 at ss_cold, 0 at tt and -20 at ff_hot, against -27, -54 and -84 on the extracted core (doc/runs/vco_linearity.txt). A higher Kvco also helps, because the same bend then costs a smaller share of the control swing.
+
+XRPD sets the mirror's expansion, so we ran it longer on copies of the extracted core (vco_linearity and vco_trim with the layout script's lengths, not kept):
+
+| XRPD l, um | k2 ss_cold / tt / ff_hot, MHz/V^2 | k3 tt, MHz/V^3 | Kvco tt, MHz/V | ceiling ff_hot, MHz |
+|---|---|---|---|---|
+| 1.5 (drawn) | -27 / -53 / -84 | -120 | 335 | 373.9 |
+| 3.0 | -4 / -34 / -73 | -174 | 376 | 388.7 |
+| 5.0 | +25 / -14 / -48 | -349 | 430 | 408.9 |
+
+Longer XRPD moves every corner's k2 up by about the same amount, so the corner spread of k2 (about 75 MHz/V^2) stays. It also raises f0 and the ceiling. With l = 3.0 um, XMVC at 6.6 um (f0 back on the trim) and the sn tail at 8.8 uA, the ceiling fell to 369.77 MHz at ff_hot. That variant gave the model 59.42 dB at ss_cold (58.09 before), 60.82 dB at tt and 58.52 dB at ff_hot, but the smaller tail pulls the upper limit into the range at ff_hot (1.18 % of span, k3 -378 MHz/V^3), so it misses the 1.0 % aim there, and it was not kept.
+
+The control lag has one source. In the model's curve deck at tt, after a 0.03 V step of each control input, sp follows with a half-time of 0.65 ns, while sn takes 5.7 ns (t90 10.7 ns), and xp, xn, vo and vpd follow sn. The sn follower runs at 0.55 uA, so its loop with the shunt XMGN is slow. A faster sn side needs more follower current, which moves the soft limit into the range (attempt 3).
 
 ## VCO trim spread under mismatch
 

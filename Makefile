@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves vco-trim plots model-record model-agreement sndr-budget model-plots model-compare model-compare-code5 layout layout-png clean
+.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 spectrum-trimmed spectrum-ss-cold phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves vco-trim plots model-record model-agreement sndr-budget model-plots model-compare model-compare-code5 layout layout-png clean
 
 all: setup cosim modulator
 
@@ -67,6 +67,13 @@ spectrum: cosim layout
 # the same record with trim code 5, which leaves the ring near 215 MHz at tt, the upper edge of model_sndr
 spectrum-code5: cosim layout
 	sh benches/spectrum_record.sh build/spectrum_code5 $(CONFIG) "trim_bit1=0 trim_bit2=1" | tee doc/runs/spectrum_code5.txt
+
+# the records at the trimmed code of tt (4) and of ss_cold (7), for the model beside the transistors
+spectrum-trimmed: cosim layout
+	sh benches/spectrum_record.sh build/spectrum_tt_code4 $(CONFIG) "trim_bit0=0 trim_bit1=0 trim_bit2=1" tt | tee doc/runs/spectrum_tt_code4.txt
+
+spectrum-ss-cold: cosim layout
+	sh benches/spectrum_record.sh build/spectrum_ss_cold_code7 $(CONFIG) "trim_bit0=1 trim_bit1=1 trim_bit2=1" ss_cold | tee doc/runs/spectrum_ss_cold_code7.txt
 
 phase-steps: layout
 	sh benches/phase_steps_record.sh build/phase_steps | tee doc/runs/phase_steps.txt

@@ -6,6 +6,7 @@ out=${1:-build/spectrum}
 config=${2:-signoff/reaq.toml}
 # parameters of the deck to set, such as "trim_bit1=0 trim_bit2=1" for trim code 5
 at=${3:-}
+corner=${4:-tt}
 at_flags=""
 for setting in $at; do
     at_flags="$at_flags --at $setting"
@@ -17,16 +18,16 @@ mkdir -p "$out"
 commit=$(git rev-parse --short HEAD)
 git diff --quiet HEAD -- design rtl benches signoff || commit="$commit with local changes"
 /usr/bin/time -f "%U %S" -o "$out.time" \
-    signoff sim "$config" modulator_spectrum --corner tt $at_flags --out "$out" > "$out.log" 2>&1
+    signoff sim "$config" modulator_spectrum --corner "$corner" $at_flags --out "$out" > "$out.log" 2>&1
 status=$?
 
 # RECORD
 view=schematic
 [ -f "$out/netlists/reaq_vco.spice" ] && view="extracted VCO core"
-echo "modulator_spectrum, $view, corner tt, commit $commit, config $config${at:+, $at}"
+echo "modulator_spectrum, $view, corner $corner, commit $commit, config $config${at:+, $at}"
 echo "-3 dBFS at 341.8 kHz, 2048 cycles after 32, Hann window, 1.25 MHz band"
 for figure in $figures; do
-    value=$(sed -n "s/^$figure = \([-+0-9.eE]*\)$/\1/p" "$out"/spec/modulator_spectrum/tt*/post.log 2>/dev/null | tail -n 1)
+    value=$(sed -n "s/^$figure = \([-+0-9.eE]*\)$/\1/p" "$out"/spec/modulator_spectrum/"$corner"*/post.log 2>/dev/null | tail -n 1)
     if [ -z "$value" ]; then
         echo "error: no $figure" >&2
         value=-

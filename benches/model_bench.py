@@ -37,14 +37,16 @@ NOISE_SEEDS = {"a": 1, "b": 2, "c": 3, "d": 4}   # one draw of noise moves SNDR 
 START_NS = 12.0              # the ring takes about two periods from its start
 # A window of W ns holds at least two ring edges, one whole period, down to 2000/W MHz.
 TRIM_READ_NS = 17.0           # one trim code from the operating point: a whole period down to 118 MHz
-PLATEAU_NS = 34.0             # a control step of 0.06 V settles to 0.01 % in about 15 ns
-PLATEAU_SETTLE_NS = 13.0      # leaves 21 ns: a whole period down to 95 MHz, three near 145 MHz
+# Near +0.12 V the sn side of the V-to-I takes about 30 ns to settle, and a curve read earlier
+# bends k2 and k3 by up to 14 MHz/V^2 and 50 MHz/V^3 (doc/notes.md, VCO curvature spread under mismatch).
+PLATEAU_NS = 60.0
+PLATEAU_SETTLE_NS = 38.0      # leaves 22 ns: a whole period down to 91 MHz, three near 136 MHz
 FIRST_SETTLED_NS = 14.0       # the first plateau is read from here, to show the start settled
 SETTLED_LIMIT = 0.002         # relative difference of the two readings
 DELAY_FROM_S = 70e-9          # the delay deck releases reset at 40 ns and runs to 160 ns
-CURVE_V = (-0.18, -0.12, -0.06, 0.0, 0.06, 0.12, 0.18)
 # The loop holds the ring between codes 0 and 3 (175 to 212.5 MHz), so from a centre of 185 MHz its control
-# stays below +0.1 V, and the fit leaves out +0.18 V, where the V-to-I nears its limit.
+# stays below +0.1 V, and the curve stops at +0.12 V, short of where the V-to-I nears its limit.
+CURVE_V = (-0.18, -0.12, -0.06, 0.0, 0.06, 0.12)
 CURVE_FIT_MAX_V = 0.12
 
 

@@ -408,3 +408,96 @@ Check in the same scratch deck (schematic with today's wiring capacitors, same s
 - Two other choices were tried. With L = 1 um at today's widths (area twice) XMPD gives the same 4.2 MHz, but f0 at tt falls 3 % to 183.9 MHz and vpd falls 0.15 V. Without mismatch it gives 200.0 MHz at ss_cold, code 7 and 175.9 MHz at ff_hot, code 0, which leaves less trim margin than the proposal (1.14 against 1.18 between the two without mismatch). pfet_01v8 in the vpd mirror at today's sizes drops vpd at tt to 0.63 V and f0 to 168.7 MHz, and it was not pursued.
 
 What was run: `signoff sim signoff/reaq.toml vco_trim` with 5 samples at ss_cold and ff_hot on f4122ad (extracted core, build/mm_ss and build/mm_ff), and the scratch decks above (not kept). Not run: the proposal drawn or extracted, vco_linearity, the ceiling at code 7, the supply bench, the modulator and the loop model with the proposal. The attribution was run at tt only, and beta mismatch was left out.
+
+## VCO curvature spread under mismatch
+
+At ss_cold the worst model_sndr samples are those whose VCO curve bends most. We ran `signoff sim signoff/reaq.toml model_budget --corner ss_cold --samples 5 -j 1` on e0e53a9 (extracted core) and attributed the spread of k2 and k3 to single devices with scratch copies of the model's curve deck. The scratch scripts and decks are not kept.
+
+Mismatch is drawn as described under "VCO trim spread under mismatch", with the coefficients of its table. The poly resistors draw too. In models_resistors.spice of the same folder, res_high_po's body has 2.06e-2 / sqrt(W L) of relative sigma (sw_mm_sky130_fd_pr__res_high_po) and each head 6.3e-2 / sqrt(W) (sw_mm_sky130_fd_pr__res_generic_po_head). That gives 0.82 % of XRD and 2.0 % of XRPD, whose 0.25 kohm head carries most of it.
+
+### Spread and the curve deck's reading
+
+The curve deck reads each 34 ns plateau from 13 ns after its step. Near +0.12 V the ring is still 0.75 MHz short of its settled frequency 16 ns after the step and settles to 1e-4 only after about 30 ns, so the reading bends the fitted curve down. With plateaus of 60 ns read from 38 ns, the extracted core at ss_cold, code 7, without mismatch gives k2 = -20.1 MHz/V^2 and k3 = -101.9 MHz/V^3, where the deck as it stands gives -30.5 and -155.4. The error depends on where the edges fall in the window, so it also varies between runs that differ slightly. Shifting the threshold of XMF by +10 mV and by -10 mV moved the reading from -30.5 to -24.5 and -23.5, while with long plateaus +-6 mV left k2 at -20.1 and -20.3.
+
+Each sample's own deck was rerun with the long plateaus at the trim code that the bench picked.
+
+| Sample | Trim code | f0 (MHz) | k2 as read (MHz/V^2) | k2 settled | k3 as read (MHz/V^3) | k3 settled | model_sndr (dB) |
+|---|---|---|---|---|---|---|---|
+| 1 | 7 | 182.93 | -6.65 | -0.24 | -183.7 | -131.0 | 58.74 |
+| 2 | 6 | 202.70 | -50.42 | -36.44 | -158.4 | -87.9 | 54.73 |
+| 3 | 7 | 189.34 | -13.43 | -8.52 | -123.4 | -97.2 | 57.63 |
+| 4 | 7 | 197.38 | -47.25 | -36.57 | -130.0 | -78.2 | 55.81 |
+| 5 | 7 | 187.28 | -4.56 | -4.55 | -94.6 | -109.7 | 60.77 |
+
+The settled k2 has a standard deviation of 17.8 MHz/V^2 over the five samples (21.5 as read). Most of the spread is static, and the reading adds 0 to -14 MHz/V^2 of its own.
+
+### Ranking
+
+The extracted core was placed in the curve deck at ss_cold, trim code 7, with long plateaus and no mismatch. A source in series with the gates of all fingers of one device raised and lowered its threshold by twice its sigma (5 to 30 mV), and XRD and XRPD were lengthened and shortened by 2 %. A current of 0.5 uA into ibias stands for the reference. The slopes were multiplied by each device's sigma as drawn, from the fingers of the extracted netlist. The ring devices were shifted in the first stage only, and their share is that slope times sigma times the square root of the number of like devices.
+
+| Device | W/L (um) | sigma as drawn | dk2/dVt (MHz/V^2 per mV) | dk3/dVt (MHz/V^3 per mV) | sigma(k2) (MHz/V^2) | sigma(k3) (MHz/V^3) |
+|---|---|---|---|---|---|---|
+| XMGP | 4/1, lvt | 5.45 mV | -1.71 | 2.16 | 9.3 | 11.8 |
+| XMVC | 7/1, lvt | 2.06 mV | 4.49 | -4.37 | 9.3 | 9.0 |
+| XMOP | 4/1, lvt | 5.45 mV | 1.70 | -2.20 | 9.3 | 12.0 |
+| XMVD | 8/1, lvt | 1.93 mV | -4.43 | 4.43 | 8.5 | 8.5 |
+| XMPD | 6/0.5, lvt | 6.29 mV | -1.31 | 0.68 | 8.2 | 4.3 |
+| XMTP | 17.6/1 | 1.31 mV | 1.92 | -2.90 | 2.5 | 3.8 |
+| XMS1-4 | 13.5/0.5, lvt | 4.19 mV | 0.29 | -0.53 | 2.4 | 4.4 |
+| XMFN | 0.5/1, lvt | 7.72 mV | -0.30 | 0.35 | 2.3 | 2.7 |
+| reference ibias | | 0.52 uA | -4.10 per uA | 8.70 per uA | 2.1 | 4.5 |
+| XMNA, XMNB (8) | 1.5/0.15 | 19.4 mV | 0.033 | 0.012 | 1.8 | 0.7 |
+| XMB | 20.08/1 | 1.19 mV | -1.35 | 3.21 | 1.6 | 3.8 |
+| XMIN | 0.55/2, lvt | 10.38 mV | 0.12 | -0.13 | 1.3 | 1.3 |
+| XMIP | 4.4/2, lvt | 3.67 mV | -0.34 | 0.41 | 1.3 | 1.5 |
+| XMDI | 4.4/1 | 2.62 mV | -0.43 | 0.90 | 1.1 | 2.4 |
+| XMPB | 6/0.5, lvt | 6.29 mV | 0.17 | 0.73 | 1.1 | 4.6 |
+| XMND | 4.5/0.5 | 2.82 mV | -0.31 | -1.32 | 0.9 | 3.7 |
+| 14 others (XMIB, XMFP, XRPD, the keepers, XMK1-4, XMTN, XRD, the ring's PMOS, the trim DAC, XMGN) | | | | | 1.4 | 4.6 |
+| root-sum-square | | | | | 20.9 | 24.4 |
+
+- The ibias sigma is the tt figure of the trim spread notes. The five samples here moved ibias by -0.70 to +0.19 uA.
+- Retrimming does not change the ranking. A current into vpd, which is what a trim step adds, moves f0 by 6.8 MHz/uA and k2 by only -0.4 MHz/V^2 per uA.
+- The slopes were checked against the samples. The delvto of every instance, the resistances and ibias were read from the operating point of each sample's own deck and multiplied by the slopes. The prediction misses the settled k2 by 2.9 MHz/V^2 rms, and gives -38.3 and -41.8 for samples 2 and 4. In sample 4 XMGP, XMOP, XMVC and XMPD add -34 MHz/V^2 and XMVD +13.
+- The follower XMFN and its source XMIN give 2.3 and 1.3 MHz/V^2. An offset at the follower moves the curve along the control axis, which changes k2 only by 3 k3 times the offset.
+
+The five devices at the top carry the control current from the V-to-I to the ring, through the copy XMGP to XMOP, the output mirror XMVD to XMVC, and the summing diode XMPD to the starving sources. The predistortion that cancels most of the ring's bend is the drop across XRPD, about 9 mV at 13 uA. A threshold offset in a mirror whose current moves with the control changes the copy by the offset times gm, and since gm bends with the current, it adds a curvature of the same kind as XRPD's. In strong inversion that curvature per mV goes with the square root of W/L, so for a given current a device's share falls with L and hardly with W. On the output mirror the slope fell to 0.82 of today's at L = 2 um and to 0.53 at L = 4 um, with W kept. Larger area at a fixed W/L cuts it only as one over the square root of the area.
+
+### Sizes
+
+Each option was run on a copy of the schematic carrying every capacitor of the extracted core, in the same deck (ss_cold, code 7, long plateaus). Today's sizes give k2 = -24.8 MHz/V^2 on this copy against -20.1 extracted, and the same slopes within 15 % for the five top devices. The shares of the resized devices were measured on the copies (those of option A with XRPD at l = 3.3), scaled by their ratio to today's share on the copy, and put in place of the extracted shares in the ranking above. The lag is the curve deck's first-order fit over the six long steps (6.37 ns on the extracted core, where the bench's short plateaus read 6.0 ns).
+
+| Option | f0 (MHz) | Kvco (MHz/V) | k2 (MHz/V^2) | k3 (MHz/V^3) | Lag (ns) | Shares of the resized devices (MHz/V^2) | sigma(k2) | 3 sigma(k2) |
+|---|---|---|---|---|---|---|---|---|
+| today | 201.5 | 316.4 | -24.8 | -107.7 | 6.25 | XMVD 8.6, XMVC 9.3, XMGP 9.3, XMOP 9.2, XMPD 9.5 | 20.9 | 63 |
+| A: XMVD 8/2, XMVC 7/2, XRPD l = 3.9 | 208.0 | 344.4 | -25.0 | -151.7 | 6.93 | XMVD 5.0, XMVC 5.4 | 18.2 | 54 |
+| B: A with XMGP, XMOP 8/2 | 209.7 | 347.3 | -31.8 | -150.1 | 8.88 | XMGP 5.5, XMOP 5.4 | 14.7 | 44 |
+| XMVD 8/4, XMVC 7/4, XRPD l = 6.5 | 208.7 | 347.2 | -26.1 | -143.3 | 8.96 | XMVD 2.3, XMVC 2.5 | 17.0 | 51 |
+| XMGP, XMOP 8/2 alone | 202.9 | 318.3 | -31.2 | -105.3 | 8.18 | not run | | |
+| XMPD, XMPB 12/1, XMS1-4 27/1 | 223.4 | 350.5 | -34.8 | -103.3 | 8.68 | not run | | |
+| XMGP, XMOP 4/2 | 202.4 | 315.1 | -64.2 | -233.6 | 7.73 | not run | | |
+
+- No sizing of these devices brings 3 sigma of k2 under 15 MHz/V^2. With the five top devices ideal, the rest still give 6.1 MHz/V^2 (3 sigma 18), and 2.9 of it comes from the reference and the ring, which no V-to-I size changes.
+- Gate area costs lag at every node of the path. Four times the gate area on xp (XMGP, XMOP) adds 1.9 ns, on vpd (the summing mirror) 2.4 ns, and twice the length of the output mirror 0.7 ns. Option B with the summing mirror at four times its area as well would take the lag to about 11 ns and 3 sigma to about 38 MHz/V^2, if XMPD's share falls with its sigma (not run). The loop model has not been run with a longer lag.
+- XMGP and XMOP at 4/2 lower xp by 0.10 V at ss_cold, which the follower XMFP loses from its drain, and the curve bends (k2 = -64 MHz/V^2). The summing mirror at L = 1 um runs 11 % faster and needs XMS re-centred.
+- Option A is the cheapest step. XRPD was lengthened to hold the nominal k2, which raises Kvco by 9 % (XRD not re-centred) and makes k3 more negative at ss_cold.
+
+vco_linearity on the same schematic copies (`signoff sim signoff/reaq.toml vco_linearity --corner tt,ss_cold,ff_hot --samples 0 --schematic -j 1`, the bench's own trim search), against the 1.0 % row:
+
+| Option | Corner | Trim code | f0 (MHz) | Kvco (MHz/V) | Deviation (% of span) | k2 (MHz/V^2) | k3 (MHz/V^3) |
+|---|---|---|---|---|---|---|---|
+| today | tt | 3 | 200.58 | 349.81 | 0.690 | -53.1 | -91.5 |
+| today | ss_cold | 7 | 201.47 | 313.00 | 0.791 | -33.2 | -175.0 |
+| today | ff_hot | 0 | 199.89 | 359.35 | 1.141 | -82.8 | -230.0 |
+| A | tt | 3 | 203.48 | 368.58 | 0.715 | -50.3 | -165.3 |
+| A | ss_cold | 6 | 201.94 | 345.26 | 0.692 | -33.4 | -227.2 |
+| A | ff_hot | 0 | 199.86 | 369.65 | 1.011 | -71.2 | -161.3 |
+| B | tt | 3 | 204.40 | 370.35 | 0.800 | -60.0 | -166.9 |
+| B | ss_cold | 6 | 203.65 | 348.03 | 0.714 | -40.1 | -215.0 |
+| B | ff_hot | 0 | 200.13 | 372.23 | 1.380 | -81.4 | -325.5 |
+
+The schematic copy with today's sizes already misses 1.0 % at ff_hot (the extracted record gives 0.95 %). Option A moves the deviation by +0.03 % at tt and improves it by 0.10 and 0.13 % at ss_cold and ff_hot. Option B loses 0.24 % at ff_hot.
+
+Since area buys little, the lever is the balance itself. k2 moves by about 5 MHz/V^2 for each percent that an offset of XMVC or XMGP adds to Kvco, against 0.3 MHz/V^2 per percent when XRD changes Kvco, because the ring's bend is cancelled by a small drop rather than kept small. A V-to-I whose curve needs less predistortion, or fewer mirrors between the resistor current and the ring, would lower the slopes of the five top devices together. Neither has been tried.
+
+What was run: model_budget at ss_cold with five samples (build/k2_ss of the worktree), the scratch curve decks above at ss_cold, code 7 (the extracted core, each sample's own deck, and the schematic copies), and vco_linearity at tt, ss_cold and ff_hot on the schematic copies of today, A and B. Not run: the attribution at tt or ff_hot, the shares of XMPD and of the other options' untested devices, any option drawn or extracted, XRD re-centred for option A, the trim ceiling, the supply bench, and the loop model with the longer lags.

@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 spectrum-trimmed spectrum-ss-cold phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves vco-trim plots model-record model-agreement sndr-budget model-plots model-compare model-compare-code5 layout layout-png clean
+.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 spectrum-trimmed spectrum-ss-cold phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves vco-trim plots model-record model-agreement sndr-budget model-plots model-compare model-compare-code5 model-compare-trimmed layout layout-png clean
 
 all: setup cosim modulator
 
@@ -161,6 +161,13 @@ CODE5_F0_MHZ ?= 214.70
 model-compare-code5:
 	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum_code5.txt ../doc/runs/model_parameters_tt.json - \
 	    $(CODE5_F0_MHZ) | tee ../doc/runs/model_vs_spectrum_code5.txt
+
+# the records at the trimmed codes against the model of their corner, no noise, several start phases
+model-compare-trimmed:
+	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum_tt_code4.txt ../doc/runs/model_parameters_tt.json \
+	    | tee ../doc/runs/model_vs_spectrum_tt_code4.txt
+	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum_ss_cold_code7.txt ../doc/runs/model_parameters_ss_cold.json \
+	    | tee ../doc/runs/model_vs_spectrum_ss_cold_code7.txt
 
 # toggle errors of doc/runs/dac_toggle.txt (tt, ss_cold, ff_hot) and boundaries of doc/runs/phase_steps.txt (tt)
 TOGGLE_ERRORS ?= 0.00087 0.0041 -0.00047

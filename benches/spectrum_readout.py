@@ -86,11 +86,11 @@ def measure(waves, params):
     return figures
 
 
-def model_figures(tone_bin, settle=32, parameters=None):
+def model_figures(tone_bin, settle=32, parameters=None, state=None):
     """The ideal loop model with the same tone and record, for comparison."""
     parameters = parameters or loop.LoopParameters()
     model = loop.Loop(parameters)
-    codes = model.run(loop.sine_input(-3.0, tone_bin, LENGTH, settle))[settle:]
+    codes = model.run(loop.sine_input(-3.0, tone_bin, LENGTH, settle), state=state)[settle:]
     return spectral_figures(codes, tone_bin)
 
 

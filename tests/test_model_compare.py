@@ -50,3 +50,25 @@ def test_the_toggle_error_is_replaced():
 def test_a_centre_in_hz_given_as_mhz_fails():
     with pytest.raises(ValueError):
         model_compare.compared_parameters(found_parameters(), f_centre_hz=214.7)
+
+
+def test_the_model_runs_without_noise():
+    assert model_compare.compared_parameters(found_parameters()).input_noise_vrms == 0.0
+
+
+def test_distance_outside_the_span():
+    assert model_compare.outside(60.0, [62.0, 64.0]) == pytest.approx(2.0)
+    assert model_compare.outside(66.5, [64.0, 62.0]) == pytest.approx(-2.5)
+    assert model_compare.outside(63.0, [64.0, 62.0]) == 0.0
+
+
+def test_no_model_figures_fails():
+    with pytest.raises(ValueError):
+        model_compare.outside(60.0, [])
+    with pytest.raises(ValueError):
+        model_compare.outside(60.0, [float("nan"), 61.0])
+
+
+def test_start_phases_move_the_model():
+    runs = model_compare.model_runs(model_compare.compared_parameters(found_parameters()), phases=(0.0, 4.5))
+    assert runs[0]["sndr_db"] != runs[1]["sndr_db"]

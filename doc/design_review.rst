@@ -235,8 +235,8 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        (doc/notes.md, VCO trim spread under mismatch, run on f4122ad). Doubling W and L of the
        bias mirrors brings 3 sigma inside the window in a scratch deck, but moves f0 across the
        corners and slows vpd from 0.9 to 3.5 ns, so it was not applied. With the third V-to-I
-       three of five ss_cold samples stay at 182.9 to 189.3 MHz with code 7
-       (doc/runs/sndr_budget.txt). Row vco_f0 runs without mismatch, so it does not show this.
+       three of five ss_cold samples stay at 183.5 to 189.1 MHz with code 7
+       (doc/runs/sndr_budget.txt, make sndr-budget at 40f9ec2). Row vco_f0 runs without mismatch, so it does not show this.
      - the model bench's trim scan (trim_code and f0_mhz of each sample); not covered by a row
    * - 26
      - With equal select paths inside each unit, the DAC charge a toggle was still -0.00031
@@ -350,15 +350,70 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - moderate
      - Not fixed. The ring's corner spread (160.6 MHz at ss_cold against 233.5 MHz at ff_hot at
        code 3) leaves too small a window between the current that ss_cold needs at f0 + 50 MHz
-       and the ceiling at ff_hot with code 7. The counter's own limit, 387 MHz, still holds.
+       and the ceiling at ff_hot with code 7. A smaller sn tail
+       with a longer XRPD met the ceiling at 369.77 MHz but gave 1.18 % of span at ff_hot
+       (doc/notes.md, VCO curve and ceiling, attempt 4). The counter's own limit, 387 MHz, still
+       holds.
      - row vco_ceiling (listed in signoff/pending), doc/runs/vco_trim.txt (make vco-trim)
    * - 37
-     - The V-to-I lags the ring's control by 5.5 to 7.5 ns, against 1.5 to 2.2 ns for the old
-       pair, and the model_sndr cases at the 185 MHz edge stay below 60 dB at ss_cold and
-       ff_hot with mismatch.
+     - The V-to-I lags the ring's control by 6.0 to 8.2 ns, against 1.5 to 2.2 ns for the old
+       pair, and model_sndr stays below 60 dB at ss_cold with mismatch.
      - serious
-     - Not fixed; cause not found (doc/notes.md, VCO linearity, attempt 3, says what was
-       looked at). At ss_cold the thermal noise estimate takes 4.04 dB from the ideal loop's
-       66.26 dB and the VCO curve 6.05 dB (doc/runs/sndr_budget.txt), so the row also needs
-       less integrator noise there.
+     - Cause of the lag found: the sn follower runs at 0.55 uA, and in the model's curve deck
+       sn follows a control step with a half-time of 5.7 ns against 0.65 ns for sp (doc/notes.md,
+       VCO curve and ceiling, attempt 4). Not changed, since more follower current moves the soft
+       limit into the range. model_sndr rose from 54.73 to 57.46 dB with the settled curve
+       (case 39) and the quieter integrator (case 38); in the budget the thermal noise takes
+       4.44 dB and the VCO curve 3.71 dB from the ideal loop's 66.16 dB.
      - row model_sndr (listed in signoff/pending), doc/runs/sndr_budget.txt (make sndr-budget)
+   * - 38
+     - The .noise estimate of the integrator was 118 to 122 uV rms in band against a budget of
+       70 uV, mostly flicker noise of the OTA's folding sinks (L = 1 um) and of the reference's
+       small load, and the DAC units' own channel noise.
+     - moderate
+     - Partly fixed: every NMOS on the OTA's ibias is L = 4 um, with the cascode bias raised to
+       0.43 V, and the reference load is 4 by 4 um (doc/notes.md, Integrator noise). 101 to
+       104 uV rms. The rest is set by the DAC unit current and headroom, and by reference noise
+       on the sinks' gate, which a filter bypassed during reset would remove (not built).
+     - noise_estimate_uvrms of the model bench, doc/runs/model.txt (make model-record);
+       ota_gain, integrator_pm, cmfb_pm and vref_pm rows
+   * - 39
+     - The model bench read each VCO curve plateau 13 ns after its step, while near +0.12 V the
+       V-to-I takes about 30 ns to settle. The fit then bent k2 by up to -14 MHz/V^2 and k3 by
+       up to -70 MHz/V^3, and model_sndr was pessimistic.
+     - serious
+     - Fixed: 60 ns plateaus read from 38 ns, and the unused +0.18 V point dropped (doc/notes.md,
+       VCO curvature spread under mismatch). vco_linearity still reads its 36 ns plateaus from
+       14 ns, so its k2 and k3 carry the same bend (not changed).
+     - doc/runs/model.txt (make model-record), doc/runs/sndr_budget.txt
+   * - 40
+     - The loop was placed with Kvco 330 MHz/V and R_z - 1/gm of 300 ohm, while the block runs
+       give 294 to 368 MHz/V and -322 to +430 ohm, and nothing checked the loop with the
+       measured coefficients.
+     - moderate
+     - The model bench prints the pole radius of the measured coefficients and the clipped
+       cycles over every model_sndr case, each with a row of the project's own: 0.655 to
+       0.784 and no clipped cycle at the corners without mismatch. With mismatch, ff_hot
+       sample 4 clips one cycle (listed in signoff/pending, not fixed).
+     - rows model_pole_radius and model_clipped, doc/runs/model.txt,
+       ``tests/test_model.py::test_clipped_cycles_of_an_open_loop_ring``
+   * - 41
+     - Mismatch spreads the VCO's k2 by 17.8 MHz/V^2 (five ss_cold samples, settled), so two
+       of five samples hold k2 near -36 MHz/V^2 and lose about 3 dB.
+     - serious
+     - Not fixed. Threshold offsets in the mirrors that carry the control current to the ring
+       (XMGP, XMOP, XMVC, XMVD, XMPD) set most of it, because the predistortion is a 9 mV drop.
+       Longer mirrors cut 3 sigma from 63 to 54 MHz/V^2 at 0.7 ns more lag (doc/notes.md, VCO
+       curvature spread under mismatch); the cure is a V-to-I that needs less predistortion or
+       fewer mirrors.
+     - row model_sndr (listed), doc/runs/sndr_budget.txt
+   * - 42
+     - The model had not been set beside the transistors on the current design.
+     - moderate
+     - make spectrum-trimmed and make spectrum-ss-cold record the whole modulator at the trimmed
+       codes of tt and ss_cold (67.06 and 66.83 dB, no device noise), and the model without
+       noise from four start phases spans 66.72 to 69.53 and 65.10 to 66.75 dB. H2 agrees. H3 lies
+       3.56 and 4.91 dB outside the model's span, in opposite directions, so the fitted cubic
+       does not hold over the loop's swing (listed, not fixed).
+     - doc/runs/model_vs_spectrum_tt_code4.txt and doc/runs/model_vs_spectrum_ss_cold_code7.txt
+       (make model-compare-trimmed), ``tests/test_model_compare.py``

@@ -76,8 +76,8 @@ Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed
 | cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic | CI run of e9df8ba | met |
 | vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic | CI run of e9df8ba | met |
 | vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic | CI run of e9df8ba | met |
-| model_sndr | at least 60 dB | 54.73 dB | ss_cold sample 2, ring at 185 MHz, bin 101 (5 mismatch samples at ss_cold) | model from block runs | `make sndr-budget` at d3d1ffa: 54.73 to 60.77 dB over the five samples; the three corners without mismatch give 58.09 to 59.79 dB (`make model-record` at d3d1ffa) | missed, pending |
-| model_sndr_stretch | at least 66 dB | 54.73 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
+| model_sndr | at least 60 dB | 57.46 dB | ss_cold sample 2, ring at 185 MHz, bin 101 (5 mismatch samples at ss_cold) | model from block runs | `make sndr-budget` at 40f9ec2: 57.46 to 61.14 dB over the five samples; the three corners without mismatch give 59.80 to 61.21 dB at their lowest case (`make model-record` at 8da50a8) | missed, pending |
+| model_sndr_stretch | at least 66 dB | 57.46 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
 | model_agreement | at most 1.0 %FS | 0.521 %FS | tt, vin = -0.3 V | model and transistors with the extracted VCO | CI run of e9df8ba | met |
 | logic_bench | 0 failures | 0 | no corner | RTL | CI run of e9df8ba | met |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL | CI run of e9df8ba | met |
@@ -125,19 +125,19 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 
 ### Model with block parameters
 
-The model takes its parameters from block runs at each corner and sample: the extracted ring's curve at the trimmed code, the DAC unit currents and charge error a toggle, the integrator's .ac response, the delay from the clock edge to the DAC step and the .noise of the integrator, DAC and reference. Figures at the three corners without mismatch (`make model-record`, commit d3d1ffa, doc/runs/model.txt). The cubic is fitted from -0.18 to +0.12 V, the control the loop can reach, since +0.18 V lies where the V-to-I nears its limit:
+The model takes its parameters from block runs at each corner and sample: the extracted ring's curve at the trimmed code, the DAC unit currents and charge error a toggle, the integrator's .ac response, the delay from the clock edge to the DAC step and the .noise of the integrator, DAC and reference. Figures at the three corners without mismatch (`make model-record`, commit 8da50a8, doc/runs/model.txt). The curve is read from -0.18 to +0.12 V, the control the loop can reach, on plateaus of 60 ns read from 38 ns, after the V-to-I has settled. The pole radius is that of the loop with the measured Kvco, C_f and R_z and half a period of delay:
 
-| corner | trim code | f0 (MHz) | Kvco (MHz/V) | ring lag (ns) | R_z - 1/gm (ohm) | C_f (pF) | loop delay (periods) | noise in band (uV rms) | SNDR at f0 (dB) | SNDR at 185 and 215 MHz (dB) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 204.1 | 337 | 6.8 | -54 | 9.77 | 0.620 | 118.7 | 60.69 | 59.37 to 63.47 |
-| ss_cold | 7 | 197.0 | 294 | 6.0 | +419 | 10.86 | 0.653 | 121.6 | 59.72 | 58.09 to 63.28 |
-| ff_hot | 0 | 199.3 | 370 | 7.4 | -231 | 8.79 | 0.620 | 117.2 | 62.18 | 59.79 to 64.52 |
+| corner | trim code | f0 (MHz) | Kvco (MHz/V) | ring lag (ns) | R_z - 1/gm (ohm) | C_f (pF) | loop delay (periods) | pole radius | noise in band (uV rms) | SNDR at f0 (dB) | SNDR at 185 and 215 MHz (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 4 | 204.2 | 338 | 7.2 | -76 | 9.77 | 0.620 | 0.655 | 102.1 | 62.17 to 63.99 | 60.25 to 64.69 |
+| ss_cold | 7 | 196.9 | 294 | 6.0 | +430 | 10.85 | 0.654 | 0.666 | 103.6 | 62.30 to 62.54 | 59.80 to 63.27 |
+| ff_hot | 0 | 199.7 | 368 | 8.2 | -322 | 8.83 | 0.620 | 0.784 | 101.1 | 61.73 to 63.80 | 61.21 to 63.93 |
 
-The noise is an estimate from .noise, and the ring's phase noise is not in it. Even with the ring trimmed, the model stays under 60 dB with the tone at bin 101 at ss_cold. A ring left at 185 MHz holds a negative control offset, and that case is the lowest at every corner. The spectrum of the worst case:
+No case clips a cycle. The noise is an estimate from .noise, and the ring's phase noise is not in it. The lowest case at every corner is the ring left at 185 MHz with the tone at bin 101. The spectrum of an earlier worst case:
 
 ![Model spectrum at -3 dBFS](model_spectrum.png)
 
-Model, ss_cold without mismatch, ring at 215 MHz, tone at bin 101 of 16,384 (617 kHz), Blackman-Harris window (`make model-plots`, doc/runs/model_sweeps.txt). SNDR 51.0 dB.
+Model, ss_cold without mismatch, ring at 215 MHz, tone at bin 101 of 16,384 (617 kHz), Blackman-Harris window, with the block parameters of an earlier design (`make model-plots`, doc/runs/model_sweeps.txt, not rerun). SNDR 51.0 dB.
 
 ![SNDR against input level](model_sndr_level.png)
 
@@ -147,22 +147,29 @@ Model, tt without mismatch, trimmed f0, tone at bin 67 (409 kHz). SNDR peaks at 
 
 Model, tt, -3 dBFS, with white jitter on every DAC edge. Up to 20 ps rms the SNDR stays within the model's 1 dB spread, at 50 ps it falls by 2 dB and at 100 ps by 7 dB. The clock must therefore carry less than 20 ps rms of jitter.
 
-The model and the transistors agree on the mean code within 0.52 %FS, one code in 128, at every corner and ±0.3 V (`make model-agreement`, commit a3fc8bf, doc/runs/model_agreement.txt). The comparison of spectra is in doc/runs/model_vs_spectrum.txt. At the 215 MHz edge (tt, trim code 5, extracted VCO core, `make spectrum-code5` at commit 5cbd781) the transistors give 59.55 dB SNDR at -3 dBFS over 2048 cycles and the model with its ring moved there 59.90 dB (doc/runs/model_vs_spectrum_code5.txt), so the loss at the edges that sets model_sndr is seen on the transistors too; their band noise from 0.6 to 1.25 MHz is 5.6 dB above the model's, for a cause not found.
+The model and the transistors agree on the mean code within 0.52 %FS, one code in 128, at every corner and ±0.3 V (`make model-agreement`, commit a3fc8bf, doc/runs/model_agreement.txt). The whole modulator was run on the transistors at the trimmed codes of tt (code 4) and ss_cold (code 7), -3 dBFS at 341.8 kHz, 2048 cycles (`make spectrum-trimmed` and `make spectrum-ss-cold` at commit f0bcc67, doc/runs/spectrum_tt_code4.txt and doc/runs/spectrum_ss_cold_code7.txt). The model with each corner's block parameters, without noise as the transistors have none, was run on the same tone and record from four ring start phases (`make model-compare-trimmed` with the parameters of `make model-record` at 8da50a8):
+
+| corner | SNDR transistors (dB) | SNDR model (dB) | H2 transistors (dBc) | H2 model (dBc) | H3 transistors (dBc) | H3 model (dBc) |
+|---|---|---|---|---|---|---|
+| tt, code 4 | 67.06 | 66.72 to 69.53 | -71.79 | -73.05 to -70.86 | -70.90 | -78.26 to -74.47 |
+| ss_cold, code 7 | 66.83 | 65.10 to 66.75 | -70.02 | -76.95 to -71.36 | -76.49 | -71.58 to -67.90 |
+
+SNDR and H2 agree. H3 lies 3.56 dB outside the model's span at tt and 4.91 dB at ss_cold, in opposite directions, so the cubic fitted over -0.18 to +0.12 V does not describe the bend over the 0.05 V that the loop swings. The older comparison of e4914f4 is in doc/runs/model_vs_spectrum.txt. At the 215 MHz edge (tt, trim code 5, extracted VCO core, `make spectrum-code5` at commit 5cbd781) the transistors give 59.55 dB SNDR at -3 dBFS over 2048 cycles and the model with its ring moved there 59.90 dB (doc/runs/model_vs_spectrum_code5.txt), so the loss at the edges that sets model_sndr is seen on the transistors too; their band noise from 0.6 to 1.25 MHz is 5.6 dB above the model's, for a cause not found.
 
 ### SNDR budget
 
-The worst case of model_sndr at ss_cold is rebuilt from the ideal loop with one mechanism added a step (`make sndr-budget` at commit d3d1ffa, model with block parameters and the extracted VCO core, five mismatch samples, doc/runs/sndr_budget.txt). It is sample 2, trimmed to 202.7 MHz with code 6, with the ring moved to 185 MHz and the tone at bin 101, the lowest of four noise seeds.
+The worst case of model_sndr at ss_cold is rebuilt from the ideal loop with one mechanism added a step (`make sndr-budget` at commit 40f9ec2, model with block parameters and the extracted VCO core, five mismatch samples, doc/runs/sndr_budget.txt). It is sample 2, trimmed to 203.6 MHz with code 6, with the ring moved to 185 MHz and the tone at bin 101, the lowest of four noise seeds.
 
 | step | added to the step before | SNDR (dB) | change (dB) |
 |---|---|---|---|
-| 1 | quantization alone, R_z as placed (300 ohm) | 66.26 | |
-| 2 | thermal noise estimate | 62.22 | -4.04 |
-| 3 | VCO curve (k2, k3) | 56.17 | -6.05 |
-| 4 | DAC unit mismatch | 56.15 | -0.02 |
-| 5 | DAC toggle error | 55.46 | -0.69 |
-| 6 | loop delay, OTA leak and lag, ring lag, fitted R_z - 1/gm | 54.73 | -0.73 |
+| 1 | quantization alone, R_z as placed (300 ohm) | 66.16 | |
+| 2 | thermal noise estimate | 61.72 | -4.44 |
+| 3 | VCO curve (k2, k3) | 58.01 | -3.71 |
+| 4 | DAC unit mismatch | 58.41 | +0.40 |
+| 5 | DAC toggle error | 57.83 | -0.58 |
+| 6 | loop delay, OTA leak and lag, ring lag, fitted R_z - 1/gm | 57.46 | -0.37 |
 
-The VCO curve and the thermal noise are the two large terms. The ring's trimmed f0 spreads from 182.9 to 202.7 MHz over the five samples, so three of them stay below 190 MHz with code 7.
+The thermal noise and the VCO curve are the two large terms. Sample 2 is one whose mirrors between the V-to-I and the ring bend the curve most (settled k2 of -36.4 MHz/V^2 in doc/notes.md, VCO curvature spread under mismatch). The ring's trimmed f0 spreads from 183.5 to 203.6 MHz over the five samples, so three of them stay below 190 MHz with code 7.
 
 ## Power by block
 
@@ -211,7 +218,7 @@ The following has not been simulated or checked:
 - SNDR on transistors at ss_cold, at ff_hot and with mismatch. The only transistor spectrum is one 2048-cycle run at tt (doc/runs/spectrum.txt), and its single count slip is not explained yet.
 - Power at ss_cold and ff_hot, at other inputs than +0.3 V, and the logic's power.
 - Layout of every block but the VCO core. The OTA, integrator passives, reference, sampler, DAC, logic and the top level are not drawn, so there is no DRC or LVS of the whole IP and no extraction beyond the core's capacitance (resistance is not extracted).
-- Mismatch beyond three samples for the DC rows and the integrator's supply rejection. vco_linearity and vco_f0 run without mismatch; with mismatch the model bench's trim scan left the ring at 182.9, 187.3 and 189.3 MHz with code 7 in three of five ss_cold samples (`make sndr-budget` at d3d1ffa), so the trim range does not cover every corner with mismatch (doc/design_review.rst, case 25).
+- Mismatch beyond three samples for the DC rows and the integrator's supply rejection. vco_linearity and vco_f0 run without mismatch; with mismatch the model bench's trim scan left the ring at 183.5, 186.7 and 189.1 MHz with code 7 in three of five ss_cold samples (`make sndr-budget` at 40f9ec2), so the trim range does not cover every corner with mismatch (doc/design_review.rst, case 25).
 - Supply rejection of the whole modulator. The VCO and the integrator were simulated separately.
 - Input common mode other than 0.9 V, source impedance other than 50 ohm, clock frequencies other than 100 MHz, clock jitter and duty cycle on transistors.
 - Trim codes other than the default in the modulator benches. Only the VCO benches search the trim code.

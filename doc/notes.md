@@ -501,3 +501,9 @@ The schematic copy with today's sizes already misses 1.0 % at ff_hot (the extrac
 Since area buys little, the lever is the balance itself. k2 moves by about 5 MHz/V^2 for each percent that an offset of XMVC or XMGP adds to Kvco, against 0.3 MHz/V^2 per percent when XRD changes Kvco, because the ring's bend is cancelled by a small drop rather than kept small. A V-to-I whose curve needs less predistortion, or fewer mirrors between the resistor current and the ring, would lower the slopes of the five top devices together. Neither has been tried.
 
 What was run: model_budget at ss_cold with five samples (build/k2_ss of the worktree), the scratch curve decks above at ss_cold, code 7 (the extracted core, each sample's own deck, and the schematic copies), and vco_linearity at tt, ss_cold and ff_hot on the schematic copies of today, A and B. Not run: the attribution at tt or ff_hot, the shares of XMPD and of the other options' untested devices, any option drawn or extracted, XRD re-centred for option A, the trim ceiling, the supply bench, and the loop model with the longer lags.
+
+### The model bench after the settled curve
+
+The model bench now reads its curve on 60 ns plateaus from 38 ns and stops at +0.12 V. With the quieter integrator (Integrator noise, above), the three corners without mismatch give 59.80 dB at ss_cold, 60.25 dB at tt and 61.21 dB at ff_hot in their lowest case, the ring at 185 MHz with the tone at bin 101 (`make model-record` at 8da50a8, doc/runs/model.txt). At ss_cold with five samples the lowest is 57.46 dB, sample 2, against 54.73 dB before, and the samples give 57.46 to 61.14 dB (`make sndr-budget` at 40f9ec2). The plateaus add about half to the curve deck's time.
+
+The transistors agree with the model on SNDR at the trimmed codes (doc/datasheet.md, Model with block parameters). H3 does not, by 3.56 dB at tt and 4.91 dB at ss_cold in opposite directions, so the bend over the loop's swing of about 0.05 V is not the cubic of the fit. A fit over a narrower range, or the curve itself in the model, is the next step.

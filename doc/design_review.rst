@@ -417,3 +417,12 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        does not hold over the loop's swing (listed, not fixed).
      - doc/runs/model_vs_spectrum_tt_code4.txt and doc/runs/model_vs_spectrum_ss_cold_code7.txt
        (make model-compare-trimmed), ``tests/test_model_compare.py``
+   * - 43
+     - model_agreement reads 1.042 %FS at tt, vin = +0.3 V, in the CI run of 04b3ac9: the model's
+       128-cycle mean is 308 codes and the transistors' 306, one count on each side of the ideal
+       307.2, after the model's curve was read settled.
+     - moderate
+     - Not fixed, listed in signoff/pending. The row's 1 %FS is 1.92 counts, so window
+       residues of one count of opposite sign miss it. The residues were not compared cycle by
+       cycle.
+     - row model_agreement (listed)

@@ -36,7 +36,7 @@ The VCO's control now goes through a follower V-to-I whose rail current is limit
 | vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic |
 | model_sndr | at least 60 dB | 57.46 dB (missed, pending; `make sndr-budget` at 40f9ec2) | ss_cold, sample 2, ring at 185 MHz | model from block runs, extracted VCO |
 | dac_toggle_error (own row) | at most 0.00015 code | 0.000032 code | tt and ss_cold | schematic (`doc/runs/dac_toggle.txt`) |
-| model_agreement | at most 1 %FS | 0.521 %FS | tt, -0.3 V | model and transistors |
+| model_agreement | at most 1 %FS | 1.042 %FS (missed, pending; CI run of 04b3ac9, no record committed) | tt, +0.3 V | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | no corner | RTL |
 | flow_violations | 0 | 0 | sky130hd | routed logic |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.096 ns and 0.211 ns | slow and fast Liberty | routed logic |

@@ -78,7 +78,7 @@ Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed
 | vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic | CI run of e9df8ba | met |
 | model_sndr | at least 60 dB | 57.46 dB | ss_cold sample 2, ring at 185 MHz, bin 101 (5 mismatch samples at ss_cold) | model from block runs | `make sndr-budget` at 40f9ec2: 57.46 to 61.14 dB over the five samples; the three corners without mismatch give 59.80 to 61.21 dB at their lowest case (`make model-record` at 8da50a8) | missed, pending |
 | model_sndr_stretch | at least 66 dB | 57.46 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
-| model_agreement | at most 1.0 %FS | 0.521 %FS | tt, vin = -0.3 V | model and transistors with the extracted VCO | CI run of e9df8ba | met |
+| model_agreement | at most 1.0 %FS | 1.042 %FS | tt, vin = +0.3 V | model and transistors with the extracted VCO | CI run of 04b3ac9 (no record committed); 0 to 0.521 %FS in the other five cases | missed, pending |
 | logic_bench | 0 failures | 0 | no corner | RTL | CI run of e9df8ba | met |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL | CI run of e9df8ba | met |
 | flow_violations | 0 | 0 | sky130hd flow | routed logic | CI run of e9df8ba | met |

@@ -127,7 +127,9 @@ model-record: cosim layout
 	done
 
 model-agreement: cosim layout
-	$(SIGNOFF) sim $(CONFIG) model_agreement --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.3,0.3 -j 6 --out build/model_agreement \
+	commit=$$(git describe --always --dirty); \
+	{ echo "model_agreement, transistors with the extracted VCO core against the model without noise, commit $$commit (make model-agreement)"; \
+	  $(SIGNOFF) sim $(CONFIG) model_agreement --corner tt,ss_cold,ff_hot --samples 0 --at vin=-0.3,0.3 -j 6 --out build/model_agreement; } \
 	    | tee doc/runs/model_agreement.txt
 
 # The worst case of model_sndr at one corner, with the loop's mechanisms added one at a time. Every

@@ -38,7 +38,7 @@ START_NS = 12.0              # the ring takes about two periods from its start
 # A window of W ns holds at least two ring edges, one whole period, down to 2000/W MHz.
 TRIM_READ_NS = 17.0           # one trim code from the operating point: a whole period down to 118 MHz
 # Near +0.12 V the sn side of the V-to-I takes about 30 ns to settle, and a curve read earlier
-# bends k2 and k3 by up to 14 MHz/V^2 and 50 MHz/V^3 (doc/notes.md, VCO curvature spread under mismatch).
+# bends k2 and k3 by up to 14 MHz/V^2 and 70 MHz/V^3 (doc/notes.md, VCO curvature spread under mismatch).
 PLATEAU_NS = 60.0
 PLATEAU_SETTLE_NS = 38.0      # leaves 22 ns: a whole period down to 91 MHz, three near 136 MHz
 FIRST_SETTLED_NS = 14.0       # the first plateau is read from here, to show the start settled
@@ -47,7 +47,6 @@ DELAY_FROM_S = 70e-9          # the delay deck releases reset at 40 ns and runs 
 # The loop holds the ring between codes 0 and 3 (175 to 212.5 MHz), so from a centre of 185 MHz its control
 # stays below +0.1 V, and the curve stops at +0.12 V, short of where the V-to-I nears its limit.
 CURVE_V = (-0.18, -0.12, -0.06, 0.0, 0.06, 0.12)
-CURVE_FIT_MAX_V = 0.12
 
 
 # RUNNING DECKS
@@ -247,7 +246,7 @@ def ring_blocks(folder, vdd, code=None):
     lag, lags = curve_lag(waves["scale"], waves["v(ph0)"], vdd)
     return {"trim_code": trimmed, "code": code, "curve_v": list(CURVE_V),
             "curve_hz": [float(value) for value in freq], "lag_s": lag, "step_lags_s": lags,
-            **blocks.fit_vco(CURVE_V, freq, CURVE_FIT_MAX_V)}
+            **blocks.fit_vco(CURVE_V, freq)}
 
 
 def dac_blocks(folder):

@@ -89,7 +89,7 @@ def main(argv):
         return 1
     print(f"transistors: {heading}")
     moved = "" if centre is None else f", ring centre moved to {centre / 1e6:.2f} MHz"
-    print(f"model: block parameters of {argv[2]}, no noise, DAC error a toggle {parameters.toggle_error:.5f} code{moved}, "
+    print(f"model: commit {model_bench.commit()}, block parameters of {argv[2]}, no noise, DAC error a toggle {parameters.toggle_error:.5f} code{moved}, "
           f"same tone, record and window, ring started at {', '.join(f'{p:g}' for p in START_PHASES)} steps")
     print(f"{'figure':22s} {'transistors':>12s} {'model mean':>11s} {'model span':>15s} {'difference':>11s}")
     apart = []

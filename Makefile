@@ -165,11 +165,16 @@ model-compare-code5:
 	    $(CODE5_F0_MHZ) | tee ../doc/runs/model_vs_spectrum_code5.txt
 
 # the records at the trimmed codes against the model of their corner, no noise, several start phases
+# Both are written under build/ first, so the commit each prints is read before any record changes.
 model-compare-trimmed:
-	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum_tt_code4.txt ../doc/runs/model_parameters_tt.json \
-	    | tee ../doc/runs/model_vs_spectrum_tt_code4.txt
-	cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum_ss_cold_code7.txt ../doc/runs/model_parameters_ss_cold.json \
-	    | tee ../doc/runs/model_vs_spectrum_ss_cold_code7.txt
+	mkdir -p build
+	for case in tt_code4:tt ss_cold_code7:ss_cold; do \
+	    record=$${case%:*}; corner=$${case#*:}; \
+	    (cd benches && $(PYTHON) model_compare.py ../doc/runs/spectrum_$$record.txt ../doc/runs/model_parameters_$$corner.json) \
+	      > build/model_vs_spectrum_$$record.txt || exit 1; \
+	done
+	cp build/model_vs_spectrum_tt_code4.txt build/model_vs_spectrum_ss_cold_code7.txt doc/runs/
+	cat doc/runs/model_vs_spectrum_tt_code4.txt doc/runs/model_vs_spectrum_ss_cold_code7.txt
 
 # toggle errors of doc/runs/dac_toggle.txt (tt, ss_cold, ff_hot) and boundaries of doc/runs/phase_steps.txt (tt)
 TOGGLE_ERRORS ?= 0.00087 0.0041 -0.00047

@@ -36,7 +36,7 @@ The VCO's control now goes through a follower V-to-I whose rail current is limit
 | vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic |
 | model_sndr | at least 60 dB | 57.46 dB (missed, pending; `make sndr-budget` at 40f9ec2) | ss_cold, sample 2, ring at 185 MHz | model from block runs, extracted VCO |
 | dac_toggle_error (own row) | at most 0.00015 code | 0.000032 code | tt and ss_cold | schematic (`doc/runs/dac_toggle.txt`) |
-| model_agreement | at most 1 %FS | 1.042 %FS (missed, pending; CI run of 04b3ac9, no record committed) | tt, +0.3 V | model and transistors |
+| model_agreement | at most 1 %FS | 1.042 %FS (missed, pending; `make model-agreement` at 50a119f, `doc/runs/model_agreement.txt`) | tt, +0.3 V | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | no corner | RTL |
 | flow_violations | 0 | 0 | sky130hd | routed logic |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.096 ns and 0.211 ns | slow and fast Liberty | routed logic |
@@ -61,8 +61,8 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 - VCO trim (`make vco-trim`, extracted, commit e4c88d4): trimmed f0 197.0 to 204.3 MHz, ceiling 267.5 to 373.85 MHz, floor (code 0, lower rail) 33.1 to 72.4 MHz, ring power 0.55 mW at tt. Record in `doc/runs/vco_trim.txt`.
 - Plots (`make plots`): the DC transfer and the VCO curves, drawn from their records into `doc/`. The datasheet is `doc/datasheet.md`.
 - Model with block parameters (`make model-record` at 8da50a8, extracted VCO core, corners without mismatch, the curve read after the V-to-I settles): 61.73 to 63.99 dB SNDR at the trimmed f0 and 59.80 to 64.69 dB with the ring at 185 or 215 MHz, pole radius 0.655 to 0.784, no clipped cycle. Noise estimate from .noise 101.1 to 103.6 uV rms in band. Record in `doc/runs/model.txt`.
-- Spectra at the trimmed codes (`make spectrum-trimmed` and `make spectrum-ss-cold` at f0bcc67, extracted VCO core, -3 dBFS at 341.8 kHz, 2048 cycles, no device noise): 67.06 dB SNDR at tt with code 4 and 66.83 dB at ss_cold with code 7. The model without noise from four start phases spans 66.72 to 69.53 and 65.10 to 66.75 dB, and H3 lies 3.56 and 4.91 dB outside its span (`make model-compare-trimmed`, `doc/runs/model_vs_spectrum_tt_code4.txt`, `doc/runs/model_vs_spectrum_ss_cold_code7.txt`).
-- Model against transistors: mean codes within 0.52 %FS at every corner and ±0.3 V (`make model-agreement`, `doc/runs/model_agreement.txt`), and the tt spectrum of e4914f4 within 0.1 dB of SNDR and 1.5 dB of H2, with band noise and H3 more than 3 dB apart for the reasons in `doc/notes.md` (`make model-compare`, `doc/runs/model_vs_spectrum.txt`).
+- Spectra at the trimmed codes (`make spectrum-trimmed` and `make spectrum-ss-cold` at f0bcc67, extracted VCO core, -3 dBFS at 341.8 kHz, 2048 cycles, no device noise): 67.06 dB SNDR at tt with code 4 and 66.83 dB at ss_cold with code 7. The model without noise from four start phases spans 66.72 to 69.53 and 65.10 to 66.75 dB, and H3 lies 3.56 and 4.91 dB outside its span (`make model-compare-trimmed` at 80d0657, `doc/runs/model_vs_spectrum_tt_code4.txt`, `doc/runs/model_vs_spectrum_ss_cold_code7.txt`).
+- Model against transistors: mean codes within 0.521 %FS in five of the six cases and 1.042 %FS at tt and +0.3 V (`make model-agreement` at 50a119f, `doc/runs/model_agreement.txt`), and the tt spectrum of e4914f4 within 0.1 dB of SNDR and 1.5 dB of H2, with band noise and H3 more than 3 dB apart for the reasons in `doc/notes.md` (`make model-compare`, `doc/runs/model_vs_spectrum.txt`).
 - Spectrum at the 215 MHz edge (`make spectrum-code5` and `make model-compare-code5`, extracted VCO core, tt, trim code 5, commit 5cbd781): 59.55 dB SNDR on the transistors against 59.90 dB from the model with its ring moved to 214.7 MHz, H2 within 0.45 dB and H3 within 2.74 dB; the band noise from 0.6 to 1.25 MHz is 5.6 dB higher on the transistors, for a cause not found (`doc/notes.md`, Spectrum at the 215 MHz edge). Records in `doc/runs/spectrum_code5.txt` and `doc/runs/model_vs_spectrum_code5.txt`.
 - Model plots (`make model-plots`): spectrum of the worst case, SNDR against level (62.3 dB peak at tt) and against clock jitter (within 1 dB up to 20 ps rms). Record in `doc/runs/model_sweeps.txt`.
 - DC transfer (`make dc-transfer`, extracted, tt, commit e4914f4): within 0.83% of full scale from -0.45 V to +0.45 V. Supply sensitivity (`make supply`): the VCO moves 6.7 to 13.0 MHz/V (extracted), and the integrator rejects the supply by 18.6 dB at 1.25 MHz in its worst mismatch sample (schematic). Records in `doc/runs/`.

@@ -78,7 +78,7 @@ Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed
 | vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic | CI run of e9df8ba | met |
 | model_sndr | at least 60 dB | 57.46 dB | ss_cold sample 2, ring at 185 MHz, bin 101 (5 mismatch samples at ss_cold) | model from block runs | `make sndr-budget` at 40f9ec2: 57.46 to 61.14 dB over the five samples; the three corners without mismatch give 59.80 to 61.21 dB at their lowest case (`make model-record` at 8da50a8) | missed, pending |
 | model_sndr_stretch | at least 66 dB | 57.46 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
-| model_agreement | at most 1.0 %FS | 1.042 %FS | tt, vin = +0.3 V | model and transistors with the extracted VCO | CI run of 04b3ac9 (no record committed); 0 to 0.521 %FS in the other five cases | missed, pending |
+| model_agreement | at most 1.0 %FS | 1.042 %FS | tt, vin = +0.3 V | model and transistors with the extracted VCO | `make model-agreement` at 50a119f (doc/runs/model_agreement.txt); 0 to 0.521 %FS in the other five cases | missed, pending |
 | logic_bench | 0 failures | 0 | no corner | RTL | CI run of e9df8ba | met |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL | CI run of e9df8ba | met |
 | flow_violations | 0 | 0 | sky130hd flow | routed logic | CI run of e9df8ba | met |
@@ -147,7 +147,7 @@ Model, tt without mismatch, trimmed f0, tone at bin 67 (409 kHz). SNDR peaks at 
 
 Model, tt, -3 dBFS, with white jitter on every DAC edge. Up to 20 ps rms the SNDR stays within the model's 1 dB spread, at 50 ps it falls by 2 dB and at 100 ps by 7 dB. The clock must therefore carry less than 20 ps rms of jitter.
 
-The model and the transistors agree on the mean code within 0.52 %FS, one code in 128, at every corner and ±0.3 V (`make model-agreement`, commit a3fc8bf, doc/runs/model_agreement.txt). The whole modulator was run on the transistors at the trimmed codes of tt (code 4) and ss_cold (code 7), -3 dBFS at 341.8 kHz, 2048 cycles (`make spectrum-trimmed` and `make spectrum-ss-cold` at commit f0bcc67, doc/runs/spectrum_tt_code4.txt and doc/runs/spectrum_ss_cold_code7.txt). The model with each corner's block parameters, without noise as the transistors have none, was run on the same tone and record from four ring start phases (`make model-compare-trimmed` with the parameters of `make model-record` at 8da50a8):
+The model and the transistors agree on the mean code within 0.521 %FS, one count of 128, in five of the six cases (every corner at ±0.3 V). At tt and +0.3 V they lie two counts apart, 1.042 %FS, one count on each side of the ideal mean (`make model-agreement`, commit 50a119f, doc/runs/model_agreement.txt). The whole modulator was run on the transistors at the trimmed codes of tt (code 4) and ss_cold (code 7), -3 dBFS at 341.8 kHz, 2048 cycles (`make spectrum-trimmed` and `make spectrum-ss-cold` at commit f0bcc67, doc/runs/spectrum_tt_code4.txt and doc/runs/spectrum_ss_cold_code7.txt). The model with each corner's block parameters, without noise as the transistors have none, was run on the same tone and record from four ring start phases (`make model-compare-trimmed` at 80d0657 with the parameters of `make model-record` at 8da50a8, doc/runs/model_vs_spectrum_tt_code4.txt and doc/runs/model_vs_spectrum_ss_cold_code7.txt):
 
 | corner | SNDR transistors (dB) | SNDR model (dB) | H2 transistors (dBc) | H2 model (dBc) | H3 transistors (dBc) | H3 model (dBc) |
 |---|---|---|---|---|---|---|
@@ -169,7 +169,7 @@ The worst case of model_sndr at ss_cold is rebuilt from the ideal loop with one 
 | 5 | DAC toggle error | 57.83 | -0.58 |
 | 6 | loop delay, OTA leak and lag, ring lag, fitted R_z - 1/gm | 57.46 | -0.37 |
 
-The thermal noise and the VCO curve are the two large terms. Sample 2 is one whose mirrors between the V-to-I and the ring bend the curve most (settled k2 of -36.4 MHz/V^2 in doc/notes.md, VCO curvature spread under mismatch). The ring's trimmed f0 spreads from 183.5 to 203.6 MHz over the five samples, so three of them stay below 190 MHz with code 7.
+The thermal noise and the VCO curve are the two large terms. Sample 2 is one whose mirrors between the V-to-I and the ring bend the curve most (doc/notes.md, VCO curvature spread under mismatch). The ring's trimmed f0 spreads from 183.5 to 203.6 MHz over the five samples, so three of them stay below 190 MHz with code 7.
 
 ## Power by block
 

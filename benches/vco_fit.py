@@ -7,6 +7,7 @@ import numpy as np
 DATA_NAME = "vco_lin.txt"
 SWING_MHZ = 50.0
 SPAN_MHZ = 2 * SWING_MHZ
+DENSE_POINTS = 4001
 
 
 def load(path):
@@ -66,7 +67,13 @@ def span(control, freq, swing=SWING_MHZ):
 def fit(control, freq, swing=SWING_MHZ):
     """Return (deviation in % of span, slope in MHz/V, low and high control)."""
     xs, ys = span(control, freq, swing)
-    slope, offset = np.polyfit(xs, ys, 1)
+
+    # The line is fitted to the curve that joins the points, sampled densely, because a fit to the
+    # points alone leans on their spacing and reads a cubic's end deviation about a fifth low.
+    dense = np.linspace(xs[0], xs[-1], DENSE_POINTS)
+    slope, offset = np.polyfit(dense, np.interp(dense, xs, ys), 1)
+
+    # a straight-segment curve less a line peaks at a point
     deviation = np.max(np.abs(ys - (slope * xs + offset))) / (2 * swing) * 100
     return deviation, slope, xs[0], xs[-1]
 

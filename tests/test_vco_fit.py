@@ -50,18 +50,36 @@ def test_cubic_bend():
     assert slope == pytest.approx(400 - 1600 * 0.6 * 0.13494**2, rel=0.01)
 
 
+# The bench's grid: 25 plateaus from -0.24 V to +0.24 V in 20 mV steps.
+BENCH_GRID = np.round(np.arange(-0.24, 0.2401, 0.02), 6)
+
+
+def test_cubic_on_the_bench_grid():
+    # 250 h + 1200 h^3 = 50 gives h = 0.174357; the curve's own line leaves 0.4 c h^3 at the ends,
+    # 2.54 % of span, where a line through the points alone reads 2.05 %
+    freq = 200 + 250 * BENCH_GRID + 1200 * BENCH_GRID**3
+    deviation, slope, low, high = vco_fit.fit(BENCH_GRID, freq)
+    h = 0.174357
+    assert high == pytest.approx(h, rel=0.01)
+    assert low == pytest.approx(-h, rel=0.01)
+    assert deviation == pytest.approx(0.4 * 1200 * h**3, rel=0.05)
+    assert slope == pytest.approx(250 + 1200 * 0.6 * h**2, rel=0.01)
+
+
 @pytest.mark.parametrize("side", [-1, +1])
 def test_worst_point_either_side(side):
-    control = np.round(np.arange(-0.2, 0.2001, 0.02), 6)
-    freq = 200 + 400 * control
-    bump = int(np.argmin(np.abs(control - side * 0.08)))
+    freq = 200 + 400 * BENCH_GRID
+    bump = int(np.argmin(np.abs(BENCH_GRID - side * 0.08)))
     freq[bump] += 3.0
-    deviation, _, low, high = vco_fit.fit(control, freq)
+    deviation, slope, low, high = vco_fit.fit(BENCH_GRID, freq)
+    assert (low, high) == pytest.approx((-0.125, 0.125), abs=1e-6)
 
-    # residual of a lone bump is its height times one minus its leverage
-    xs = np.concatenate(([low], control[(control > low) & (control < high)], [high]))
-    leverage = 1 / len(xs) + (control[bump] - xs.mean()) ** 2 / np.sum((xs - xs.mean()) ** 2)
-    assert deviation == pytest.approx(3.0 * (1 - leverage), rel=0.02)
+    # The joined curve carries a triangle of area 3 MHz x 20 mV at x_b. Over [-L, L] the line
+    # takes its mean, area / 2L, and its slope, area x_b / (2 L^3 / 3).
+    area, x_b, half = 3.0 * 0.02, side * 0.08, 0.125
+    lift = area / (2 * half) + area * x_b**2 / (2 * half**3 / 3)
+    assert deviation == pytest.approx(3.0 - lift, rel=0.01)
+    assert slope - 400 == pytest.approx(side * area * 0.08 / (2 * half**3 / 3), rel=0.01)
 
 
 def test_cubic_coefficients():

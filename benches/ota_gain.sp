@@ -1,13 +1,20 @@
 REAQ OTA, DC differential gain inside the integrator
 .include $ROOT/design/reaq_integrator.spice
 
-* SUPPLY, BIAS AND CONTROLS
+* SUPPLY, REFERENCE AND CONTROLS
+* ibias and vocm come from the reference, as in the modulator
 Vdd vdd 0 {vdd}
-Ib vdd ibias 20u
-Vcm vocm_src 0 1.0
-Rcm vocm_src vocm 50
+Vref vref_src 0 0.5
+Rref vref_src vref 50
+Xref vdd 0 vref vocm ibias ibvco ibdac reaq_vref
 Vrst rst_src 0 {vdd}
 Rrst rst_src rst_n 50
+
+* REFERENCE LOADS
+* the DAC with its units idle into 0.65 V and the VCO bias diode
+Xdac vdd 0 ibdac 0 0 0 vdd vdd vdd dout dout reaq_dac
+Vdout dout 0 0.65
+XMVB ibvco ibvco 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * INPUTS
 Vinp vinp_src 0 dc 0.9 ac 0.5

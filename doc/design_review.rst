@@ -426,3 +426,9 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        residues of one count of opposite sign miss it. The residues were not compared cycle by
        cycle.
      - row model_agreement (listed)
+   * - 44
+     - The vco_linearity fit took its line through the plateau points alone and read a cubic's
+       end deviation a fifth low (2.05 against 2.54 % of span on the bench's grid).
+     - moderate
+     - Fixed: the line is fitted to the curve joining the points.
+     - ``tests/test_vco_fit.py::test_cubic_on_the_bench_grid``, doc/runs/vco_linearity.txt

@@ -20,7 +20,7 @@ The quantizer is a four-stage differential ring VCO. Eight StrongARM flip-flops 
 
 ## Results
 
-The VCO's control now goes through a follower V-to-I whose rail current is limited by its sn tail, with a resistor in the source of the output mirror's diode that cancels most of the ring's concave curve (doc/notes.md, VCO linearity, attempt 3). On the extracted core it meets vco_linearity at 0.84 to 0.95 % of span at tt, ss_cold and ff_hot (`make vco-curves`, commit e4c88d4, doc/runs/vco_linearity.txt). The project's own ceiling row (code 7, upper rail, at most 370 MHz) is missed at 373.85 MHz at ff_hot (`make vco-trim`, doc/runs/vco_trim.txt), and model_sndr is still missed. The CI run of a clean clone of 5ef9af5, which added the DAC's complementary selects, the readout fixes and the model repairs, met every spec row but vco_linearity and model_sndr, and stopped with an error in model_agreement, where two ss_cold runs could not read the ring's lag from the untrimmed ring's lowest plateau (fixed in 70a33e6, not yet run through CI). A second VCO attempt, a regulated follower V-to-I, is recorded in `doc/notes.md` and `doc/runs/vco_attempt2.txt` and was not kept. Earlier CI runs of clean clones (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it, under `/usr/bin/time`), with the same figures in all three: commit 1072f2f, the last that changes a bench, exited 0 after 2079 s of wall time (1078 s for the spec rows, 942 s for the planted faults), with 9907 s of user CPU time and 82 s of system time; commit f491c90 exited 0 after 2255 s of wall time (about 75 s for set-up, build and tests, 1226 s for the spec rows, 954 s for the planted faults), with 11039 s of user CPU time and 91 s of system time; commit e9df8ba exited 0 after 1795 s (about 63 s, 934 s and 798 s), with 8588 s of user and 69 s of system CPU time. The later run needed 28 % more CPU time for the same simulations, so the machine's speed varies, and the 30-minute aim was met only in the run of e9df8ba. In the runs before the new V-to-I, `signoff run signoff/reaq.toml` ended in `SIGNOFF OPEN`: 17 of 19 rows met, vco_linearity and model_sndr missed and listed in `signoff/pending`; fault_cmfb_sense (ota_gain falls to 0.82 dB) and fault_dwa_pointer (1807 logic-bench failures) are caught, and fault_dac_unit is listed because model_sndr fails without it. `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. An earlier run, of 2d0192c, took 2021 s, and two of its fifteen model runs gave no value because the ring started late from its operating point (doc/notes.md, Ring decks from the operating point).
+The VCO's control now goes through a follower V-to-I whose rail current is limited by its sn tail, with a resistor in the source of the output mirror's diode that cancels most of the ring's concave curve (doc/notes.md, VCO linearity, attempt 3). On the extracted core it meets vco_linearity at 0.92 to 1.22 % of span at tt, ss_cold and ff_hot (`make vco-curves`, commit 6a6ebf3, doc/runs/vco_linearity.txt). The project's own ceiling row (code 7, upper rail, at most 370 MHz) is missed at 373.85 MHz at ff_hot (`make vco-trim`, doc/runs/vco_trim.txt), and model_sndr is still missed. The CI run of a clean clone of 5ef9af5, which added the DAC's complementary selects, the readout fixes and the model repairs, met every spec row but vco_linearity and model_sndr, and stopped with an error in model_agreement, where two ss_cold runs could not read the ring's lag from the untrimmed ring's lowest plateau (fixed in 70a33e6, not yet run through CI). A second VCO attempt, a regulated follower V-to-I, is recorded in `doc/notes.md` and `doc/runs/vco_attempt2.txt` and was not kept. Earlier CI runs of clean clones (`bash .ci/run` with an empty HOME, 8 cores, locked limits beside it, under `/usr/bin/time`), with the same figures in all three: commit 1072f2f, the last that changes a bench, exited 0 after 2079 s of wall time (1078 s for the spec rows, 942 s for the planted faults), with 9907 s of user CPU time and 82 s of system time; commit f491c90 exited 0 after 2255 s of wall time (about 75 s for set-up, build and tests, 1226 s for the spec rows, 954 s for the planted faults), with 11039 s of user CPU time and 91 s of system time; commit e9df8ba exited 0 after 1795 s (about 63 s, 934 s and 798 s), with 8588 s of user and 69 s of system CPU time. The later run needed 28 % more CPU time for the same simulations, so the machine's speed varies, and the 30-minute aim was met only in the run of e9df8ba. In the runs before the new V-to-I, `signoff run signoff/reaq.toml` ended in `SIGNOFF OPEN`: 17 of 19 rows met, vco_linearity and model_sndr missed and listed in `signoff/pending`; fault_cmfb_sense (ota_gain falls to 0.82 dB) and fault_dwa_pointer (1807 logic-bench failures) are caught, and fault_dac_unit is listed because model_sndr fails without it. `signoff run signoff/reaq_vco.toml` ends in `SIGNOFF PASS` (DRC, LVS, pex, vco_f0 and fault_ring_centroid on the drawn core alone). Every bench simulates the extracted VCO core (capacitance only) and every other block from its schematic. An earlier run, of 2d0192c, took 2021 s, and two of its fifteen model runs gave no value because the ring started late from its operating point (doc/notes.md, Ring decks from the operating point).
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
@@ -28,7 +28,7 @@ The VCO's control now goes through a follower V-to-I whose rail current is limit
 | dc_corners | at most 3 %FS | 2.50 %FS | ss_cold, +0.3 V, sample 1 | transistors, extracted VCO |
 | power | at most 3 mW | 1.155 mW | tt, +0.3 V | transistors, extracted VCO |
 | vco_f0 | 185 to 215 MHz | 200.1 to 204.5 MHz | tt | extracted VCO |
-| vco_linearity | at most 1.5 % of span | 0.949 % (`make vco-curves`, e4c88d4) | ff_hot | extracted VCO |
+| vco_linearity | at most 1.5 % of span | 1.217 % (`make vco-curves`, 6a6ebf3) | ff_hot | extracted VCO |
 | ota_gain | at least 40 dB | 44.7 dB | ff_hot | schematic |
 | integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic |
 | cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic |
@@ -57,7 +57,7 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 - Phase steps, DAC toggle error and model sensitivity (schematic and model): `doc/runs/`. The DAC charge per toggle, at first 0.0041 code at ss_cold, was the largest loss of SNDR. Equal select paths inside the unit cut it to 0.00054 code at worst, and complementary selects from two registers of the logic to 0.000032 code (`doc/runs/dac_toggle.txt`, row dac_toggle_error, `doc/notes.md`).
 - Spectrum (`make spectrum`, extracted VCO core, tt, commit e4914f4): 58.7 dB SNDR at -3 dBFS over 2048 cycles, with one count slip in the record, against 69.1 dB from the ideal-parameter model. Record in `doc/runs/spectrum.txt`; the slip is not explained yet.
 - Power by block (`make power`, extracted, tt, vin = +0.3 V, commit 3fdef35): VCO 0.50 mW, OTA 0.45 mW, reference 0.12 mW, sampler 0.08 mW, DAC 0.003 mW, 1.16 mW in all; the logic's power is not simulated. Record in `doc/runs/power.txt`.
-- VCO curves (`make vco-curves`, extracted, commit e4c88d4): frequency against control at tt, ss_cold and ff_hot after trim, 0.84 to 0.95 % of span from the best-fit line, cubic term -119 to -147 MHz/V^3. Record in `doc/runs/vco_linearity.txt`.
+- VCO curves (`make vco-curves`, extracted, commit 6a6ebf3): frequency against control at tt, ss_cold and ff_hot after trim, 0.92 to 1.22 % of span from the best-fit line of the curve, cubic term -120 to -147 MHz/V^3. Record in `doc/runs/vco_linearity.txt`.
 - VCO trim (`make vco-trim`, extracted, commit e4c88d4): trimmed f0 197.0 to 204.3 MHz, ceiling 267.5 to 373.85 MHz, floor (code 0, lower rail) 33.1 to 72.4 MHz, ring power 0.55 mW at tt. Record in `doc/runs/vco_trim.txt`.
 - Plots (`make plots`): the DC transfer and the VCO curves, drawn from their records into `doc/`. The datasheet is `doc/datasheet.md`.
 - Model with block parameters (`make model-record` at 8da50a8, extracted VCO core, corners without mismatch, the curve read after the V-to-I settles): 61.73 to 63.99 dB SNDR at the trimmed f0 and 59.80 to 64.69 dB with the ring at 185 or 215 MHz, pole radius 0.655 to 0.784, no clipped cycle. Noise estimate from .noise 101.1 to 103.6 uV rms in band. Record in `doc/runs/model.txt`.

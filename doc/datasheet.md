@@ -69,7 +69,7 @@ Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed
 | power_stretch | at most 2.0 mW | 1.155 mW | tt, vin = +0.3 V | extracted VCO | as power | met (stretch) |
 | vco_f0 | 185 to 215 MHz | 200.1 to 204.5 MHz | tt, ss_cold, ff_hot | extracted VCO | CI run of e9df8ba | met |
 | vco_f0 (drawn core alone, signoff/reaq_vco.toml) | 185 to 215 MHz | met | tt, ss_cold, ff_hot | extracted VCO | CI run of e9df8ba | met |
-| vco_linearity | at most 1.5 % of span | 0.949 % | ff_hot (0.84 % at ss_cold, 0.92 % at tt) | extracted VCO | `make vco-curves` at e4c88d4 | met |
+| vco_linearity | at most 1.5 % of span | 1.217 % | ff_hot (0.92 % at ss_cold, 1.01 % at tt) | extracted VCO | `make vco-curves` at 6a6ebf3 | met |
 | vco_ceiling (the project's own row) | at most 370 MHz | 373.85 MHz | ff_hot, code 7, upper rail | extracted VCO | `make vco-trim` at e4c88d4 | missed, pending |
 | ota_gain | at least 40 dB | 44.65 dB | ff_hot | schematic | CI run of e9df8ba | met |
 | integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic | CI run of e9df8ba | met |
@@ -99,13 +99,15 @@ Mean code of 128 cycles, taken after 32 settling cycles, against the differentia
 
 ![VCO frequency against differential control](vco_curves.png)
 
-Ring frequency on 36 ns plateaus of the differential control, read from 14 ns after each step, after each corner's own trim search, at tt, ss_cold and ff_hot. Extracted VCO core with the reference and DAC as schematic, no mismatch (`make vco-curves`, commit e4c88d4, doc/runs/vco_linearity.txt, drawn by `make plots`). The band marks the frequencies of codes 0 to 3. The trim search picks code 4 at tt (204.3 MHz), 7 at ss_cold (197.0 MHz) and 0 at ff_hot (199.8 MHz). The curve bends where the sn shunt of the V-to-I runs out of current, beyond the range of the row at every corner.
+Ring frequency on 36 ns plateaus of the differential control, read from 14 ns after each step, after each corner's own trim search, at tt, ss_cold and ff_hot. Extracted VCO core with the reference and DAC as schematic, no mismatch (`make vco-curves`, commit 6a6ebf3, doc/runs/vco_linearity.txt, drawn by `make plots`). The band marks the frequencies of codes 0 to 3. The trim search picks code 4 at tt (204.2 MHz), 7 at ss_cold (196.9 MHz) and 0 at ff_hot (199.7 MHz). The curve bends where the sn shunt of the V-to-I runs out of current, beyond the range of the row at every corner.
+
+The deviation is read against the least-squares line of the curve that joins the plateau points, taken over the control that moves the ring from f0 - 50 MHz to f0 + 50 MHz, and is given in % of that 100 MHz span. k2 and k3 are a cubic fitted to the points over the same range.
 
 | corner | trim code | f0 (MHz) | fitted gain (MHz/V) | control for ±50 MHz (V) | deviation (% of span) | k2 (MHz/V^2) | k3 (MHz/V^3) |
 |---|---|---|---|---|---|---|---|
-| tt | 4 | 204.3 | 335 | -0.146 to +0.153 | 0.92 | -53.6 | -119.1 |
-| ss_cold | 7 | 197.0 | 291 | -0.170 to +0.176 | 0.84 | -27.3 | -146.5 |
-| ff_hot | 0 | 199.8 | 364 | -0.133 to +0.142 | 0.95 | -83.7 | -123.0 |
+| tt | 4 | 204.2 | 335 | -0.146 to +0.153 | 1.01 | -53.4 | -119.7 |
+| ss_cold | 7 | 196.9 | 291 | -0.170 to +0.176 | 0.92 | -26.9 | -146.9 |
+| ff_hot | 0 | 199.7 | 365 | -0.133 to +0.142 | 1.22 | -83.3 | -123.1 |
 
 The trim search, counter ceiling (code 7, control at the upper rail) and floor (code 0, lower rail) at the same corners are in doc/runs/vco_trim.txt (`make vco-trim`, commit e4c88d4):
 

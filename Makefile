@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/reaq.toml
 
-.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 spectrum-trimmed spectrum-ss-cold phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves vco-trim plots model-record model-agreement sndr-budget model-plots model-compare model-compare-code5 model-compare-trimmed layout layout-png clean
+.PHONY: all setup test pytest flow signoff modulator spectrum spectrum-code5 spectrum-trimmed spectrum-ss-cold phase-steps dac-toggle sensitivity reset-release crossings overload supply dc-transfer power vco-curves vco-trim loops plots model-record model-agreement sndr-budget model-plots model-compare model-compare-code5 model-compare-trimmed layout layout-png clean
 
 all: setup cosim modulator
 
@@ -109,6 +109,15 @@ vco-trim: layout
 	commit=$$(git describe --always --dirty); \
 	{ echo "vco_trim, extracted VCO core, schematic reference and DAC, no mismatch, commit $$commit (make vco-trim)"; \
 	  $(SIGNOFF) sim $(CONFIG) vco_trim --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/vco_trim; } | tee doc/runs/vco_trim.txt
+
+# gain, loop margins and start-up of the integrator and reference at the three corners, schematic
+LOOP_BENCHES := ota_gain integrator_loop cmfb_loop vref_loop vref_startup
+loops:
+	commit=$$(git describe --always --dirty); \
+	{ echo "$(LOOP_BENCHES), schematic, corners without mismatch, commit $$commit (make loops)"; \
+	  for bench in $(LOOP_BENCHES); do \
+	      $(SIGNOFF) sim $(CONFIG) $$bench --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/loops/$$bench || exit 1; \
+	  done; } | tee doc/runs/loops.txt
 
 # PLOTS
 # from the committed records, not part of make test

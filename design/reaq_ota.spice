@@ -33,8 +33,8 @@ XMFN sn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 XMFP sp pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQN sn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 30 uA
 XMQP sp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMKN outn pcas sn vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide for a low Vsg, which leaves the sources saturated at ff and 1.62 V
-XMKP outp pcas sp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMKN outn pcas sn vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMKP outp pcas sp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * COMMON-MODE FEEDBACK
 XRSP outp cm vss sky130_fd_pr__res_high_po_0p35 l=1204 $ 1.2 Mohm, above the cascodes' output resistance at 1.62 V

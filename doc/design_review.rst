@@ -394,7 +394,9 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
      - The model bench prints the pole radius of the measured coefficients and the clipped
        cycles over every model_sndr case, each with a row of the project's own: 0.655 to
        0.784 and no clipped cycle at the corners without mismatch. With mismatch, ff_hot
-       sample 4 clips one cycle (listed in signoff/pending, not fixed).
+       sample 4 clipped one cycle until the OTA's sense resistors were lengthened
+       (cbbc920). Since then none of five samples at each corner clips (signoff sim of the
+       model bench, not kept as a record); the cause of the change was not analysed.
      - rows model_pole_radius and model_clipped, doc/runs/model.txt,
        ``tests/test_model.py::test_clipped_cycles_of_an_open_loop_ring``
    * - 41
@@ -422,13 +424,20 @@ the test or run that covers it now. A case marked *not covered yet* is listed in
        128-cycle mean is 308 codes and the transistors' 306, one count on each side of the ideal
        307.2, after the model's curve was read settled.
      - moderate
-     - Not fixed, listed in signoff/pending. The row's 1 %FS is 1.92 counts, so window
-       residues of one count of opposite sign miss it. The residues were not compared cycle by
+     - Not fixed at its cause. The row's 1 %FS is 1.92 counts, so window residues of one count
+       of opposite sign miss it. Since the OTA's 1.2 Mohm sense resistors (cbbc920) the case
+       reads 0.521 %FS, one count, and the row is met. The residues were not compared cycle by
        cycle.
-     - row model_agreement (listed)
+     - row model_agreement, doc/runs/model_agreement.txt (make model-agreement)
    * - 44
      - The vco_linearity fit took its line through the plateau points alone and read a cubic's
        end deviation a fifth low (2.05 against 2.54 % of span on the bench's grid).
      - moderate
      - Fixed: the line is fitted to the curve joining the points.
      - ``tests/test_vco_fit.py::test_cubic_on_the_bench_grid``, doc/runs/vco_linearity.txt
+   * - 45
+     - ota_gain read 39.65 dB at ff, 1.62 V, 105 C with low passives. The PMOS sources and
+       cascodes sat near triode, and 600 kohm sense resistors loaded the outputs.
+     - moderate
+     - Fixed: 1.2 Mohm sense resistors, 41.53 dB.
+     - ``make crossings`` (ff_hot_1v62_rc_low), doc/runs/crossings.txt

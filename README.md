@@ -29,14 +29,14 @@ The VCO's control now goes through a follower V-to-I whose rail current is limit
 | power | at most 3 mW | 1.155 mW | tt, +0.3 V | transistors, extracted VCO |
 | vco_f0 | 185 to 215 MHz | 200.1 to 204.5 MHz | tt | extracted VCO |
 | vco_linearity | at most 1.5 % of span | 1.217 % (`make vco-curves`, 6a6ebf3) | ff_hot | extracted VCO |
-| ota_gain | at least 40 dB | 44.7 dB | ff_hot | schematic |
-| integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic |
-| cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic |
-| vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic |
-| vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic |
+| ota_gain | at least 40 dB | 46.94 dB (`make loops`, cbbc920) | ff_hot | schematic |
+| integrator_pm | at least 55 deg | 88.23 deg (`make loops`, cbbc920) | ss_cold | schematic |
+| cmfb_pm | at least 55 deg | 77.95 deg (`make loops`, cbbc920) | ff_hot | schematic |
+| vref_pm | at least 55 deg | 68.74 deg (`make loops`, cbbc920) | ff_hot | schematic |
+| vref_startup | at most 300 ns | 177.7 ns (`make loops`, cbbc920) | ss_cold, 100 ns ramp | schematic |
 | model_sndr | at least 60 dB | 57.46 dB (missed, pending; `make sndr-budget` at 40f9ec2) | ss_cold, sample 2, ring at 185 MHz | model from block runs, extracted VCO |
 | dac_toggle_error (own row) | at most 0.00015 code | 0.000032 code | tt and ss_cold | schematic (`doc/runs/dac_toggle.txt`) |
-| model_agreement | at most 1 %FS | 1.042 %FS (missed, pending; `make model-agreement` at 50a119f, `doc/runs/model_agreement.txt`) | tt, +0.3 V | model and transistors |
+| model_agreement | at most 1 %FS | 0.521 %FS (`make model-agreement` at cbbc920, `doc/runs/model_agreement.txt`) | tt, +0.3 V | model and transistors |
 | logic_bench, logic_reset | 0 | 0 and 0 | no corner | RTL |
 | flow_violations | 0 | 0 | sky130hd | routed logic |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 0.096 ns and 0.211 ns | slow and fast Liberty | routed logic |
@@ -51,7 +51,7 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 
 ### Records outside CI
 
-- Crossings (`make crossings`, extracted VCO core, commit 74f67eb): 66 rows met, vco_linearity missed at four crossings (1.50 to 3.71%). Record in `doc/runs/crossings.txt`; that run is of the old control pair. The VCO rows alone at the crossings of the new V-to-I are in `doc/runs/crossings_vco.txt` (`benches/crossings.py` with every other bench skipped).
+- Crossings (`make crossings`, extracted VCO core and schematic blocks, commit cbbc920): every bench with a row at six crossings of the supply, temperature and passive ranges, 81 rows met and 3 missed. vco_linearity is missed at ff_hot_1v62 (1.94 %), ff_hot_1v62_rc_low (1.82 %) and ring_slow (1.99 %), and met at ff_hot_rc_high with 1.50 %. ota_gain is at least 41.53 dB (ff_hot_1v62_rc_low), the DC error within 0.10 to 0.625 %FS with no count slip, release settling at most 14 cycles and the ceiling at most 361.57 MHz. Record in `doc/runs/crossings.txt`.
 - Overload (`make overload`, extracted, commit 1cc0184): back within 0.1 code in 20 to 23 cycles, ring at most 309 MHz. Record in `doc/runs/overload.txt`.
 - Reset release (`make reset-release`, extracted, commit 0d475f4): three of four cases met; ss_cold with the release 100 ns after the ramp missed. Record in `doc/runs/reset_release.txt`.
 - Phase steps, DAC toggle error and model sensitivity (schematic and model): `doc/runs/`. The DAC charge per toggle, at first 0.0041 code at ss_cold, was the largest loss of SNDR. Equal select paths inside the unit cut it to 0.00054 code at worst, and complementary selects from two registers of the logic to 0.000032 code (`doc/runs/dac_toggle.txt`, row dac_toggle_error, `doc/notes.md`).
@@ -59,10 +59,11 @@ The drawn core (`make layout`, `make layout-png`) is 58 by 57 um, with about 15.
 - Power by block (`make power`, extracted, tt, vin = +0.3 V, commit 3fdef35): VCO 0.50 mW, OTA 0.45 mW, reference 0.12 mW, sampler 0.08 mW, DAC 0.003 mW, 1.16 mW in all; the logic's power is not simulated. Record in `doc/runs/power.txt`.
 - VCO curves (`make vco-curves`, extracted, commit 6a6ebf3): frequency against control at tt, ss_cold and ff_hot after trim, 0.92 to 1.22 % of span from the best-fit line of the curve, cubic term -120 to -147 MHz/V^3. Record in `doc/runs/vco_linearity.txt`.
 - VCO trim (`make vco-trim`, extracted, commit e4c88d4): trimmed f0 197.0 to 204.3 MHz, ceiling 267.5 to 373.85 MHz, floor (code 0, lower rail) 33.1 to 72.4 MHz, ring power 0.55 mW at tt. Record in `doc/runs/vco_trim.txt`.
+- Integrator and reference benches (`make loops`, schematic, commit cbbc920): ota_gain 46.94 to 47.93 dB, integrator_pm 88.23 to 88.98 deg, cmfb_pm 77.95 to 96.72 deg, vref_pm 68.74 to 73.99 deg and vref_startup at most 177.7 ns at tt, ss_cold and ff_hot. ota_gain biases the OTA from reaq_vref as the modulator does. Record in `doc/runs/loops.txt`.
 - Plots (`make plots`): the DC transfer and the VCO curves, drawn from their records into `doc/`. The datasheet is `doc/datasheet.md`.
 - Model with block parameters (`make model-record` at 8da50a8, extracted VCO core, corners without mismatch, the curve read after the V-to-I settles): 61.73 to 63.99 dB SNDR at the trimmed f0 and 59.80 to 64.69 dB with the ring at 185 or 215 MHz, pole radius 0.655 to 0.784, no clipped cycle. Noise estimate from .noise 101.1 to 103.6 uV rms in band. Record in `doc/runs/model.txt`.
 - Spectra at the trimmed codes (`make spectrum-trimmed` and `make spectrum-ss-cold` at f0bcc67, extracted VCO core, -3 dBFS at 341.8 kHz, 2048 cycles, no device noise): 67.06 dB SNDR at tt with code 4 and 66.83 dB at ss_cold with code 7. The model without noise from four start phases spans 66.72 to 69.53 and 65.10 to 66.75 dB, and H3 lies 3.56 and 4.91 dB outside its span (`make model-compare-trimmed` at 80d0657, `doc/runs/model_vs_spectrum_tt_code4.txt`, `doc/runs/model_vs_spectrum_ss_cold_code7.txt`).
-- Model against transistors: mean codes within 0.521 %FS in five of the six cases and 1.042 %FS at tt and +0.3 V (`make model-agreement` at 50a119f, `doc/runs/model_agreement.txt`), and the tt spectrum of e4914f4 within 0.1 dB of SNDR and 1.5 dB of H2, with band noise and H3 more than 3 dB apart for the reasons in `doc/notes.md` (`make model-compare`, `doc/runs/model_vs_spectrum.txt`).
+- Model against transistors: mean codes within 0.521 %FS, one count of 128, at every corner and ±0.3 V (`make model-agreement` at cbbc920, `doc/runs/model_agreement.txt`), and the tt spectrum of e4914f4 within 0.1 dB of SNDR and 1.5 dB of H2, with band noise and H3 more than 3 dB apart for the reasons in `doc/notes.md` (`make model-compare`, `doc/runs/model_vs_spectrum.txt`).
 - Spectrum at the 215 MHz edge (`make spectrum-code5` and `make model-compare-code5`, extracted VCO core, tt, trim code 5, commit 5cbd781): 59.55 dB SNDR on the transistors against 59.90 dB from the model with its ring moved to 214.7 MHz, H2 within 0.45 dB and H3 within 2.74 dB; the band noise from 0.6 to 1.25 MHz is 5.6 dB higher on the transistors, for a cause not found (`doc/notes.md`, Spectrum at the 215 MHz edge). Records in `doc/runs/spectrum_code5.txt` and `doc/runs/model_vs_spectrum_code5.txt`.
 - Model plots (`make model-plots`): spectrum of the worst case, SNDR against level (62.3 dB peak at tt) and against clock jitter (within 1 dB up to 20 ps rms). Record in `doc/runs/model_sweeps.txt`.
 - DC transfer (`make dc-transfer`, extracted, tt, commit e4914f4): within 0.83% of full scale from -0.45 V to +0.45 V. Supply sensitivity (`make supply`): the VCO moves 6.7 to 13.0 MHz/V (extracted), and the integrator rejects the supply by 18.6 dB at 1.25 MHz in its worst mismatch sample (schematic). Records in `doc/runs/`.
@@ -126,7 +127,7 @@ The project needs these tools:
 | `tests/` | pytest; `tests/faults/` holds the planted faults |
 | `doc/` | datasheet, design review table, design notes, recorded runs, plots and their scripts |
 
-Other make targets record runs that are too long for CI, failures included: `make crossings`, `make overload`, `make reset-release`, `make spectrum`, `make phase-steps`, `make dac-toggle`, `make sensitivity`, `make power`, `make vco-curves`, `make model-record`, `make model-agreement`, `make model-compare` and `make model-plots`. Their records are in `doc/runs/` and are summarised under Results, each with the commit and the view it ran on.
+Other make targets record runs that are too long for CI, failures included: `make crossings`, `make overload`, `make reset-release`, `make spectrum`, `make phase-steps`, `make dac-toggle`, `make sensitivity`, `make power`, `make vco-curves`, `make loops`, `make model-record`, `make model-agreement`, `make model-compare` and `make model-plots`. Their records are in `doc/runs/` and are summarised under Results, each with the commit and the view it ran on.
 
 ## Reference
 

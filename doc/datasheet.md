@@ -71,14 +71,14 @@ Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed
 | vco_f0 (drawn core alone, signoff/reaq_vco.toml) | 185 to 215 MHz | met | tt, ss_cold, ff_hot | extracted VCO | CI run of e9df8ba | met |
 | vco_linearity | at most 1.5 % of span | 1.217 % | ff_hot (0.92 % at ss_cold, 1.01 % at tt) | extracted VCO | `make vco-curves` at 6a6ebf3 | met |
 | vco_ceiling (the project's own row) | at most 370 MHz | 373.85 MHz | ff_hot, code 7, upper rail | extracted VCO | `make vco-trim` at e4c88d4 | missed, pending |
-| ota_gain | at least 40 dB | 44.65 dB | ff_hot | schematic | CI run of e9df8ba | met |
-| integrator_pm | at least 55 deg | 88.8 deg | ss_cold | schematic | CI run of e9df8ba | met |
-| cmfb_pm | at least 55 deg | 74.8 deg | ff_hot | schematic | CI run of e9df8ba | met |
-| vref_pm | at least 55 deg | 81.5 deg | ff_hot | schematic | CI run of e9df8ba | met |
-| vref_startup | at most 300 ns | 185.9 ns | ss_cold, 100 ns ramp | schematic | CI run of e9df8ba | met |
+| ota_gain | at least 40 dB | 46.94 dB | ff_hot | schematic, biased from reaq_vref | `make loops` at cbbc920 (doc/runs/loops.txt) | met |
+| integrator_pm | at least 55 deg | 88.23 deg | ss_cold | schematic | `make loops` at cbbc920 | met |
+| cmfb_pm | at least 55 deg | 77.95 deg | ff_hot | schematic | `make loops` at cbbc920 | met |
+| vref_pm | at least 55 deg | 68.74 deg | ff_hot | schematic | `make loops` at cbbc920 | met |
+| vref_startup | at most 300 ns | 177.7 ns | ss_cold, 100 ns ramp | schematic | `make loops` at cbbc920 | met |
 | model_sndr | at least 60 dB | 57.46 dB | ss_cold sample 2, ring at 185 MHz, bin 101 (5 mismatch samples at ss_cold) | model from block runs | `make sndr-budget` at 40f9ec2: 57.46 to 61.14 dB over the five samples; the three corners without mismatch give 59.80 to 61.21 dB at their lowest case (`make model-record` at 8da50a8) | missed, pending |
 | model_sndr_stretch | at least 66 dB | 57.46 dB | as model_sndr | model from block runs | as model_sndr | missed (stretch) |
-| model_agreement | at most 1.0 %FS | 1.042 %FS | tt, vin = +0.3 V | model and transistors with the extracted VCO | `make model-agreement` at 50a119f (doc/runs/model_agreement.txt); 0 to 0.521 %FS in the other five cases | missed, pending |
+| model_agreement | at most 1.0 %FS | 0.521 %FS | tt, vin = +0.3 V | model and transistors with the extracted VCO | `make model-agreement` at cbbc920 (doc/runs/model_agreement.txt); 0 %FS in the other five cases | met |
 | logic_bench | 0 failures | 0 | no corner | RTL | CI run of e9df8ba | met |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL | CI run of e9df8ba | met |
 | flow_violations | 0 | 0 | sky130hd flow | routed logic | CI run of e9df8ba | met |
@@ -87,7 +87,7 @@ Every row of signoff/reaq.limits.toml and signoff/reaq_vco.limits.toml is listed
 | count_slips | 0 | 0 | tt, ss_cold, ff_hot, vin = ±0.3 V, 3 mismatch samples | extracted VCO | CI run of e9df8ba | met |
 | release_settling | at most 32 cycles | 16 cycles | ss_cold, vin = -0.3 V, sample 3 | extracted VCO | CI run of e9df8ba | met |
 
-At the crossings of the specification's ranges (`make crossings`, extracted VCO, commit 74f67eb, doc/runs/crossings.txt) the DC error stays within 0.10 to 0.625 %FS with no count slip, and the linearity is missed at four of five crossings (1.50 to 3.71 %).
+At six crossings of the specification's ranges (`make crossings`, extracted VCO, commit cbbc920, doc/runs/crossings.txt) the DC error stays within 0.10 to 0.625 %FS with no count slip, release settling takes at most 14 cycles, ota_gain is at least 41.53 dB (ff, 1.62 V, 105 C, passives low), integrator_pm at least 88.06 deg, cmfb_pm 77.75 deg and vref_pm 69.53 deg. vco_linearity is missed at three crossings, 1.94 % at ff, 1.62 V, 105 C, 1.82 % there with low passives and 1.99 % at ss, 1.98 V, 105 C with high passives, and met at 1.50 % at ff, 1.98 V, 105 C with high passives. These misses are listed in signoff/pending.
 
 ### DC transfer
 
@@ -149,7 +149,7 @@ Model, tt without mismatch, trimmed f0, tone at bin 67 (409 kHz). SNDR peaks at 
 
 Model, tt, -3 dBFS, with white jitter on every DAC edge. Up to 20 ps rms the SNDR stays within the model's 1 dB spread, at 50 ps it falls by 2 dB and at 100 ps by 7 dB. The clock must therefore carry less than 20 ps rms of jitter.
 
-The model and the transistors agree on the mean code within 0.521 %FS, one count of 128, in five of the six cases (every corner at ±0.3 V). At tt and +0.3 V they lie two counts apart, 1.042 %FS, one count on each side of the ideal mean (`make model-agreement`, commit 50a119f, doc/runs/model_agreement.txt). The whole modulator was run on the transistors at the trimmed codes of tt (code 4) and ss_cold (code 7), -3 dBFS at 341.8 kHz, 2048 cycles (`make spectrum-trimmed` and `make spectrum-ss-cold` at commit f0bcc67, doc/runs/spectrum_tt_code4.txt and doc/runs/spectrum_ss_cold_code7.txt). The model with each corner's block parameters, without noise as the transistors have none, was run on the same tone and record from four ring start phases (`make model-compare-trimmed` at 80d0657 with the parameters of `make model-record` at 8da50a8, doc/runs/model_vs_spectrum_tt_code4.txt and doc/runs/model_vs_spectrum_ss_cold_code7.txt):
+The model and the transistors agree on the mean code within 0.521 %FS, one count of 128, at every corner and ±0.3 V, and give the same mean in five of the six cases (`make model-agreement`, commit cbbc920, doc/runs/model_agreement.txt). The whole modulator was run on the transistors at the trimmed codes of tt (code 4) and ss_cold (code 7), -3 dBFS at 341.8 kHz, 2048 cycles (`make spectrum-trimmed` and `make spectrum-ss-cold` at commit f0bcc67, doc/runs/spectrum_tt_code4.txt and doc/runs/spectrum_ss_cold_code7.txt). The model with each corner's block parameters, without noise as the transistors have none, was run on the same tone and record from four ring start phases (`make model-compare-trimmed` at 80d0657 with the parameters of `make model-record` at 8da50a8, doc/runs/model_vs_spectrum_tt_code4.txt and doc/runs/model_vs_spectrum_ss_cold_code7.txt):
 
 | corner | SNDR transistors (dB) | SNDR model (dB) | H2 transistors (dBc) | H2 model (dBc) | H3 transistors (dBc) | H3 model (dBc) |
 |---|---|---|---|---|---|---|

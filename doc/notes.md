@@ -81,6 +81,21 @@ The model takes its thermal noise from a .noise run of the integrator deck (benc
 - The input-referred noise is now 102 to 105 uV rms (model bench, tt and ss_cold with 5 samples). What remains is set by the DAC's unit current and its headroom under the 0.65 V virtual grounds (the units' channel noise), and by the reference and replica noise that rides on every unit. A low-pass filter on the sinks' gate would remove the second part (about 58 uV of the 104), but it must be bypassed during reset to settle, so it needs rst_n in the DAC. It was not built.
 - ota_gain (43.6 to 45.1 dB), integrator_pm (88.3 to 89.1 deg), cmfb_pm (76.0 to 94.6 deg), vref_pm (68.7 to 74.0 deg), vref_startup (121.5 ns) and dac_toggle_error (3.18e-05 code at tt) still meet their rows on the schematic (signoff sim at tt, ss_cold and ff_hot; vref_startup and dac_toggle at tt only).
 
+## OTA gain at ff and 1.62 V
+
+ota_gain read 39.65 dB at ff, 1.62 V, 105 C with low passives, a crossing that the crossings configuration did not hold until then (signoff sim of benches/crossings.toml at 6a6ebf3). The ota_gain deck now biases the OTA from reaq_vref as the modulator does, and the crossing is ff_hot_1v62_rc_low.
+
+- At 1.62 V the 1.0 V output common mode leaves 0.61 V for the PMOS source and its cascode. The sources XMQP and XMFP had 0.33 V across them for a vdsat of 0.28 V, and the cascode XMKP 0.28 V for 0.22 V, so its gm/gds fell to 7.8 and the upper output resistance to about 0.46 Mohm.
+- The 600 kohm sense resistors loaded each output in parallel with it, and they are lower still with low passives.
+- The folding sink XMSP has 0.41 V across it for a vdsat of 0.44 V at this corner. It was not changed, because more cascode bias takes the same margin from XMCP.
+- The sense resistors are now 1.2 Mohm, which gives 41.53 dB at the crossing (make crossings at cbbc920, doc/runs/crossings.txt). Cascodes of W = 48 um lower their Vsg by 57 mV and give the sources 0.38 V (41.06 dB alone, 43.33 dB with the longer resistors).
+- Both changes together (e1367f9) missed release_settling at ss_cold_rc_low, vin = -0.3 V, in make crossings: the last clipped cycle moved from 8 to 36. Each change alone gives 8 (resistors) and 6 (cascodes) cycles there. In both runs the output common mode is still rising after release, from 0.67 V (before) and 0.72 V (both changes) to about 0.9 V by 600 ns after release, and the ring advance rings around the code-0 edge with a period of about ten cycles. With both changes it dips to 13.80 steps at cycle 35, against a lowest 14.07 after cycle 8 before. Only the resistors were kept.
+- In the model bench (signoff sim at cbbc920 and at ef160c7, not kept as records) the lowest SNDR of five ss_cold samples goes from 57.46 to 57.56 dB, single samples move by -1.31 to +0.41 dB, and the noise estimate by at most 0.02 uV rms. Without mismatch tt goes from 60.25 to 61.50 dB and ff_hot from 61.21 to 61.04 dB. With five samples at tt and ff_hot the lowest case is 59.96 dB (ff_hot sample 2), and no case clips a cycle, where ff_hot sample 4 clipped one before.
+- model_agreement at tt, vin = +0.3 V moved from two counts apart (1.042 %FS) to one (0.521 %FS), and the other five cases agree exactly (`make model-agreement` at cbbc920).
+- The slow rise of the output common mode at 1.62 V and -40 C is not changed here and was not analysed further.
+- At tt, ss_cold and ff_hot ota_gain is 46.94 to 47.93 dB, integrator_pm 88.23 to 88.98 deg and cmfb_pm 77.95 to 96.72 deg (`make loops` at cbbc920, doc/runs/loops.txt).
+- With mismatch the ota_gain deck read 35.0 to 39.4 dB at ff_hot_1v62 before this change (signoff sim, three samples). The three sample decks, rerun by hand with the operating point printed, hold the outputs 0.23, 0.41 and 0.22 V apart, because the deck's DC point is open loop and carries the OTA's offset times its gain to the outputs. Those reruns read 36.4 to 39.5 dB, and why they differ from the signoff sim run was not looked into. The row is held without mismatch, and a reading at such an operating point does not give the gain at zero output difference.
+
 ## Spectrum and quantizer errors
 
 The spectrum bench (`make spectrum`) runs the whole modulator from a zero state with the sources, reset and trim of modulator_dc and a -3 dBFS differential tone at 341.8 kHz, which is 7 cycles of the 2048-cycle record taken after 32 settling cycles. The codes are read as in modulator_dc. SNDR is taken over 1.25 MHz with a Hann window. The band noise is given in dBFS, and the bins of the tone and of its second and third harmonics are replaced by the mean of the band's other bins. The run takes about 2.8 CPU hours on one thread, and `make spectrum` writes its record to `doc/runs/spectrum.txt` with the same figures of the ideal loop model beside it.

@@ -83,7 +83,7 @@ The model takes its thermal noise from a .noise run of the integrator deck (benc
 
 ## OTA gain at ff and 1.62 V
 
-ota_gain read 39.65 dB at ff, 1.62 V, 105 C with low passives, a crossing that the crossings configuration did not hold until then (signoff sim of benches/crossings.toml at 6a6ebf3). The ota_gain deck now biases the OTA from reaq_vref as the modulator does, and the crossing is ff_hot_1v62_rc_low.
+ota_gain read 39.65 dB at ff, 1.62 V, 105 C with low passives, a crossing that the crossings configuration did not hold until then (signoff sim of benches/crossings.toml with the deck of ef160c7). That deck now biases the OTA from reaq_vref as the modulator does, and the crossing is ff_hot_1v62_rc_low.
 
 - At 1.62 V the 1.0 V output common mode leaves 0.61 V for the PMOS source and its cascode. The sources XMQP and XMFP had 0.33 V across them for a vdsat of 0.28 V, and the cascode XMKP 0.28 V for 0.22 V, so its gm/gds fell to 7.8 and the upper output resistance to about 0.46 Mohm.
 - The 600 kohm sense resistors loaded each output in parallel with it, and they are lower still with low passives.
